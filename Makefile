@@ -1,0 +1,55 @@
+# aldtri: build everything from source, and run the project's tests.
+#   make          xschem netlists of every leaf cell into build/netlist/
+#   make test     the README's test command: build, own tests, then signoff run on every configuration
+#   make osc      the main job: the whole circuit at the typical corner, printing its figures
+#   make blocks   the block benches at every corner and crossing (outside CI)
+#   make crossings  the whole circuit at the crossings (outside CI)
+
+CELLS   := ladder follower_n follower_p ota_miller core comp_n comp_p latch
+NETDIR  := build/netlist
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON  ?= python3
+
+NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
+
+.PHONY: all netlist test unit signoff osc blocks crossings clean
+all: netlist
+netlist: $(NETLISTS)
+
+# xschem needs a writable ~/.xschem; undo in memory lets parallel runs start together.
+$(NETDIR)/%.spice: xschem/%.sch
+	@mkdir -p $(NETDIR) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(NETDIR)) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+unit:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: netlist
+	@for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || exit 1; \
+	done
+
+test: netlist unit signoff
+
+osc: netlist
+	signoff sim signoff/aldtri.toml osc --corner tt
+
+# block benches at every corner of benches/blocks/blocks.toml, crossings included (outside CI)
+BLOCK_BENCHES := ladder follower v2i comp latch
+BLOCK_CORNERS := tt slow_cold fast_hot ss_hot_hi ff_cold_lo ss_rbcs ff_rwcs
+blocks: netlist
+	@for b in $(BLOCK_BENCHES); do for c in $(BLOCK_CORNERS); do \
+	  signoff sim benches/blocks/blocks.toml $$b --corner $$c || exit 1; done; done
+
+# the whole circuit (osc, spike) at the crossings of benches/crossings.toml (outside CI)
+CROSSINGS := ss_hot_hi ff_cold_lo ss_rbcs ff_rwcs
+crossings: netlist
+	@for b in osc spike; do for c in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $$b --corner $$c || exit 1; done; done
+
+clean:
+	rm -rf build

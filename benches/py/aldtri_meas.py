@@ -1,0 +1,259 @@
+"""aldtri's own measurements on ngspice waveforms (numpy only).
+
+The decks write waveforms with
+    set wr_singlescale
+    set wr_vecnames
+    option numdgt=9
+    wrdata NAME.dat time v(tri) ...
+ngspice 45 then writes one header line of column names, the scale first ("time"), then every
+vector listed, so a listed "time" appears twice ("v(" is written lower case, node names keep the
+deck's case). Each row is one time point, values in %.{numdgt}e (numdgt + 1 significant digits),
+space separated. read_wave() parses exactly that. numdgt=9 resolves 10 fs at 10 us; two time
+points closer than that print alike and read_wave() refuses the file, so numdgt=15 is safer.
+
+Every function either returns the whole figure or raises MeasureError: none returns a partial
+result. Times in seconds, voltages in volts, unless a name says otherwise.
+"""
+from collections import namedtuple
+from math import floor, log
+
+import numpy as np
+
+TRIM_MAX = 31  # 5-bit trim code
+PHB = "v(phb)|v(xdut.phb)"  # the PHB column: the top's pin if probed there, else the net inside XDUT
+
+
+class MeasureError(Exception):
+    """A measurement that cannot be made from the waveform it was given."""
+
+
+def read_wave(path, names):
+    """Columns `names` of a wrdata file, as float arrays in the order asked; a name matches case-
+    insensitively the first column so called, and "a|b" takes the first of a, b present. The file
+    must have a "time" column, strictly increasing."""
+    try:
+        with open(path) as f:
+            lines = [ln.split() for ln in f if ln.strip()]
+    except OSError as e:
+        raise MeasureError(f"{path}: cannot read ({e.strerror})")
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    head = [h.lower() for h in lines[0]]
+    want = []
+    for n in list(names) + ["time"]:
+        alts = [a for a in n.lower().split("|") if a in head]
+        if not alts:
+            raise MeasureError(f"{path}: no column {n!r} (has {' '.join(lines[0])})")
+        want.append(alts[0])
+    want.pop()
+    rows = lines[1:]
+    if not rows:
+        raise MeasureError(f"{path}: no rows")
+    for i, r in enumerate(rows):
+        if len(r) != len(head):
+            raise MeasureError(f"{path}: row {i + 2} has {len(r)} values, header {len(head)}")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as e:
+        raise MeasureError(f"{path}: non-numeric value ({e})")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: nan or inf in the data")
+    t = data[:, head.index("time")]
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError(f"{path}: time not strictly increasing")
+    return tuple(data[:, head.index(n)] for n in want)
+
+
+def crossings(t, v, level, edge):
+    """Times where v crosses `level`, linearly interpolated; edge 'rise' (from below to at-or-above)
+    or 'fall' (from at-or-above to below)."""
+    above = v >= level
+    if edge == "rise":
+        i = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        i = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+Clock = namedtuple("Clock", "f_khz duty_pct periods t0 t1")
+Clock.__doc__ = """f_khz: 1/mean period; duty_pct: mean of high time/period; periods (s); t0, t1: the
+window's first and last rising edges."""
+
+
+def clock(t, clk, vdd, periods=4):
+    """The last `periods` whole periods of clk, rising edge to rising edge at vdd/2: frequency (kHz),
+    mean duty (high time / period, %), the periods and the window's edges."""
+    r = crossings(t, clk, vdd / 2, "rise")
+    if len(r) < periods + 1:
+        raise MeasureError(f"clock: {len(r)} rising edges, need {periods + 1}")
+    r = r[-(periods + 1):]
+    f = crossings(t, clk, vdd / 2, "fall")
+    duty = []
+    for a, b in zip(r[:-1], r[1:]):
+        fa = f[(f > a) & (f < b)]
+        if len(fa) != 1:
+            raise MeasureError(f"clock: {len(fa)} falling edges in the period from {a:.6g} s")
+        duty.append((fa[0] - a) / (b - a))
+    p = np.diff(r)
+    return Clock(1e-3 / p.mean(), 100 * float(np.mean(duty)), p, r[0], r[-1])
+
+
+def pp_err_pct(t, tri, vdd, t0, t1):
+    """Peak-to-peak of tri over [t0, t1] against vdd/2, in % (+1 is 1% larger than vdd/2)."""
+    w = tri[(t >= t0) & (t <= t1)]
+    if len(w) < 2:
+        raise MeasureError(f"pp: {len(w)} samples in [{t0:.6g}, {t1:.6g}] s")
+    return (w.max() - w.min()) / (vdd / 2) * 100 - 100
+
+
+def _phb_turns(t, phb, vdd):
+    """All PHB crossings of vdd/2 in time order, and whether each is rising (a top turn)."""
+    up = crossings(t, phb, vdd / 2, "rise")
+    dn = crossings(t, phb, vdd / 2, "fall")
+    c = np.concatenate([up, dn])
+    rising = np.concatenate([np.ones(len(up), bool), np.zeros(len(dn), bool)])
+    o = np.argsort(c)
+    return c[o], rising[o]
+
+
+def _fit_mid(t, v, a, b):
+    """Least-squares line (slope, intercept) through v over the middle 60% of [a, b]."""
+    m = (t >= a + 0.2 * (b - a)) & (t <= b - 0.2 * (b - a))
+    if np.count_nonzero(m) < 3:
+        raise MeasureError(f"ramp fit: {np.count_nonzero(m)} samples in the middle of [{a:.6g}, {b:.6g}] s")
+    return np.polyfit(t[m], v[m], 1)
+
+
+def _turn_dev(t, tri, c, k):
+    """Deviation (V) of tri from the straight-line ramp at turn c[k], which needs c[k-1] and c[k+1].
+    Reference: the incoming ramp's line before c[k]; after it, a line of the outgoing ramp's slope
+    from the incoming line's value at c[k]. The figure: largest |tri - reference| within 5% of a half
+    period, (c[k+1] - c[k-1]) / 2, of c[k]."""
+    tp, tx, tn = c[k - 1], c[k], c[k + 1]
+    s_in, b_in = _fit_mid(t, tri, tp, tx)
+    s_out = _fit_mid(t, tri, tx, tn)[0]
+    y_x = s_in * tx + b_in
+    w = np.abs(t - tx) <= 0.05 * (tn - tp) / 2
+    tw = t[w]
+    ref = np.where(tw <= tx, s_in * tw + b_in, y_x + s_out * (tw - tx))
+    return float(np.max(np.abs(tri[w] - ref)))
+
+
+def spike(t, tri, phb, vdd, turn):
+    """Worst switch-charge deviation (mV) from the straight-line ramp over every 'top' (PHB rising)
+    or 'bottom' (PHB falling) turn with a PHB crossing on each side in the record (_turn_dev)."""
+    if turn not in ("top", "bottom"):
+        raise MeasureError(f"turn must be 'top' or 'bottom', not {turn!r}")
+    c, rising = _phb_turns(t, phb, vdd)
+    ks = [k for k in range(1, len(c) - 1) if rising[k] == (turn == "top")]
+    if not ks:
+        raise MeasureError(f"spike: no {turn} turn wholly inside the record ({len(c)} PHB crossings)")
+    return 1e3 * max(_turn_dev(t, tri, c, k) for k in ks)
+
+
+def startup_us(t, en, clk, vdd, settle_tol=0.01):
+    """Time (us) from EN rising through vdd/2 to the end of the first clk period (rising edge to rising
+    edge) within 1% of the settled period, the mean of the record's last 4 periods, which must
+    themselves lie within settle_tol of their mean."""
+    e = crossings(t, en, vdd / 2, "rise")
+    if len(e) == 0:
+        raise MeasureError("startup: EN never rises through vdd/2")
+    t0 = e[0]
+    r = crossings(t, clk, vdd / 2, "rise")
+    r = r[r > t0]
+    p = np.diff(r)
+    if len(p) < 5:
+        raise MeasureError(f"startup: {len(p)} whole periods after EN, need 5")
+    ps = p[-4:].mean()
+    if np.any(np.abs(p[-4:] / ps - 1) > settle_tol):
+        raise MeasureError("startup: the last 4 periods are not settled")
+    ok = np.nonzero(np.abs(p / ps - 1) <= 0.01)[0]
+    if len(ok) == 0:
+        raise MeasureError("startup: no period within 1% of the settled one")
+    return 1e6 * (r[ok[0] + 1] - t0)
+
+
+def runts(t, clk, vdd, min_half_s):
+    """Number of whole high or low clk pulses (between two vdd/2 crossings, after the first edge)
+    shorter than min_half_s."""
+    e = np.sort(np.concatenate([crossings(t, clk, vdd / 2, "rise"), crossings(t, clk, vdd / 2, "fall")]))
+    return int(np.count_nonzero(np.diff(e) < min_half_s))
+
+
+def step_mv(t, tri, phb, vdd, te, near=300e-9, gap=30e-9):
+    """Largest TRI step (mV, magnitude) from an event at te. With no PHB crossing within `near` of
+    te: lines fitted to tri over [te-near, te-gap] and [te+gap, te+near], their difference at te.
+    With one there: the turn deviation (_turn_dev, as spike()) at the crossing nearest te."""
+    c, _ = _phb_turns(t, phb, vdd)
+    if len(c) and np.min(np.abs(c - te)) <= near:
+        k = int(np.argmin(np.abs(c - te)))
+        if k == 0 or k == len(c) - 1:
+            raise MeasureError(f"step: the turn near {te:.6g} s has no crossing on one side")
+        return 1e3 * _turn_dev(t, tri, c, k)
+    if te - near < t[0] or te + near > t[-1]:
+        raise MeasureError(f"step: {te:.6g} s +- {near:.3g} s is not inside the record")
+    lines = []
+    for a, b in ((te - near, te - gap), (te + gap, te + near)):
+        m = (t >= a) & (t <= b)
+        if np.count_nonzero(m) < 3:
+            raise MeasureError(f"step: {np.count_nonzero(m)} samples in [{a:.6g}, {b:.6g}] s")
+        lines.append(np.polyfit(t[m], tri[m], 1))
+    return 1e3 * abs(np.polyval(lines[1], te) - np.polyval(lines[0], te))
+
+
+def event_mv(t, tri, phb, vdd, te, turns=2):
+    """step_mv at te, or the turn deviation at any of the next `turns` turns after te+300 ns when
+    larger: for an event, such as a range change, that the circuit applies at the next turn."""
+    c, _ = _phb_turns(t, phb, vdd)
+    ks = [k for k in np.nonzero(c > te + 300e-9)[0][:turns]]
+    if len(ks) < turns or ks[-1] == len(c) - 1:
+        raise MeasureError(f"event: fewer than {turns} whole turns after {te:.6g} s")
+    return max([step_mv(t, tri, phb, vdd, te)] + [1e3 * _turn_dev(t, tri, c, k) for k in ks])
+
+
+def trim_solve(code_a, f_a, code_b, f_b, f_target):
+    """Log-linear solve for f_target from two codes: code = a + (ln ft - ln fa)(b - a)/(ln fb - ln fa),
+    rounded half up; returns (code clamped into 0..31, whether it fell outside)."""
+    if min(f_a, f_b, f_target) <= 0 or f_a == f_b:
+        raise MeasureError(f"trim: cannot solve from f({code_a})={f_a}, f({code_b})={f_b}")
+    x = code_a + (log(f_target) - log(f_a)) * (code_b - code_a) / (log(f_b) - log(f_a))
+    code = int(floor(x + 0.5))
+    return min(max(code, 0), TRIM_MAX), not 0 <= code <= TRIM_MAX
+
+
+def pick_best(codes_and_freqs, f_target):
+    """(code, error %) of the (code, f) pair with the least |f/f_target - 1|, ties to the lower code."""
+    if not codes_and_freqs:
+        raise MeasureError("trim: no code to pick from")
+    code, f = min(codes_and_freqs, key=lambda cf: (abs(cf[1] - f_target), cf[0]))
+    return code, 100 * (f / f_target - 1)
+
+
+def run_post(doc, figures, extra=()):
+    """Command line of a post script: [DIR] [--vdd V] plus `extra` (flag, help) options; DIR defaults
+    to $SIGNOFF_DIR, V to $SIGNOFF_VDD. figures(dir, vdd, opts) returns [(name, value)], all printed as
+    'name = value' only once every one is made; otherwise prints why and exits 1."""
+    import argparse
+    import os
+    import sys
+    ap = argparse.ArgumentParser(description=doc, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("dir", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    ap.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    for flag, text in extra:
+        ap.add_argument(flag, type=float, help=text)
+    a = ap.parse_args()
+    name = os.path.basename(sys.argv[0])
+    try:
+        if not a.dir or a.vdd is None:
+            raise MeasureError("no run folder or VDD: give DIR and --vdd, or set SIGNOFF_DIR and SIGNOFF_VDD")
+        vdd = float(a.vdd)
+        if not vdd > 0:
+            raise MeasureError(f"VDD {vdd} is not positive")
+        out = figures(a.dir, vdd, a)
+    except MeasureError as e:
+        print(f"{name}: error: {e}")
+        sys.exit(1)
+    for n, v in out:
+        print(f"{n} = {v:.6g}")

@@ -1,0 +1,41 @@
+"""post script of the osc bench: clock frequency and duty, triangle peak-to-peak, clock swing and
+range ratio. osc500.dat and osc250.dat (trim code 16) give f500_khz, f250_khz and ratio_err_pct;
+osc500t.dat and osc250t.dat (the corner's own code) give duty, peak-to-peak and swing. Each is wrdata
+with columns time v(tri) v(clk) v(clkb), and any more, in the run folder.
+
+    python3 benches/py/post_osc.py [DIR] [--vdd V]     (defaults: $SIGNOFF_DIR, $SIGNOFF_VDD)
+
+Each range: the last 4 whole clock periods (rising edge to rising edge at VDD/2) give f and duty;
+over those periods the triangle's peak-to-peak against VDD/2 gives pp_err_pct, and CLK's and CLKB's
+max - min against VDD the swing. clk_swing_pct is the least of the four swings; ratio_err_pct is
+f500/f250/2 - 1 in %. Exit 1, printing why, when a file, a column or an edge is missing.
+"""
+import os
+
+import numpy as np
+
+from aldtri_meas import clock, pp_err_pct, read_wave, run_post
+
+
+def _range(d, vdd, name):
+    t, tri, clk, clkb = read_wave(os.path.join(d, f"{name}.dat"), ["time", "v(tri)", "v(clk)", "v(clkb)"])
+    c = clock(t, clk, vdd)
+    w = (t >= c.t0) & (t <= c.t1)
+    swing = min(np.ptp(clk[w]), np.ptp(clkb[w])) / vdd * 100
+    return c, pp_err_pct(t, tri, vdd, c.t0, c.t1), swing
+
+
+def figures(d, vdd, _):
+    f5 = _range(d, vdd, "osc500")[0].f_khz
+    f2 = _range(d, vdd, "osc250")[0].f_khz
+    c5, pp5, s5 = _range(d, vdd, "osc500t")
+    c2, pp2, s2 = _range(d, vdd, "osc250t")
+    return [("f500_khz", f5), ("f250_khz", f2),
+            ("duty500_pct", c5.duty_pct), ("duty250_pct", c2.duty_pct),
+            ("pp500_err_pct", pp5), ("pp250_err_pct", pp2),
+            ("clk_swing_pct", min(s5, s2)),
+            ("ratio_err_pct", (f5 / f2 / 2 - 1) * 100)]
+
+
+if __name__ == "__main__":
+    run_post(__doc__, figures)

@@ -1,0 +1,26 @@
+"""post script of the spike bench: switch-charge deviation from the straight-line ramp at the top
+and bottom turns, from spike500.dat and spike250.dat (wrdata columns time v(tri) v(phb), or v(xdut.phb)) in the run
+folder.
+
+    python3 benches/py/post_spike.py [DIR] [--vdd V]     (defaults: $SIGNOFF_DIR, $SIGNOFF_VDD)
+
+A turn is PHB crossing VDD/2, rising at the top and falling at the bottom; each figure is the worst
+over every turn of its kind with a PHB crossing on both sides (aldtri_meas.spike). Exit 1, printing
+why, when a file, a column or a turn is missing.
+"""
+import os
+
+from aldtri_meas import PHB, read_wave, run_post, spike
+
+
+def figures(d, vdd, _):
+    out = []
+    for khz in (500, 250):
+        t, tri, phb = read_wave(os.path.join(d, f"spike{khz}.dat"), ["time", "v(tri)", PHB])
+        out += [(f"top{khz}_mv", spike(t, tri, phb, vdd, "top")),
+                (f"bottom{khz}_mv", spike(t, tri, phb, vdd, "bottom"))]
+    return out
+
+
+if __name__ == "__main__":
+    run_post(__doc__, figures)

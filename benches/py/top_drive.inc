@@ -1,0 +1,30 @@
+* aldtri: the whole circuit with the bench drive and loads of the command benches (trim.py).
+* The deck that includes this file gives .param vdd (signoff's header), and rng, tb4..tb0 (0 or 1) and
+* en_on (EN's rising edge, s). Save and analysis are the deck's.
+XDUT vdd 0 en range trim4 trim3 trim2 trim1 trim0 clk clkb tri aldtri
+VDD vdd 0 {vdd}
+* inputs: each from a bench source through 1 kOhm (a real source impedance); EN rises with a 5 ns
+* edge at en_on, RANGE and TRIM stand at their levels from the start
+VEN en_s 0 PWL(0 0 {en_on} 0 {en_on+5n} {vdd})
+REN en_s en 1k
+VRANGE range_s 0 DC {rng*vdd}
+RRANGE range_s range 1k
+VT4 t4_s 0 DC {tb4*vdd}
+RT4 t4_s trim4 1k
+VT3 t3_s 0 DC {tb3*vdd}
+RT3 t3_s trim3 1k
+VT2 t2_s 0 DC {tb2*vdd}
+RT2 t2_s trim2 1k
+VT1 t1_s 0 DC {tb1*vdd}
+RT1 t1_s trim1 1k
+VT0 t0_s 0 DC {tb0*vdd}
+RT0 t0_s trim0 1k
+* loads: TRI 0.2 pF, the modulator's two PWM comparator inputs
+CTRI tri 0 0.2p
+* CLK and CLKB: each its next stage, an hv inverter (n 2/0.45, p 4/0.45), and 50 fF of wire
+XNCLK clk_n clk 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XPCLK clk_n clk vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+CCLK clk 0 50f
+XNCLKB clkb_n clkb 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XPCLKB clkb_n clkb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+CCLKB clkb 0 50f

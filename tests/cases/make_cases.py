@@ -1,0 +1,208 @@
+"""Generates the waveform files in tests/cases/ that tests/test_meas.py reads: python3 tests/cases/make_cases.py
+
+Every signal is piecewise linear and each file samples it at all of its corners plus a coarse grid,
+so that linear interpolation between rows is exact and each figure has a known answer (given beside
+each case, and typed into the tests). Files are written as ngspice 45 wrdata writes them with
+wr_singlescale, wr_vecnames and numdgt=9: a header of names, the scale first, then rows of %.9e.
+"""
+import os
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+VDD = 3.3
+VL, VH = VDD / 4, 3 * VDD / 4
+EDGE_STEP = 2e-9   # a turn's switch-charge step lands over 2 ns
+
+
+def write_wrdata(path, names, t, cols):
+    """Write columns as wrdata does: 'time' first, then each name listed (here 'time' again)."""
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    it = iter(cols)
+    data = [t] + [t if n == "time" else next(it) for n in names]
+    with open(path, "w") as f:
+        f.write("".join((" " + n).ljust(17) for n in ["time"] + names) + "\n")
+        for i in range(len(t)):
+            f.write("".join(f"{c[i]:.9e}".rjust(16).ljust(17) for c in data) + "\n")
+
+
+def sample(t_end, dt, *pwls):
+    """Times: a grid of step dt over [0, t_end] and every corner of the PWL signals, on a 0.1 ps grid so
+    that no two rows print alike in 10 digits; then each signal at those times."""
+    t = np.unique(np.round(np.concatenate([np.arange(0, t_end, dt), [t_end]] + [k[0] for k in pwls]), 13))
+    t = t[(t >= 0) & (t <= t_end)]
+    return t, [np.interp(t, k[0], k[1]) for k in pwls]
+
+
+def pwl(points):
+    p = np.array(points, dtype=float)
+    return p[:, 0], p[:, 1]
+
+
+def walk(t_end, v0, rising, slope, turn_mods=None, events=None, lo=VL, hi=VH):
+    """A triangle from (0, v0) ramping at +-slope (V/s) between lo and hi, until t_end. turn_mods:
+    {turn index: (step V, slope factor after the turn)}; events: [(time, step V, slope factor)] mid-ramp.
+    Returns the TRI corners and the turn times with whether each is a top."""
+    turn_mods, events = turn_mods or {}, sorted(events or [])
+    t, v, knots, turns = 0.0, v0, [(0.0, v0)], []
+    while t < t_end:
+        s = slope if rising else -slope
+        t_hit = t + ((hi if rising else lo) - v) / s
+        ev = [e for e in events if t < e[0] < t_hit]
+        if ev:
+            te, d, fac = ev[0]
+            events.remove(ev[0])
+            t, v = te, v + s * (te - t)
+            knots.append((t, v))
+            slope *= fac
+            s = slope if rising else -slope
+            t, v = t + EDGE_STEP, v + d + s * EDGE_STEP
+            knots.append((t, v))
+            continue
+        t, v = t_hit, (hi if rising else lo)
+        knots.append((t, v))
+        turns.append((t, rising))
+        d, fac = turn_mods.get(len(turns) - 1, (0.0, 1.0))
+        slope *= fac
+        rising = not rising
+        s = slope if rising else -slope
+        t, v = t + EDGE_STEP, v + d + s * EDGE_STEP
+        knots.append((t, v))
+    return pwl(knots), turns
+
+
+def square(turns, lo, hi, edge, high_at_top=True):
+    """A signal high from each top turn to the next bottom turn (PHB, CLK), edges centred on the turns."""
+    pts = []
+    for t, top in turns:
+        a, b = (lo, hi) if top == high_at_top else (hi, lo)
+        if not pts:
+            pts.append((0.0, a))
+        pts += [(t - edge / 2, a), (t + edge / 2, b)]
+    return pwl(pts)
+
+
+def osc(name, f, duty, ov_pct, clk_lohi, clkb_lohi, first_ov_pct):
+    """Triangle of pp = VDD/2 (1 + ov%) with discharge (CLK high) a share `duty` of the period; the
+    first two turns overrun by first_ov_pct instead, outside the last 4 periods."""
+    T = 1 / f
+    ext = ov_pct / 100 * VDD / 4
+    lo, hi = VL - ext, VH + ext
+    up = (hi - lo) / ((1 - duty) * T)
+    dn = (hi - lo) / (duty * T)
+    big = first_ov_pct / 100 * VDD / 4
+    pts, turns = [(0.0, lo - big)], []
+    t, rising = 0.0, True
+    for k in range(16):
+        if rising:
+            t += (1 - duty) * T
+            v = (hi + big) if k < 2 else hi
+        else:
+            t += duty * T
+            v = (lo - big) if k < 2 else lo
+        pts.append((t, v))
+        turns.append((t, rising))
+        rising = not rising
+    tri = pwl(pts)
+    t_end = turns[-1][0] + 0.2 * T
+    clk = square(turns, *clk_lohi, 5e-9)
+    clkb = square(turns, *clkb_lohi, 5e-9, high_at_top=False)
+    phb = square(turns, 0.0, VDD, 1e-9)
+    t, cols = sample(t_end, 50e-9, tri, clk, clkb, phb)
+    write_wrdata(os.path.join(HERE, "osc", name), ["time", "v(tri)", "v(clk)", "v(clkb)", "v(phb)"], t, cols)
+
+
+def spike_case(name, f, steps):
+    """Turns at every half period, the first a top; steps[k] (V) lands at turn k."""
+    T = 1 / f
+    slope = (VH - VL) / (T / 2)
+    tri, turns = walk(len(steps) * T / 2 + 0.1 * T, (VL + VH) / 2, True, slope,
+                      turn_mods={k: (d, 1.0) for k, d in enumerate(steps)})
+    t_end = turns[len(steps) - 1][0] + 0.3 * T
+    t, cols = sample(t_end, 50e-9, tri, square(turns[:len(steps)], 0.0, VDD, 1e-9))
+    write_wrdata(os.path.join(HERE, "spike", name), ["time", "v(tri)", "v(phb)"], t, cols)
+
+
+def startup_case(name, t_first, periods_us):
+    """EN rises at 1 us (5 ns edge, crossing VDD/2 at 1.0025 us); CLK (50% duty, 5 ns edges) rises
+    t_first after that crossing, then runs the periods given."""
+    ten = 1.0025e-6
+    en = pwl([(0, 0), (1e-6, 0), (1.005e-6, VDD)])
+    r = ten + t_first + np.concatenate([[0], np.cumsum(periods_us) * 1e-6])
+    pts = [(0.0, 0.0)]
+    for a, p in zip(r[:-1], periods_us):
+        b = a + p * 1e-6 / 2
+        pts += [(a - 2.5e-9, 0), (a + 2.5e-9, VDD), (b - 2.5e-9, VDD), (b + 2.5e-9, 0)]
+    pts += [(r[-1] - 2.5e-9, 0), (r[-1] + 2.5e-9, VDD)]
+    t, cols = sample(r[-1] + 0.5e-6, 100e-9, en, pwl(pts))
+    write_wrdata(os.path.join(HERE, "startup", name), ["time", "v(en)", "v(clk)"], t, cols)
+
+
+def mode_case():
+    """500 kHz, then a range change (marked at te_range, applied at the next bottom turn with a 20 mV
+    step, slopes halved); a trim change mid-ramp at te_trim (+3% slope, 4 mV step); EN toggled mid-ramp
+    at te_en (-7 mV step); one 150 ns CLK high runt in a low phase; PHB named v(xdut.phb) as
+    benches/osc.sp writes it. Event times go to run_log.txt."""
+    slope = (VH - VL) / 1e-6
+    # turns: 0 top at 0.5 us (start mid-ramp), 1 bottom, 2 top, 3 bottom, 4 top, 5 bottom at 5.5 us (range
+    # applied), then 250 kHz turns near 7.48, 9.48, 11.48, 13.48 and 15.44 us (trim), 17.39, 19.33, 21.27 us
+    te_trim, te_en = 14.5e-6, 20.3e-6
+    tri, turns = walk(30e-6, (VL + VH) / 2, True, slope, turn_mods={5: (0.020, 0.5)},
+                      events=[(te_trim, 0.004, 1.03), (te_en, -0.007, 1.0)])
+    te_range = turns[4][0] + 0.4 * (turns[5][0] - turns[4][0])
+    clk = square(turns, 0.0, VDD, 5e-9)
+    # the runt: CLK high for 150 ns in the middle of the charge phase after turn 7 (a bottom turn)
+    mid = (turns[7][0] + turns[8][0]) / 2
+    ct, cv = clk
+    ins = [(mid - 75e-9 - 2.5e-9, 0), (mid - 75e-9 + 2.5e-9, VDD), (mid + 75e-9 - 2.5e-9, VDD), (mid + 75e-9 + 2.5e-9, 0)]
+    pts = sorted(list(zip(ct, cv)) + ins)
+    phb = square(turns, 0.0, VDD, 1e-9)
+    t, cols = sample(turns[-1][0] + 0.2e-6, 50e-9, tri, pwl(pts), phb)
+    write_wrdata(os.path.join(HERE, "mode", "mode.dat"), ["time", "v(tri)", "v(clk)", "v(xdut.phb)"], t, cols)
+    # run_log.txt: the tests copy it to run.log, a name the project's .gitignore leaves out
+    with open(os.path.join(HERE, "mode", "run_log.txt"), "w") as f:
+        f.write("ngspice output as the mode deck would echo it\n")
+        for n, te in (("range", te_range), ("trim", te_trim), ("en", te_en)):
+            f.write(f"mode_event {n} {te:.9e}\n")
+
+
+GARBLED = {  # name: text; each must make read_wave raise
+    "empty.dat": "",
+    "header_only.dat": " time             time             v(tri)          \n",
+    "no_column.dat": " time             time             v(tra)          \n 0.0e+00  0.0e+00  1.0e+00 \n 1.0e-09  1.0e-09  1.1e+00 \n",
+    "non_numeric.dat": " time             time             v(tri)          \n 0.0e+00  0.0e+00  1.0e+00 \n 1.0e-09  1.0e-09  1.1e+0x \n",
+    "short_row.dat": " time             time             v(tri)          \n 0.0e+00  0.0e+00  1.0e+00 \n 1.0e-09  1.0e-09 \n",
+    "time_back.dat": " time             time             v(tri)          \n 0.0e+00  0.0e+00  1.0e+00 \n 2.0e-09  2.0e-09  1.1e+00 \n 1.0e-09  1.0e-09  1.2e+00 \n",
+    "time_equal.dat": " time             time             v(tri)          \n 0.0e+00  0.0e+00  1.0e+00 \n 1.0e-09  1.0e-09  1.1e+00 \n 1.0e-09  1.0e-09  1.2e+00 \n",
+    "nan.dat": " time             time             v(tri)          \n 0.0e+00  0.0e+00  1.0e+00 \n 1.0e-09  1.0e-09  nan \n",
+    "no_time.dat": " v(tri)           v(clk)          \n 1.0e+00  0.0e+00 \n 1.1e+00  0.0e+00 \n",
+}
+
+
+def main():
+    # osc500: f 502 kHz, duty 40%, pp +1.0%, swing 100%; only its f is used (code 16)
+    osc("osc500.dat", 502e3, 0.40, 1.0, (0.0, VDD), (0.0, VDD), 5.0)
+    # osc250: f 250.5 kHz, duty 51%, pp -2.0%, swing 100%; ratio_err = (502/250.5/2 - 1) 100 = 0.199601%
+    osc("osc250.dat", 250.5e3, 0.51, -2.0, (0.0, VDD), (0.0, VDD), 5.0)
+    # the corner's own code (duty, peak-to-peak, swing come from these; f and ratio from the code-16 files)
+    # osc500t: f 499 kHz, duty 47%, pp +0.5%, swing min(3.22, 3.10)/3.3 = 93.939%
+    osc("osc500t.dat", 499e3, 0.47, 0.5, (0.05, 3.27), (0.10, 3.20), 5.0)
+    # osc250t: f 251 kHz, duty 52.5%, pp -1.5%, swing 100%
+    osc("osc250t.dat", 251e3, 0.525, -1.5, (0.0, VDD), (0.0, VDD), 5.0)
+    # spike500: turns top, bottom, ... ; first and last turns excluded (100 mV there); top 28 mV, bottom 3 mV
+    spike_case("spike500.dat", 500e3, [0.100, -0.003, 0.010, 0.0005, 0.028, 0.100])
+    # spike250: top 6 mV (before a 2 mV top), bottom 12 mV (before 4 mV)
+    spike_case("spike250.dat", 250e3, [0.100, 0.012, -0.006, 0.004, 0.002, 0.100])
+    # startup500: 11.925 us; startup250: 19.530 us
+    startup_case("startup500.dat", 0.5e-6, [3.0, 2.3, 2.08, 2.03, 2.015, 2.005, 2.0, 2.0, 2.0, 2.0])
+    startup_case("startup250.dat", 0.8e-6, [6.0, 4.6, 4.1, 4.03, 4.0, 4.0, 4.0, 4.0, 4.0])
+    # mode: runts 1, step_range 20 mV, step_trim 4 mV, step_en 7 mV
+    mode_case()
+    os.makedirs(os.path.join(HERE, "garbled"), exist_ok=True)
+    for n, text in GARBLED.items():
+        with open(os.path.join(HERE, "garbled", n), "w") as f:
+            f.write(text)
+
+
+if __name__ == "__main__":
+    main()

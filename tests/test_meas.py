@@ -1,0 +1,391 @@
+"""Tests of the project's own measurements (benches/py): known answers tight enough to catch a factor
+of 2, a swapped edge or a sign; a worst picked from unequal values in both orders; missing and garbled
+inputs, which must raise or exit non-zero. Waveform files: tests/cases/make_cases.py."""
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PY = os.path.join(ROOT, "benches", "py")
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path[:0] = [PY, CASES]
+
+import make_cases as mc  # noqa: E402
+from aldtri_meas import (MeasureError, clock, crossings, event_mv, pick_best, pp_err_pct,  # noqa: E402
+                         read_wave, runts, spike, startup_us, step_mv, trim_solve)
+
+VDD = mc.VDD
+
+
+def sampled(t_end, *pwls, dt=50e-9):
+    t, cols = mc.sample(t_end, dt, *pwls)
+    return (t, *cols)
+
+
+def tri_case(f, steps, duty=0.5, bump=None):
+    """TRI and PHB with a step steps[k] (V) at turn k (first a top); unequal ramps when duty != 0.5
+    (slopes down : up = duty : 1-duty); bump: extra PWL points added to TRI."""
+    T = 1 / f
+    slope = (mc.VH - mc.VL) / (T / 2)
+    mods = {k: (d, (duty / (1 - duty)) if k % 2 == 0 else ((1 - duty) / duty)) for k, d in enumerate(steps)}
+    tri, turns = mc.walk(len(steps) * T / 2 + 0.1 * T, (mc.VL + mc.VH) / 2, True, slope, turn_mods=mods)
+    turns = turns[:len(steps)]
+    pw = [tri, mc.square(turns, 0.0, VDD, 1e-9)]
+    if bump:
+        pw.append(mc.pwl(bump))
+    t, v, phb, *b = sampled(turns[-1][0] + 0.3 * T, *pw)
+    return t, (v + b[0] if b else v), phb, turns
+
+
+def case_dir(case, tmp_path):
+    """A copy of tests/cases/CASE with run_log.txt as run.log, the deck log's name in a run folder."""
+    d = tmp_path / case
+    shutil.copytree(os.path.join(CASES, case), d)
+    if (d / "run_log.txt").exists():
+        (d / "run_log.txt").rename(d / "run.log")
+    return d
+
+
+def run_cli(script, *args, env=None):
+    e = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    e.update(env or {})
+    p = subprocess.run([sys.executable, os.path.join(PY, script), *args], cwd=ROOT, env=e,
+                       capture_output=True, text=True)
+    figs = {}
+    for ln in p.stdout.splitlines():
+        if " = " in ln:
+            n, v = ln.split(" = ")
+            figs[n] = float(v)
+    return p.returncode, figs, p.stdout + p.stderr
+
+
+# ---- read_wave ---------------------------------------------------------------------------------------
+
+def test_read_wave_case_file():
+    t, tri, clk = read_wave(os.path.join(CASES, "osc", "osc500.dat"), ["time", "V(TRI)", "v(clk)"])
+    assert len(t) == len(tri) == len(clk) > 100
+    assert t[0] == 0 and tri[0] == pytest.approx(mc.VL - 0.06 * VDD / 4, abs=1e-6)   # 1% + 5% first overrun
+
+
+def test_read_wave_reads_what_ngspice_writes(tmp_path):
+    """ngspice 45 wrdata with wr_singlescale, wr_vecnames, numdgt=9: 'time' twice, names as written."""
+    shutil.copy(os.path.join(CASES, "wrdata_format.sp"), tmp_path)
+    r = subprocess.run(["ngspice", "-b", "wrdata_format.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    with open(tmp_path / "wr.dat") as f:
+        assert f.readline().split() == ["time", "time", "v(in)", "v(OUT)"]   # node names keep their case
+    t, vin, vout = read_wave(tmp_path / "wr.dat", ["time", "v(in)", "v(out)"])
+    assert t[-1] == pytest.approx(5e-6)
+    assert vin[t < 0.99e-6].max() == 0 and vin[(t > 1.1e-6) & (t < 3e-6)].min() == pytest.approx(3.3)
+    # rise through 1.65 V at 1 us + 2.5 ns of edge + ln 2 tau of the RC (tau = 1 ns) approximately
+    assert crossings(t, vout, 1.65, "rise")[0] == pytest.approx(1e-6 + 2.5e-9 + 0.69e-9, abs=1.5e-9)
+
+
+@pytest.mark.parametrize("name", sorted(mc.GARBLED))
+def test_read_wave_garbled_raises(name):
+    with pytest.raises(MeasureError):
+        read_wave(os.path.join(CASES, "garbled", name), ["time", "v(tri)"])
+
+
+def test_read_wave_missing_file_raises(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wave(tmp_path / "none.dat", ["time"])
+
+
+def test_read_wave_missing_column_raises():
+    with pytest.raises(MeasureError):
+        read_wave(os.path.join(CASES, "spike", "spike500.dat"), ["time", "v(tri)", "v(clk)"])
+
+
+# ---- crossings, clock, pp ----------------------------------------------------------------------------
+
+def test_crossings_rise_and_fall():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0])
+    assert crossings(t, v, 0.25, "rise") == pytest.approx([0.25, 2.25])
+    assert crossings(t, v, 0.25, "fall") == pytest.approx([1.75])
+    with pytest.raises(MeasureError):
+        crossings(t, v, 0.25, "up")
+
+
+def clock_wave(periods, duty, t_first=0.3e-6):
+    pts, t = [(0.0, 0.0)], t_first
+    for p in periods:
+        pts += [(t - 1e-9, 0), (t + 1e-9, VDD), (t + duty * p - 1e-9, VDD), (t + duty * p + 1e-9, 0)]
+        t += p
+    pts += [(t - 1e-9, 0), (t + 1e-9, VDD)]
+    return sampled(t + 0.2e-6, mc.pwl(pts))
+
+
+def test_clock_duty_40_not_60_and_frequency():
+    t, clk = clock_wave([2e-6] * 6, 0.40)
+    c = clock(t, clk, VDD)
+    assert c.f_khz == pytest.approx(500, abs=0.01)
+    assert c.duty_pct == pytest.approx(40, abs=0.01)
+    assert len(c.periods) == 4
+
+
+def test_clock_takes_the_last_periods():
+    t, clk = clock_wave([3e-6, 3e-6, 2e-6, 2e-6, 2e-6, 2e-6], 0.5)
+    assert clock(t, clk, VDD).f_khz == pytest.approx(500, abs=0.01)
+
+
+def test_clock_too_few_edges_raises():
+    t, clk = clock_wave([2e-6] * 3, 0.5)
+    with pytest.raises(MeasureError):
+        clock(t, clk, VDD)
+
+
+def test_pp_err_overrun_plus_1pct():
+    ext = 0.01 * VDD / 4
+    t, tri = sampled(4e-6, mc.pwl([(0, mc.VL - ext), (1e-6, mc.VH + ext), (2e-6, mc.VL - ext),
+                                   (3e-6, mc.VH + ext), (4e-6, mc.VL - ext)]))
+    assert pp_err_pct(t, tri, VDD, 0, 4e-6) == pytest.approx(1.0, abs=1e-6)
+    assert pp_err_pct(t, tri, VDD, 0.5e-6, 0.9e-6) < -50
+    with pytest.raises(MeasureError):
+        pp_err_pct(t, tri, VDD, 5e-6, 6e-6)
+
+
+# ---- spike -------------------------------------------------------------------------------------------
+
+def test_spike_28mv_step_at_top_reads_28_bottom_0():
+    t, tri, phb, _ = tri_case(500e3, [0, 0, 0.028, 0, 0, 0])
+    assert spike(t, tri, phb, VDD, "top") == pytest.approx(28, abs=1)
+    assert spike(t, tri, phb, VDD, "bottom") < 1
+
+
+def test_spike_step_at_bottom_reads_there_and_sign_ignored():
+    t, tri, phb, _ = tri_case(250e3, [0, 0, 0, -0.028, 0, 0])
+    assert spike(t, tri, phb, VDD, "bottom") == pytest.approx(28, abs=1)
+    assert spike(t, tri, phb, VDD, "top") < 1
+
+
+@pytest.mark.parametrize("steps", [[0, 0, 0.010, 0, 0.028, 0], [0, 0, 0.028, 0, 0.010, 0]])
+def test_spike_worst_top_in_both_orders(steps):
+    t, tri, phb, _ = tri_case(500e3, steps)
+    assert spike(t, tri, phb, VDD, "top") == pytest.approx(28, abs=0.1)
+
+
+@pytest.mark.parametrize("steps", [[0, 0.005, 0, 0.017, 0, 0], [0, 0.017, 0, 0.005, 0, 0]])
+def test_spike_worst_bottom_in_both_orders(steps):
+    t, tri, phb, _ = tri_case(500e3, steps)
+    assert spike(t, tri, phb, VDD, "bottom") == pytest.approx(17, abs=0.1)
+
+
+def test_spike_short_glitch_reads_its_height():
+    t0, tri0, phb0, turns = tri_case(500e3, [0] * 6)
+    tx = turns[2][0]
+    bump = [(0, 0), (tx + 5e-9, 0), (tx + 7e-9, 0.015), (tx + 25e-9, 0.015), (tx + 27e-9, 0), (t0[-1], 0)]
+    t, tri, phb, _ = tri_case(500e3, [0] * 6, bump=bump)
+    assert spike(t, tri, phb, VDD, "top") == pytest.approx(15, abs=0.1)
+    assert spike(t, tri, phb, VDD, "bottom") < 0.1
+
+
+def test_spike_unequal_slopes_without_step_read_zero():
+    t, tri, phb, _ = tri_case(500e3, [0] * 6, duty=0.45)
+    assert spike(t, tri, phb, VDD, "top") < 0.1
+    assert spike(t, tri, phb, VDD, "bottom") < 0.1
+
+
+def test_spike_turns_at_the_record_ends_are_left_out():
+    t, tri, phb, _ = tri_case(500e3, [0.1, 0, 0, 0, 0, 0.1])
+    assert spike(t, tri, phb, VDD, "top") < 0.1
+    assert spike(t, tri, phb, VDD, "bottom") < 0.1
+
+
+def test_spike_no_whole_turn_raises():
+    t, tri, phb, _ = tri_case(500e3, [0, 0])
+    with pytest.raises(MeasureError):
+        spike(t, tri, phb, VDD, "top")
+    with pytest.raises(MeasureError):
+        spike(t, tri, phb, VDD, "middle")
+
+
+# ---- startup, runts, steps ---------------------------------------------------------------------------
+
+def test_startup_known_answers():
+    for khz, us in ((500, 11.925), (250, 19.53)):
+        t, en, clk = read_wave(os.path.join(CASES, "startup", f"startup{khz}.dat"), ["time", "v(en)", "v(clk)"])
+        assert startup_us(t, en, clk, VDD) == pytest.approx(us, abs=0.001)
+
+
+def test_startup_no_enable_too_few_or_unsettled_raises():
+    t, clk = clock_wave([2e-6] * 8, 0.5, t_first=1.5e-6)
+    en = np.where(t > 1e-6, VDD, 0.0)
+    # EN crosses at 1.025 us (between samples 1.00 and 1.05 us); the first cycle, 1.5 to 3.5 us, is settled
+    assert startup_us(t, en, clk, VDD) == pytest.approx(2.475, abs=0.001)
+    with pytest.raises(MeasureError):
+        startup_us(t, np.zeros_like(t), clk, VDD)
+    t, clk = clock_wave([2e-6] * 4, 0.5, t_first=1.5e-6)
+    with pytest.raises(MeasureError):
+        startup_us(t, np.where(t > 1e-6, VDD, 0.0), clk, VDD)
+    t, clk = clock_wave([3e-6, 2.8e-6, 2.6e-6, 2.4e-6, 2.2e-6, 2.0e-6], 0.5, t_first=1.5e-6)
+    with pytest.raises(MeasureError):
+        startup_us(t, np.where(t > 1e-6, VDD, 0.0), clk, VDD)
+
+
+def test_runts_counts_short_high_and_low_pulses():
+    pts = [(0, VDD), (0.1e-6, VDD), (0.102e-6, 0),          # partial high before the first edge: not counted
+           (1.0e-6, 0), (1.002e-6, VDD), (1.15e-6, VDD), (1.152e-6, 0),   # 150 ns high
+           (1.45e-6, 0), (1.452e-6, VDD), (3.0e-6, VDD), (3.002e-6, 0),   # 300 ns low, then normal
+           (4.0e-6, 0), (4.002e-6, VDD)]
+    t, clk = sampled(4.5e-6, mc.pwl(pts))
+    assert runts(t, clk, VDD, 0.4e-6) == 2
+    assert runts(t, clk, VDD, 0.2e-6) == 1
+    assert runts(t, clk, VDD, 0.1e-6) == 0
+
+
+def mid_ramp(d, fac):
+    slope = (mc.VH - mc.VL) / 1e-6
+    tri, turns = mc.walk(8e-6, mc.VL, True, slope, events=[(3.5e-6, d, fac)])
+    t, v, phb = sampled(turns[-1][0], tri, mc.square(turns, 0.0, VDD, 1e-9), dt=20e-9)
+    return t, v, phb, turns
+
+
+@pytest.mark.parametrize("d", [0.012, -0.012])
+def test_step_mid_ramp_reads_its_size(d):
+    t, tri, phb, _ = mid_ramp(d, 1.0)
+    assert step_mv(t, tri, phb, VDD, 3.5e-6) == pytest.approx(12, abs=0.05)
+
+
+def test_step_slope_change_alone_reads_zero():
+    t, tri, phb, _ = mid_ramp(0.0, 1.05)
+    assert step_mv(t, tri, phb, VDD, 3.5e-6) < 0.05
+
+
+def test_step_near_a_turn_uses_the_turn_deviation():
+    t, tri, phb, turns = tri_case(500e3, [0, 0, 0.009, 0, 0, 0])
+    assert step_mv(t, tri, phb, VDD, turns[2][0] - 0.2e-6) == pytest.approx(9, abs=0.1)
+    with pytest.raises(MeasureError):
+        step_mv(t, tri, phb, VDD, t[-1] - 0.1e-6)
+
+
+def test_mode_range_step_is_found_at_the_next_turn():
+    t, tri, phb = read_wave(os.path.join(CASES, "mode", "mode.dat"), ["time", "v(tri)", "v(phb)|v(xdut.phb)"])
+    te = 4.9e-6
+    assert step_mv(t, tri, phb, VDD, te) < 0.05
+    assert event_mv(t, tri, phb, VDD, te) == pytest.approx(20, abs=0.1)
+
+
+# ---- trim --------------------------------------------------------------------------------------------
+
+def test_trim_solve_rising_and_falling_f():
+    assert trim_solve(8, 480e3, 23, 560e3, 500e3) == (12, False)    # 11.97
+    assert trim_solve(8, 560e3, 23, 480e3, 500e3) == (19, False)    # 19.03
+    assert trim_solve(23, 560e3, 8, 480e3, 500e3) == (12, False)    # order of the two runs
+
+
+def test_trim_solve_clamps_and_rounds_half_up():
+    assert trim_solve(8, 400e3, 23, 420e3, 500e3) == (31, True)
+    assert trim_solve(8, 600e3, 23, 620e3, 500e3) == (0, True)
+    assert trim_solve(0, 1.0, 1, math.exp(2), math.exp(1)) == (1, False)   # 0.5 goes up
+    with pytest.raises(MeasureError):
+        trim_solve(8, 500e3, 23, 500e3, 500e3)
+
+
+def test_pick_best_least_error_ties_low_both_orders():
+    runs = [(11, 497e3), (12, 501e3), (13, 505e3)]
+    assert pick_best(runs, 500e3) == (12, pytest.approx(0.2))
+    assert pick_best(runs[::-1], 500e3) == (12, pytest.approx(0.2))
+    assert pick_best([(12, 505e3), (11, 495e3)], 500e3) == (11, pytest.approx(-1.0))
+    assert pick_best([(11, 495e3), (12, 505e3)], 500e3) == (11, pytest.approx(-1.0))
+    with pytest.raises(MeasureError):
+        pick_best([], 500e3)
+
+
+def test_trim_deck_codes_and_range():
+    sys.path.insert(0, PY)
+    import trim
+    d8 = trim.deck(500, 8, "H", "N")
+    assert ".param rng=1 tb4=0 tb3=1 tb2=0 tb1=0 tb0=0" in d8
+    assert ".param rng=0 tb4=1 tb3=0 tb2=1 tb1=1 tb0=1" in trim.deck(250, 23, "H", "N")
+    assert ".include H\n.include N\n" in d8 and "spice/aldtri.spice" in d8 and "top_drive.inc" in d8
+
+
+def trim_root(tmp_path):
+    """A project root holding the stand-in top of tests/cases/trim_fake and the real top_drive.inc."""
+    root = tmp_path / "root"
+    shutil.copytree(os.path.join(CASES, "trim_fake", "spice"), root / "spice")
+    (root / "benches" / "py").mkdir(parents=True)
+    shutil.copy(os.path.join(PY, "top_drive.inc"), root / "benches" / "py")
+    (root / "run").mkdir()
+    return root
+
+
+def run_trim(root, netlist):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    env.update(SIGNOFF_DIR=str(root / "run"), SIGNOFF_VDD="3.3",
+               SIGNOFF_HEADER=os.path.join(CASES, "trim_fake", "header.spice"), SIGNOFF_NETLIST=netlist)
+    p = subprocess.run([sys.executable, os.path.join(PY, "trim.py")], cwd=root, env=env,
+                       capture_output=True, text=True)
+    figs = dict((ln.split(" = ")[0], float(ln.split(" = ")[1])) for ln in p.stdout.splitlines() if " = " in ln)
+    return p.returncode, figs, p.stdout + p.stderr
+
+
+def test_trim_search_on_a_stand_in_clock(tmp_path):
+    rc, figs, out = run_trim(trim_root(tmp_path), os.path.join(CASES, "trim_fake", "cells.spice"))
+    assert rc == 0, out
+    assert figs["code500"] == 19 and figs["code250"] == 13 and figs["clamped"] == 0
+    assert figs["f500_err_pct"] == pytest.approx(-0.198, abs=0.02)
+    assert figs["f250_err_pct"] == pytest.approx(-0.570, abs=0.02)
+
+
+def test_trim_failed_run_exits_nonzero(tmp_path):
+    rc, figs, out = run_trim(trim_root(tmp_path), str(tmp_path / "missing.spice"))
+    assert rc != 0 and "error" in out and not figs
+
+
+# ---- post scripts ------------------------------------------------------------------------------------
+
+KNOWN = {
+    "post_osc.py": ("osc", {"f500_khz": 502, "f250_khz": 250.5, "duty500_pct": 47.0, "duty250_pct": 52.5,
+                            "pp500_err_pct": 0.5, "pp250_err_pct": -1.5, "clk_swing_pct": 93.9394,
+                            "ratio_err_pct": 0.1996}),
+    "post_spike.py": ("spike", {"top500_mv": 28, "bottom500_mv": 3, "top250_mv": 6, "bottom250_mv": 12}),
+    "post_startup.py": ("startup", {"t500_us": 11.925, "t250_us": 19.53}),
+    "post_mode.py": ("mode", {"runts": 1, "step_range_mv": 20, "step_trim_mv": 4}),
+}
+
+
+@pytest.mark.parametrize("script", sorted(KNOWN))
+def test_post_known_answers(script, tmp_path):
+    case, want = KNOWN[script]
+    rc, figs, out = run_cli(script, env={"SIGNOFF_DIR": str(case_dir(case, tmp_path)), "SIGNOFF_VDD": "3.3"})
+    assert rc == 0, out
+    assert set(figs) == set(want)
+    for n, v in want.items():
+        assert figs[n] == pytest.approx(v, abs=0.01), n
+
+
+@pytest.mark.parametrize("script", sorted(KNOWN))
+def test_post_missing_inputs_exit_nonzero(script, tmp_path):
+    rc, figs, out = run_cli(script, str(tmp_path), "--vdd", "3.3")
+    assert rc != 0 and not figs and "error" in out
+    rc, figs, out = run_cli(script, os.path.join(CASES, KNOWN[script][0]))   # no VDD
+    assert rc != 0 and not figs
+
+
+@pytest.mark.parametrize("script", sorted(KNOWN))
+def test_post_garbled_file_exits_nonzero(script, tmp_path):
+    d = case_dir(KNOWN[script][0], tmp_path)
+    last = sorted(p for p in d.iterdir() if p.suffix == ".dat")[-1]
+    text = last.read_text()
+    last.write_text(text[: len(text) // 2])       # cut mid-row, as a run killed while writing
+    rc, figs, out = run_cli(script, str(d), "--vdd", "3.3")
+    assert rc != 0 and not figs, out
+
+
+def test_post_mode_event_times_from_arguments_and_missing(tmp_path):
+    d = case_dir("mode", tmp_path)
+    (d / "run.log").write_text("no events echoed\n")
+    rc, figs, out = run_cli("post_mode.py", str(d), "--vdd", "3.3")
+    assert rc != 0 and not figs
+    rc, figs, out = run_cli("post_mode.py", str(d), "--vdd", "3.3", "--te-range", "4.9e-6",
+                            "--te-trim", "14.5e-6")
+    assert rc == 0, out
+    assert figs["step_trim_mv"] == pytest.approx(4, abs=0.01) and figs["step_range_mv"] == pytest.approx(20, abs=0.01)

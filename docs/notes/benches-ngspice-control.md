@@ -1,0 +1,15 @@
+# benches: three ngspice control-language traps met while writing the decks
+
+These are bench failures, not circuit ones; each made a run give no figure, never a wrong one.
+
+1. `let code = code*(code > 0)` in a .control block: ngspice reads `>` as output redirection, wrote a file
+   named `0)*(code` and left the code unclamped (spike and startup decks, first tt run). Fix: clamp with
+   `if code > 31 ... end` blocks, as osc.sp does.
+2. After `reset` and a new `tran`, vectors made with `let` in the previous plot are out of scope
+   (`vmid`, the code): the measures of the second run failed (osc, first tt run). Fix: compute `vmid` after
+   every `tran`, and carry values across runs in shell variables (`set c500 = "$&code"`).
+3. `reset` restores the netlist's `.temp`: an `option temp` given before it is lost. Seen in a scratch deck
+   of a rppd and a PSP device: after `reset` the analysis ran at the netlist's 105 C. Fix (drift.sp):
+   `alterparam`, then `reset`, then `option temp`; the same scratch deck then ran at -40 C and the rppd and
+   MOS currents moved as their temperature laws say. The grid point's supply is read from the source
+   (`@vdd[dc]`), since a transient started only to read it stopped with 'timestep too small'.

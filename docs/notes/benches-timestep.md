@@ -1,0 +1,20 @@
+# benches: 'timestep too small' at the ladder's tap th0
+
+**What failed.** In the first whole `signoff run` (options reltol=1e-4, method=gear), two of about 70
+whole-circuit transients stopped with 'Timestep too small ... trouble with node xdut.xlad.th0': drift at
+slow_cold, -40 C, 2.7 V (250 kHz grid run, at 15.6 us) and trim at fast_hot (250 kHz, code 23, at 5.6 us).
+With reltol=5e-5 the second whole run stopped the same way, at the same node, in four other runs (drift at
+tt and fast_hot at -40 C, the osc mismatch sample 4, mode at slow_cold). A row with a run that gives no
+figure fails.
+
+**Cause.** Found in part. Every stop names th0, the ladder's 250 kHz upper tap: a long rppd, a 6 um rppd
+of about 800 Ohm and a 20 fF wire load. Each kit rppd (r3_cmc) has a thermal node held to ground only by
+the model's gth0 = 1e-12 S, and the stab bench's operating point warned of a singular matrix at the R5
+string's node rf4, between two rppd; so nodes next to rppd are badly conditioned, and the step control
+gave up at th0. Which tolerance a run survives changes from run to run, as the solver's path does.
+
+**Fix.** rshunt=1e12 in [spice] options: a 1e12 Ohm path from every node to ground (3.3 pA at 3.3 V,
+against 10 uA ramp currents). The saved decks of the failing runs were run again outside signoff with it:
+mode at slow_cold (also ran through with trtol=1, or without the wire loads on th0 and th1, or with a
+narrower RH; it stopped again unchanged), the osc mismatch sample 4, and drift at tt and fast_hot at -40 C
+all ran through. The solver tolerance changed, not the circuit; a run that still fails fails its rows.
