@@ -41,12 +41,14 @@ level where its current next enters TRI: DP = VDD/4, DN = 3 VDD/4 (design review
 
 ## Results
 
-From `signoff run signoff/aldtri.toml` as `.ci/run` runs it on a clean clone (this table: the run of the
-commit that adds it), every figure from the **schematic** (no layout is drawn yet). Worst over the corners
+From `signoff run signoff/aldtri.toml` as `.ci/run` ran it on a clean clone of commit a5578fc (the commit
+after it changes only documents), every figure from the **schematic** (no layout is drawn yet). Worst over the corners
 tt, slow_cold and fast_hot (duty also over 20 fixed-seed mismatch samples at tt; drift over its supply and
 temperature grid). A 'missed' or 'not measured' row is on signoff/pending with its reason. At 3.3 V and
 27 C the trim search chose codes 16 (tt), 29 (slow_cold) and 2 (fast_hot) in both ranges. Figures of the
-block benches and of the crossings (make blocks, make crossings) are in their run logs, not here.
+block benches and of the crossings (make blocks, make crossings) are in their run logs, not here. That CI
+run took 1179 s of wall time on 8 cores (F7: under 30 minutes) and ended SIGNOFF OPEN: everything that
+failed is on signoff/pending.
 
 | row | figure | limit | worst | where | least .. greatest | status |
 |---|---|---|---|---|---|---|
@@ -65,8 +67,8 @@ block benches and of the crossings (make blocks, make crossings) are in their ru
 | spike_250_top | spike.top250_mv | at most 15 | 2.9096 mV | slow_cold | 0.96455 .. 2.9096 | met on the schematic |
 | spike_250_bottom | spike.bottom250_mv | at most 15 | 3.2528 mV | fast_hot | 0.7951 .. 3.2528 | met on the schematic |
 | supply_current | osc.idd500_ua | at most 200 | 119.02 uA | tt | 119.02 .. 119.02 | met on the schematic |
-| startup_500 | startup.t500_us | at most 20 |  |  |  | not measured |
-| startup_250 | startup.t250_us | at most 20 |  |  |  | not measured |
+| startup_500 | startup.t500_us | at most 20 | 4.0686 us | slow_cold | 3.7043 .. 4.0686 | met on the schematic |
+| startup_250 | startup.t250_us | at most 20 | 7.5458 us | slow_cold | 7.1981 .. 7.5458 | met on the schematic |
 | pm_v2i | stab.pm_v2i_deg | at least 60 | 69.278 deg | fast_hot | 69.278 .. 74.215 | met on the schematic |
 | pm_follower_n | stab.pm_fn_deg | at least 60 | 78.553 deg | fast_hot | 78.553 .. 81.362 | met on the schematic |
 | pm_follower_p | stab.pm_fp_deg | at least 60 | 86.147 deg | fast_hot | 86.147 .. 86.816 | met on the schematic |
@@ -77,7 +79,7 @@ block benches and of the crossings (make blocks, make crossings) are in their ru
 | clock_swing | osc.clk_swing_pct | at least 95 | 100.87 % | fast_hot | 100.87 .. 101.49 | met on the schematic |
 | drift_500_stretch | drift.drift500_pct | at most 2 | 2.3741 % | slow_cold temp=105 vdd=2.7 | 0.13192 .. 2.3741 | missed on the schematic (stretch) |
 | drift_250_stretch | drift.drift250_pct | at most 2 | 1.927 % | slow_cold temp=105 vdd=2.7 | 0.032605 .. 1.927 | met on the schematic (stretch) |
-| range_ratio | osc.ratio_err_pct | at least -0.5, at most 0.5 | -0.23063 % | fast_hot | -0.23063 .. -0.043113 | met on the schematic (stretch) |
+| range_ratio | osc.ratio_err_pct | at least -0.5, at most 0.5 | -0.23065 % | fast_hot | -0.23065 .. -0.043134 | met on the schematic (stretch) |
 | model_500 | model.f500_err_pct | at least -1, at most 1 |  |  |  | not measured |
 | model_250 | model.f250_err_pct | at least -1, at most 1 |  |  |  | not measured |
 | thd | model.thd_db | at most -80 |  |  |  | not measured (stretch) |

@@ -6,6 +6,7 @@ circuit at tt (schematic) printed ratio_err_pct = +1.51 (f500 503.4 kHz, f250 24
 **Cause.** The bank was sized as C0 plus one unit for the fixed TRI parasitic and the delay term; the real
 extra is about half a unit of that size (0.17 pF), and 15 um units cannot express it.
 
-**Fix.** Units of 10 x 10 um (0.152 pF): C0 = 38 units, CB = 40 units, the two extra units standing for the
-0.2 pF load, the switch and gate parasitics and the delay term (F4). Expected from the first run's numbers:
-+0.3%; the figure after the change is in the README's table (osc, tt).
+**Fix.** Units of 10 x 10 um (0.152 pF), one array with C0. First C0 = 38 and CB = 40 units: the osc run at tt
+read +1.19% (an estimate from the first run's figures had said +0.3%; it took the wrong base). Then
+CB = 39 units, one unit over C0 for the load, the switch and gate parasitics and the delay term (F4): the
+whole runs read -0.05% at tt and -0.23% at worst (fast_hot), README table.
