@@ -50,6 +50,11 @@ block benches and of the crossings (make blocks, make crossings) are in their ru
 run took 1179 s of wall time on 8 cores (F7: under 30 minutes) and ended SIGNOFF OPEN: everything that
 failed is on signoff/pending.
 
+![TRI and CLK at tt](docs/plots/osc_tt.png)
+![the turning points at tt](docs/plots/spike_tt.png)
+
+(Both plots: osc and spike benches at tt, schematic, drawn by docs/plots/plot_osc.py.)
+
 | row | figure | limit | worst | where | least .. greatest | status |
 |---|---|---|---|---|---|---|
 | trim_500 | trim.f500_err_pct | at least -1, at most 1 | -0.6792 % | slow_cold temp=27 vdd=3.3 | -0.6792 .. 0.0163 | met on the schematic |

@@ -5,6 +5,9 @@ Every figure of this IP is in the README's table, with the run that made it; all
 (xschem netlists with the kit's junction areas and 20 fF of estimated wire on every net), none yet from an
 extracted layout.
 
+Main curves: docs/plots/osc_tt.png (TRI and CLK in both ranges) and docs/plots/spike_tt.png (the turning
+points), from the osc and spike benches at tt (schematic), drawn by docs/plots/plot_osc.py.
+
 ## Pins (spice/aldtri.spice)
 
 | pin | dir | level | function |
