@@ -41,8 +41,8 @@ level where its current next enters TRI: DP = VDD/4, DN = 3 VDD/4 (design review
 
 ## Results
 
-From `signoff run signoff/aldtri.toml` as `.ci/run` ran it on a clean clone of commit a5578fc (the commit
-after it changes only documents), every figure from the **schematic** (no layout is drawn yet). Worst over the corners
+From `signoff run signoff/aldtri.toml` as `.ci/run` ran it on a clean clone of commit a5578fc (the commits
+after it change only documents), every figure from the **schematic** (no layout is drawn yet). Worst over the corners
 tt, slow_cold and fast_hot (duty also over 20 fixed-seed mismatch samples at tt; drift over its supply and
 temperature grid). A 'missed' or 'not measured' row is on signoff/pending with its reason. At 3.3 V and
 27 C the trim search chose codes 16 (tt), 29 (slow_cold) and 2 (fast_hot) in both ranges. Figures of the
@@ -134,5 +134,6 @@ failed is on the pending list, `signoff/pending`, which `.ci/run` prints.
   benches run while designing); `benches/py/`: the measurement code, the post scripts and the trim search.
 - `signoff/`: the configuration, the locked limits, the pending list; `tests/`: tests of the measurement code
   (`tests/cases/`: inputs the project writes), planted faults (`tests/faults/`).
+- `docs/datasheet.md`: pins, conditions, trim procedure and the main curves (`docs/plots/`).
 - `docs/review.md`: the design review's findings F1-F7 and what shows each; `doc/design_review.rst`: the
   cases of the second review; `docs/notes/`: each design failure met, with its cause and fix.
