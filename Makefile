@@ -36,7 +36,7 @@ signoff: netlist
 test: netlist unit signoff
 
 osc: netlist
-	signoff sim signoff/aldtri.toml osc --corner tt
+	signoff sim signoff/aldtri.toml osc --corner tt --samples 0
 
 # block benches at every corner of benches/blocks/blocks.toml, crossings included (outside CI)
 BLOCK_BENCHES := ladder follower v2i comp latch
