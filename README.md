@@ -41,14 +41,14 @@ level where its current next enters TRI: DP = VDD/4, DN = 3 VDD/4 (design review
 
 ## Results
 
-From `signoff run signoff/aldtri.toml` as `.ci/run` ran it on a clean clone of commit a5578fc (the commits
-after it change only documents), every figure from the **schematic** (no layout is drawn yet). Worst over the corners
+From `signoff run signoff/aldtri.toml` as `.ci/run` ran it on clean clones of commits a5578fc and c8c6775
+(the same table from both; the commits between change only documents and the Makefile's osc target), every figure from the **schematic** (no layout is drawn yet). Worst over the corners
 tt, slow_cold and fast_hot (duty also over 20 fixed-seed mismatch samples at tt; drift over its supply and
 temperature grid). A 'missed' or 'not measured' row is on signoff/pending with its reason. At 3.3 V and
 27 C the trim search chose codes 16 (tt), 29 (slow_cold) and 2 (fast_hot) in both ranges. Figures of the
-block benches and of the crossings (make blocks, make crossings) are in their run logs, not here. That CI
-run took 1179 s of wall time on 8 cores (F7: under 30 minutes) and ended SIGNOFF OPEN: everything that
-failed is on signoff/pending.
+block benches and of the crossings (make blocks, make crossings) are in their run logs, not here. The two CI
+runs took 1179 s and 1346 s of wall time on 8 cores (F7: under 30 minutes) and ended SIGNOFF OPEN:
+everything that failed is on signoff/pending.
 
 ![TRI and CLK at tt](docs/plots/osc_tt.png)
 ![the turning points at tt](docs/plots/spike_tt.png)

@@ -12,6 +12,6 @@ loads), from the runs named; the table in README.md holds the last whole run.
 | F4 | the bank equalled C0, not C0 plus the parasitic and delay term | core: C0 = 38 and CB = 40 units of one 10 x 10 um cmim array; the two extra units stand for the load, parasitics and the delay term. `osc` prints ratio_err_pct (stretch row range_ratio); the trim finds each range's code separately | ratio -0.23% worst (stretch row met); docs/notes/core-range-ratio.md |
 | F5 | a range change landed late and stepped the triangle | latch: RANGE_Q is taken from RANGE at each rising PH (start of the charge phase); core: the bank switches break-before-make (cross-coupled NOR) and the bank is held at VL while off. `mode` prints runts and the TRI step for a range change and a trim change mid-ramp, with EN toggled mid-cycle (project rows mode_*) | trim step 3.2 mV met; range step 17.1 mV at fast_hot and EN runts missed, both pending (docs/notes/core-range-step.md, mode-en-runt.md) |
 | F6 | the logic's only clock was the oscillator it controls | not built yet: the register block on the host's clock, its bench and the level shifters (signoff/pending: control-logic, level-shifters) | open |
-| F7 | the benches implied about 150 whole-circuit transients | drift runs one grid point a deck with its reference in the same deck; frequency runs settle and measure 4 periods; the trim is a two-code solve with a check of the neighbours. `.ci/run` prints CI's wall time | 1179 s on 8 cores in the CI run of the README |
+| F7 | the benches implied about 150 whole-circuit transients | drift runs one grid point a deck with its reference in the same deck; frequency runs settle and measure 4 periods; the trim is a two-code solve with a check of the neighbours. `.ci/run` prints CI's wall time | 1179 s and 1346 s on 8 cores in the two CI runs of the README |
 
 The second review's cases (issue 4) are in doc/design_review.rst.
