@@ -44,10 +44,10 @@ def osc_plot():
 
 def spike_plot():
     t, tri, phb = read_wave(os.path.join(SPIKE, "spike500.dat"), ["time", "v(tri)", "v(xdut.phb)"])
-    c, _ = _phb_turns(t, phb, VDD)
+    c, top = _phb_turns(t, phb, VDD)
     fig, axs = plt.subplots(1, 2, figsize=(6.4, 2.6))
-    for ax, k, title in ((axs[0], 2, "top turn"), (axs[1], 3, "bottom turn")):
-        tx = c[k] if (tri[t >= c[k]][0] > VDD / 2) == (title == "top turn") else c[k + 1]
+    for ax, is_top, title in ((axs[0], True, "top turn"), (axs[1], False, "bottom turn")):
+        tx = c[1:][top[1:] == is_top][0]      # the first whole turn of that kind
         m = abs(t - tx) <= 60e-9
         ax.plot((t[m] - tx) * 1e9, tri[m], lw=1.0)
         ax.axvline(0, lw=0.5, ls=":", color="k")

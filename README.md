@@ -20,7 +20,7 @@ are not built yet; `signoff/pending` lists them with every unmet row.
       │ MNF follower: GATE → FB; R5 string FB → VSS, 32 taps, geometric 1.42% steps      │         ││
       │ Iref = VM/R5 = VDD/(2 R5) → LV-cascode mirrors → I_up, I_dn, bias currents       │         ││
       │ steered pairs: P main/aux, N main/aux (PHB, PH); dumps DP, DN (rppd, R5/2)        │         ││
-      │ timing capacitor C0 (38 units) + range bank CB (40 units), bank held at VL       │         ││
+      │ timing capacitor C0 (38 units) + range bank CB (39 units), bank held at VL       │         ││
       └─────────── TRI ───────────────────────────────────────────────────────────────────┘         ││
                     ├──[comp_n: TRI > VH]── S ──┐                                                  ││
                     └──[comp_p: TRI < VL]── R ──┴─[latch: RS, range flop, drivers]─ CLK CLKB PH PHB RANGE_Q
