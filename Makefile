@@ -5,7 +5,7 @@
 #   make blocks   the block benches at every corner and crossing (outside CI)
 #   make crossings  the whole circuit at the crossings (outside CI)
 
-CELLS   := ladder follower_n follower_p ota_miller core comp_n comp_p latch
+CELLS   := ladder follower_n follower_p ota_miller trim_dec core comp_n comp_p latch
 NETDIR  := build/netlist
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON  ?= python3

@@ -11,7 +11,9 @@ xfn   VDD VSS VH0 VH IBFN follower_n
 xfp   VDD VSS VL0 VL IBFP follower_p
 * V-to-I: the OTA holds FB at VM, so Iref = VM/R5 = VDD/(2 R5)
 xota  VDD VSS EN VM FB GATE ota_miller
-xcore VDD VSS EN GATE FB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE_Q PH PHB VL TRI IBFN IBFP IBCN IBCP core
+* trim predecode, one-hot A (TRIM4:3) and B (TRIM2:0) to the tap switches in the core
+xdec  VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A0 A1 A2 A3 B0 B1 B2 B3 B4 B5 B6 B7 trim_dec
+xcore VDD VSS EN GATE FB A0 A1 A2 A3 B0 B1 B2 B3 B4 B5 B6 B7 RANGE_Q PH PHB VL TRI IBFN IBFP IBCN IBCP core
 * comparators: S when TRI > VH, R when TRI < VL
 xcn   VDD VSS TRI VH S IBCN comp_n
 xcp   VDD VSS VL TRI R IBCP comp_p
@@ -34,4 +36,16 @@ Cw_R R VSS 20f
 Cw_PH PH VSS 20f
 Cw_PHB PHB VSS 20f
 Cw_RANGE_Q RANGE_Q VSS 20f
+Cw_A0 A0 VSS 20f
+Cw_A1 A1 VSS 20f
+Cw_A2 A2 VSS 20f
+Cw_A3 A3 VSS 20f
+Cw_B0 B0 VSS 20f
+Cw_B1 B1 VSS 20f
+Cw_B2 B2 VSS 20f
+Cw_B3 B3 VSS 20f
+Cw_B4 B4 VSS 20f
+Cw_B5 B5 VSS 20f
+Cw_B6 B6 VSS 20f
+Cw_B7 B7 VSS 20f
 .ends aldtri
