@@ -6,7 +6,7 @@
 * f: 4 whole CLK periods after settling (8 us at 500 kHz, 10 us at 250 kHz), by meas.
 .include $ROOT/spice/aldtri.spice
 .param rng=1 tb4=1 tb3=0 tb2=0 tb1=0 tb0=0 en_on=100n
-.include $ROOT/benches/py/top_drive.inc
+.include $ROOT/benches/top_drive.inc
 .save v(clk) v(vdd)
 .control
 set num_threads=1

@@ -27,7 +27,7 @@ VT1 t1_s 0 PWL(0 0 20.7u 0 20.705u {vdd})
 RT1 t1_s trim1 1k
 VT0 t0_s 0 PWL(0 0 20.7u 0 20.705u {vdd})
 RT0 t0_s trim0 1k
-* loads as in benches/py/top_drive.inc
+* loads as in benches/top_drive.inc
 CTRI tri 0 0.2p
 XNCLK clk_n clk 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 XPCLK clk_n clk vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 m=1

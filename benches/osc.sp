@@ -1,5 +1,5 @@
 * osc: the whole circuit, both ranges: mid-scale code 16 for the function rows, then the corner's own code
-* Drive and loads from benches/py/top_drive.inc: pins through 1 kOhm with 5 ns edges, TRI 0.2 pF, CLK and
+* Drive and loads from benches/top_drive.inc: pins through 1 kOhm with 5 ns edges, TRI 0.2 pF, CLK and
 * CLKB each an hv inverter and 50 fF. EN rises at 100 ns; each run starts from rest (uic) and settles.
 * Per range: a run at code 16 gives f (oscNNN.dat; the function rows and ratio_err_pct, one code); the code
 * this corner ships with follows (benches/pretrim.ctl), and a run at that code gives duty, peak-to-peak and
@@ -7,7 +7,7 @@
 * or VL to the next PHB crossing of VDD/2, mean of two turns). post_osc.py reads the four files.
 .include $ROOT/spice/aldtri.spice
 .param rng=1 tb4=1 tb3=0 tb2=0 tb1=0 tb0=0 en_on=100n
-.include $ROOT/benches/py/top_drive.inc
+.include $ROOT/benches/top_drive.inc
 .save v(tri) v(clk) v(clkb) v(xdut.phb) v(xdut.vh) v(xdut.vl) i(vdd) v(vdd)
 .control
 set num_threads=1

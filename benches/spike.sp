@@ -9,7 +9,7 @@
 * DN - VH at the top turn, DP - VL at the bottom turn (F1).
 .include $ROOT/spice/aldtri.spice
 .param rng=1 tb4=1 tb3=0 tb2=0 tb1=0 tb0=0 en_on=100n
-.include $ROOT/benches/py/top_drive.inc
+.include $ROOT/benches/top_drive.inc
 .save v(tri) v(clk) v(xdut.phb) v(xdut.vh) v(xdut.vl) v(vdd) v(xdut.xcore.dn) v(xdut.xcore.dp)
 + @n.xdut.xcore.xmpuc.nsg13_hv_pmos[vds] @n.xdut.xcore.xmpuc.nsg13_hv_pmos[vdss]
 + @n.xdut.xcore.xmpu.nsg13_hv_pmos[vds] @n.xdut.xcore.xmpu.nsg13_hv_pmos[vdss]

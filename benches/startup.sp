@@ -5,7 +5,7 @@
 * the record's last 4 periods.
 .include $ROOT/spice/aldtri.spice
 .param rng=1 tb4=1 tb3=0 tb2=0 tb1=0 tb0=0 en_on=2u
-.include $ROOT/benches/py/top_drive.inc
+.include $ROOT/benches/top_drive.inc
 .save v(en) v(clk) v(vdd)
 .control
 set num_threads=1

@@ -2,7 +2,7 @@ Second review of the plan: cases and how each stands
 =====================================================
 
 Three cases from a second reading of the plan and the specification. Each is stated briefly; the project's
-review table for the first review is docs/review.md.
+review table for the first review is doc/review.md.
 
 1. The spike measurement halved a switch-charge step
 ----------------------------------------------------

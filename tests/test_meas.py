@@ -1,4 +1,4 @@
-"""Tests of the project's own measurements (benches/py): known answers tight enough to catch a factor
+"""Tests of the project's own measurements (benches/meas): known answers tight enough to catch a factor
 of 2, a swapped edge or a sign; a worst picked from unequal values in both orders; missing and garbled
 inputs, which must raise or exit non-zero. Waveform files: tests/cases/make_cases.py."""
 import math
@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PY = os.path.join(ROOT, "benches", "py")
+PY = os.path.join(ROOT, "benches", "meas")
 CASES = os.path.join(ROOT, "tests", "cases")
 sys.path[:0] = [PY, CASES]
 
@@ -311,8 +311,8 @@ def trim_root(tmp_path):
     """A project root holding the stand-in top of tests/cases/trim_fake and the real top_drive.inc."""
     root = tmp_path / "root"
     shutil.copytree(os.path.join(CASES, "trim_fake", "spice"), root / "spice")
-    (root / "benches" / "py").mkdir(parents=True)
-    shutil.copy(os.path.join(PY, "top_drive.inc"), root / "benches" / "py")
+    (root / "benches").mkdir(parents=True)
+    shutil.copy(os.path.join(ROOT, "benches", "top_drive.inc"), root / "benches")
     (root / "run").mkdir()
     return root
 

@@ -1,5 +1,5 @@
 * Test input of tests/test_meas.py, not a circuit: an ideal clock in place of the aldtri top, so that
-* benches/py/trim.py's code search runs without the circuit. Its frequency follows the deck's trim
+* benches/meas/trim.py's code search runs without the circuit. Its frequency follows the deck's trim
 * parameters: f = nominal x 0.95 (500 kHz) or x 1.03 (250 kHz) x 1.0142^(code - 15.5); the search
 * then picks code 19 (-0.19%) and code 13 (-0.57%).
 .param fake_code={16*tb4+8*tb3+4*tb2+2*tb1+tb0}

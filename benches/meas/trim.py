@@ -9,12 +9,12 @@ For each range (RANGE = 1: 500 kHz, RANGE = 0: 250 kHz):
   3. run the chosen code and both neighbours (codes already run are not run again) and keep the code
      with the least error (aldtri_meas.pick_best, ties to the lower code).
 Prints f500_err_pct f250_err_pct code500 code250, and clamped = 1 if either solve fell outside 0..31.
-Each run is a deck DIR/trim_RANGE_cCODE.sp (header, cells, spice/aldtri.spice, benches/py/top_drive.inc)
+Each run is a deck DIR/trim_RANGE_cCODE.sp (header, cells, spice/aldtri.spice, benches/top_drive.inc)
 run by 'ngspice -b' on one thread, two at a time at most; it writes DIR/trim_RANGE_cCODE.dat (wrdata:
 time, v(clk)) and DIR/trim_RANGE_cCODE.log. Exits 1, printing why, if a run or a figure fails.
 
-    python3 benches/py/trim.py                     the search (signoff's command)
-    python3 benches/py/trim.py --deck 500 8        print the deck of one run, and run nothing
+    python3 benches/meas/trim.py                     the search (signoff's command)
+    python3 benches/meas/trim.py --deck 500 8        print the deck of one run, and run nothing
 """
 import os
 import subprocess
@@ -36,7 +36,7 @@ DECK = """* aldtri trim run: {khz} kHz range (RANGE = {rng}), trim code {code}
 .include {netlist}
 .include {root}/spice/aldtri.spice
 .param rng={rng} tb4={b[4]} tb3={b[3]} tb2={b[2]} tb1={b[1]} tb0={b[0]} en_on={en_on:g}
-.include {root}/benches/py/top_drive.inc
+.include {root}/benches/top_drive.inc
 .save v(clk)
 .control
 set num_threads=1

@@ -2,7 +2,7 @@
 1% of the settled period, from startup500.dat and startup250.dat (wrdata columns time v(en) v(clk))
 in the run folder.
 
-    python3 benches/py/post_startup.py [DIR] [--vdd V]     (defaults: $SIGNOFF_DIR, $SIGNOFF_VDD)
+    python3 benches/meas/post_startup.py [DIR] [--vdd V]     (defaults: $SIGNOFF_DIR, $SIGNOFF_VDD)
 
 The settled period is the mean of the record's last 4 periods, which must agree within 1%, so the
 record must run well past start-up (aldtri_meas.startup_us). Exit 1, printing why, when a file, a

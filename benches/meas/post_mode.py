@@ -2,7 +2,7 @@
 trim change, from mode.dat (wrdata columns time v(tri) v(clk) v(phb), or v(xdut.phb)) in the run folder.
 EN toggled mid-cycle is judged by its runts alone: TRI returns to its reset level by design there.
 
-    python3 benches/py/post_mode.py [DIR] [--vdd V] [--te-range S --te-trim S]
+    python3 benches/meas/post_mode.py [DIR] [--vdd V] [--te-range S --te-trim S]
                                     [--min-half S]   (defaults: $SIGNOFF_DIR, $SIGNOFF_VDD)
 
 Event times, in seconds: the arguments, or else lines the deck echoes into its log, DIR/run.log,

@@ -3,7 +3,7 @@ range ratio. osc500.dat and osc250.dat (trim code 16) give f500_khz, f250_khz an
 osc500t.dat and osc250t.dat (the corner's own code) give duty, peak-to-peak and swing. Each is wrdata
 with columns time v(tri) v(clk) v(clkb), and any more, in the run folder.
 
-    python3 benches/py/post_osc.py [DIR] [--vdd V]     (defaults: $SIGNOFF_DIR, $SIGNOFF_VDD)
+    python3 benches/meas/post_osc.py [DIR] [--vdd V]     (defaults: $SIGNOFF_DIR, $SIGNOFF_VDD)
 
 Each range: the last 4 whole clock periods (rising edge to rising edge at VDD/2) give f and duty;
 over those periods the triangle's peak-to-peak against VDD/2 gives pp_err_pct, and CLK's and CLKB's

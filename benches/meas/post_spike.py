@@ -2,7 +2,7 @@
 and bottom turns, from spike500.dat and spike250.dat (wrdata columns time v(tri) v(phb), or v(xdut.phb)) in the run
 folder.
 
-    python3 benches/py/post_spike.py [DIR] [--vdd V]     (defaults: $SIGNOFF_DIR, $SIGNOFF_VDD)
+    python3 benches/meas/post_spike.py [DIR] [--vdd V]     (defaults: $SIGNOFF_DIR, $SIGNOFF_VDD)
 
 A turn is PHB crossing VDD/2, rising at the top and falling at the bottom; each figure is the worst
 over every turn of its kind with a PHB crossing on both sides (aldtri_meas.spike). Exit 1, printing

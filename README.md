@@ -50,10 +50,10 @@ block benches and of the crossings (make blocks, make crossings) are in their ru
 runs took 1179 s and 1346 s of wall time on 8 cores (F7: under 30 minutes) and ended SIGNOFF OPEN:
 everything that failed is on signoff/pending.
 
-![TRI and CLK at tt](docs/plots/osc_tt.png)
-![the turning points at tt](docs/plots/spike_tt.png)
+![TRI and CLK at tt](doc/plots/osc_tt.png)
+![the turning points at tt](doc/plots/spike_tt.png)
 
-(Both plots: osc and spike benches at tt, schematic, drawn by docs/plots/plot_osc.py.)
+(Both plots: osc and spike benches at tt, schematic, drawn by doc/plots/plot_osc.py.)
 
 | row | figure | limit | worst | where | least .. greatest | status |
 |---|---|---|---|---|---|---|
@@ -131,9 +131,9 @@ failed is on the pending list, `signoff/pending`, which `.ci/run` prints.
 ## Layout of the project
 
 - `xschem/`: leaf cells; `spice/`: the analog top; `benches/`: ngspice decks (`benches/blocks/` for block
-  benches run while designing); `benches/py/`: the measurement code, the post scripts and the trim search.
+  benches run while designing); `benches/meas/`: the measurement code, the post scripts and the trim search.
 - `signoff/`: the configuration, the locked limits, the pending list; `tests/`: tests of the measurement code
   (`tests/cases/`: inputs the project writes), planted faults (`tests/faults/`).
-- `docs/datasheet.md`: pins, conditions, trim procedure and the main curves (`docs/plots/`).
-- `docs/review.md`: the design review's findings F1-F7 and what shows each; `doc/design_review.rst`: the
-  cases of the second review; `docs/notes/`: each design failure met, with its cause and fix.
+- `doc/datasheet.md`: pins, conditions, trim procedure and the main curves (`doc/plots/`).
+- `doc/review.md`: the design review's findings F1-F7 and what shows each; `doc/design_review.rst`: the
+  cases of the second review; `doc/notes/`: each design failure met, with its cause and fix.

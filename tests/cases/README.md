@@ -7,5 +7,5 @@ Inputs the project writes for its own tests (tests/test_meas.py).
   signal with a known answer, written down beside its call in that script.
 - `wrdata_format.sp`: a small deck the tests run through ngspice, to parse wrdata's real output.
 - `trim_fake/`: a stand-in for the whole circuit (a clock whose frequency follows the trim code by a fixed
-  law) and a stand-in header and cell file, so that the trim search of benches/py/trim.py can be run end to
+  law) and a stand-in header and cell file, so that the trim search of benches/meas/trim.py can be run end to
   end with a known answer. It is a test input, not a circuit of the IP.

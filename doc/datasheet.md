@@ -5,8 +5,8 @@ Every figure of this IP is in the README's table, with the run that made it; all
 (xschem netlists with the kit's junction areas and 20 fF of estimated wire on every net), none yet from an
 extracted layout.
 
-Main curves: docs/plots/osc_tt.png (TRI and CLK in both ranges) and docs/plots/spike_tt.png (the turning
-points), from the osc and spike benches at tt (schematic), drawn by docs/plots/plot_osc.py.
+Main curves: doc/plots/osc_tt.png (TRI and CLK in both ranges) and doc/plots/spike_tt.png (the turning
+points), from the osc and spike benches at tt (schematic), drawn by doc/plots/plot_osc.py.
 
 ## Pins (spice/aldtri.spice)
 
@@ -27,7 +27,7 @@ fast_hot (ff, 3.6 V, 105 C, rppd and cmim low); inputs through 1 kOhm with 5 ns 
 ## Trim
 
 Per range, at 3.3 V and 27 C: measure f at codes 8 and 23, solve log-linearly for the nominal frequency,
-then measure the solved code and both neighbours and keep the one nearest (benches/py/trim.py). A search
+then measure the solved code and both neighbours and keep the one nearest (benches/meas/trim.py). A search
 that falls outside 0..31 is reported as clamped. The codes of the two ranges are found separately.
 
 ## How it works
