@@ -1,11 +1,10 @@
-* drift: |f/f(3.3 V, 27 C) - 1| at one point of the row's supply and temperature grid, one fixed code, both
-* ranges. signoff sets the grid point's {vdd} and temperature; the reference (3.3 V, 27 C, same process and
-* passives) runs in this deck: 'alterparam vdd', then 'reset', then 'option temp' (reset restores the
-* netlist's temperature, so the option comes after it). The fixed code is the one this corner ships with:
-* benches/pretrim.ctl, from a code-16 run at the reference point.
+* drift: |f/f(3.3 V, 27 C) - 1| at one point of the row's supply and temperature grid, both ranges, at the
+* shipped code. signoff sets the grid point's {vdd} and temperature; the trim search (benches/trimsearch.ctl)
+* and the reference run at 3.3 V, 27 C of the same process and passives run in this deck: 'alterparam vdd',
+* then 'reset', then 'option temp' (reset restores the netlist's temperature, so the option comes after it).
 * f: 4 whole CLK periods after settling (8 us at 500 kHz, 10 us at 250 kHz), by meas.
 .include $ROOT/spice/aldtri.spice
-.param rng=1 tb4=1 tb3=0 tb2=0 tb1=0 tb0=0 en_on=100n
+.param rng=1 code=16 codeb=16 tsw=1 en_on=100n
 .include $ROOT/benches/top_drive.inc
 .save v(clk) v(vdd)
 .control
@@ -14,21 +13,16 @@ set num_threads=1
 set tg = $temp
 let vg = @vdd[dc]
 set vgs = "$&vg"
-* ---- 500 kHz: reference at code 16, for the code
+* ---- 500 kHz: the shipped code
+set fnom = 500e3
+.endc
+.include $ROOT/benches/trimsearch.ctl
+.control
+set c500 = "$code"
+* ---- 500 kHz: reference at that code
 alterparam vdd = 3.3
 reset
 option temp = 27
-tran 2n 23u 0 10n uic
-meas tran ta when v(clk)=1.65 td=8u rise=1
-meas tran tb when v(clk)=1.65 td=8u rise=5
-let fnom = 500e3
-let ptrim = (tb-ta)/4
-.endc
-.include $ROOT/benches/pretrim.ctl
-.control
-set c500 = "$code"
-option temp = 27
-* ---- 500 kHz: reference at that code
 tran 2n 22u 0 10n uic
 meas tran ta when v(clk)=1.65 td=8u rise=1
 meas tran tb when v(clk)=1.65 td=8u rise=5
@@ -44,27 +38,17 @@ meas tran ta when v(clk)=$&vmid td=8u rise=1
 meas tran tb when v(clk)=$&vmid td=8u rise=5
 let drift500_pct = 100*abs($pref500/((tb-ta)/4) - 1)
 print drift500_pct
-* ---- 250 kHz: reference at code 16, for the code
+* ---- 250 kHz: the shipped code
 alterparam rng = 0
-alterparam tb4 = 1
-alterparam tb3 = 0
-alterparam tb2 = 0
-alterparam tb1 = 0
-alterparam tb0 = 0
+set fnom = 250e3
+.endc
+.include $ROOT/benches/trimsearch.ctl
+.control
+set c250 = "$code"
+* ---- 250 kHz: reference at that code
 alterparam vdd = 3.3
 reset
 option temp = 27
-tran 2n 40u 0 10n uic
-meas tran ta when v(clk)=1.65 td=10u rise=1
-meas tran tb when v(clk)=1.65 td=10u rise=5
-let fnom = 250e3
-let ptrim = (tb-ta)/4
-.endc
-.include $ROOT/benches/pretrim.ctl
-.control
-set c250 = "$code"
-option temp = 27
-* ---- 250 kHz: reference at that code
 tran 2n 34u 0 10n uic
 meas tran ta when v(clk)=1.65 td=10u rise=1
 meas tran tb when v(clk)=1.65 td=10u rise=5

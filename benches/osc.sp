@@ -1,12 +1,13 @@
-* osc: the whole circuit, both ranges: mid-scale code 16 for the function rows, then the corner's own code
+* osc: the whole circuit, both ranges: mid-scale code 16 for the function rows, then the shipped code
 * Drive and loads from benches/top_drive.inc: pins through 1 kOhm with 5 ns edges, TRI 0.2 pF, CLK and
 * CLKB each an hv inverter and 50 fF. EN rises at 100 ns; each run starts from rest (uic) and settles.
-* Per range: a run at code 16 gives f (oscNNN.dat; the function rows and ratio_err_pct, one code); the code
-* this corner ships with follows (benches/pretrim.ctl), and a run at that code gives duty, peak-to-peak and
+* Per range: a run at code 16 gives f (oscNNN.dat; the function rows and ratio_err_pct, one code); the trim
+* search at 3.3 V and 27 C gives the code this part ships with (benches/trimsearch.ctl), and a run at that
+* code, at the corner's own supply and temperature, gives duty, peak-to-peak and
 * swing (oscNNNt.dat), and for 500 kHz the supply current and the delays td_h_ns, td_l_ns (TRI crossing VH
 * or VL to the next PHB crossing of VDD/2, mean of two turns). post_osc.py reads the four files.
 .include $ROOT/spice/aldtri.spice
-.param rng=1 tb4=1 tb3=0 tb2=0 tb1=0 tb0=0 en_on=100n
+.param rng=1 code=16 codeb=16 tsw=1 en_on=100n
 .include $ROOT/benches/top_drive.inc
 .save v(tri) v(clk) v(clkb) v(xdut.phb) v(xdut.vh) v(xdut.vl) i(vdd) v(vdd)
 .control
@@ -18,15 +19,12 @@ option numdgt=15
 tran 2n 23u 0 10n uic
 let vmid = 0.5*v(vdd)[0]
 wrdata osc500.dat v(tri) v(clk) v(clkb) v(xdut.phb)
-meas tran ta when v(clk)=$&vmid td=8u rise=1
-meas tran tb when v(clk)=$&vmid td=8u rise=5
-let fnom = 500e3
-let ptrim = (tb-ta)/4
+set fnom = 500e3
 .endc
-.include $ROOT/benches/pretrim.ctl
+.include $ROOT/benches/trimsearch.ctl
 .control
 set c500 = "$code"
-* ---- 500 kHz range, the corner's code
+* ---- 500 kHz range, the shipped code
 tran 2n 20u 0 10n uic
 let vmid = 0.5*v(vdd)[0]
 wrdata osc500t.dat v(tri) v(clk) v(clkb) v(xdut.phb)
@@ -49,24 +47,18 @@ let idd500_ua = -iavg*1e6
 print td_h_ns td_l_ns idd500_ua
 * ---- 250 kHz range, code 16
 alterparam rng = 0
-alterparam tb4 = 1
-alterparam tb3 = 0
-alterparam tb2 = 0
-alterparam tb1 = 0
-alterparam tb0 = 0
+alterparam code = 16
+alterparam codeb = 16
 reset
 tran 2n 40u 0 10n uic
 let vmid = 0.5*v(vdd)[0]
 wrdata osc250.dat v(tri) v(clk) v(clkb) v(xdut.phb)
-meas tran ta when v(clk)=$&vmid td=10u rise=1
-meas tran tb when v(clk)=$&vmid td=10u rise=5
-let fnom = 250e3
-let ptrim = (tb-ta)/4
+set fnom = 250e3
 .endc
-.include $ROOT/benches/pretrim.ctl
+.include $ROOT/benches/trimsearch.ctl
 .control
 set c250 = "$code"
-* ---- 250 kHz range, the corner's code
+* ---- 250 kHz range, the shipped code
 tran 2n 28u 0 10n uic
 wrdata osc250t.dat v(tri) v(clk) v(clkb) v(xdut.phb)
 echo "code500 = $c500"

@@ -1,5 +1,5 @@
 * spike: switch-charge deviation from the straight-line ramp at both turning points, both ranges, at the
-* corner's own code (benches/pretrim.ctl, from a code-16 run).
+* shipped code (the trim search at 3.3 V and 27 C, benches/trimsearch.ctl).
 * post_spike.py reads spike500.dat and spike250.dat (time v(tri) v(xdut.phb)) and applies the
 * definition as the second review corrected it (aldtri_meas.spike): split at the PHB crossing, incoming line before it, outgoing slope from
 * the incoming line's value after it, worst within 5% of a half period. Run with a 2 ns largest step;
@@ -8,7 +8,7 @@
 * vdss), of the I_up and I_dn cascodes and their mirror devices over the measured cycles; and the dumps:
 * DN - VH at the top turn, DP - VL at the bottom turn (F1).
 .include $ROOT/spice/aldtri.spice
-.param rng=1 tb4=1 tb3=0 tb2=0 tb1=0 tb0=0 en_on=100n
+.param rng=1 code=16 codeb=16 tsw=1 en_on=100n
 .include $ROOT/benches/top_drive.inc
 .save v(tri) v(clk) v(xdut.phb) v(xdut.vh) v(xdut.vl) v(vdd) v(xdut.xcore.dn) v(xdut.xcore.dp)
 + @n.xdut.xcore.xmpuc.nsg13_hv_pmos[vds] @n.xdut.xcore.xmpuc.nsg13_hv_pmos[vdss]
@@ -20,15 +20,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-* ---- 500 kHz range, code 16, for the corner's code
-tran 2n 23u 0 10n uic
-let vmid = 0.5*v(vdd)[0]
-meas tran ta when v(clk)=$&vmid td=8u rise=1
-meas tran tb when v(clk)=$&vmid td=8u rise=5
-let fnom = 500e3
-let ptrim = (tb-ta)/4
+* ---- 500 kHz range: the shipped code
+set fnom = 500e3
 .endc
-.include $ROOT/benches/pretrim.ctl
+.include $ROOT/benches/trimsearch.ctl
 .control
 set c500 = "$code"
 * ---- 500 kHz range at that code, kept from 8 us on (settled)
@@ -53,22 +48,11 @@ let casc500_margin_mv = 1000*(mp + mn - abs(mp - mn))/2
 let dump_dn500_mv = 1000*dn5
 let dump_dp500_mv = 1000*dp5
 print casc500_margin_mv dump_dn500_mv dump_dp500_mv
-* ---- 250 kHz range, code 16
+* ---- 250 kHz range: the shipped code
 alterparam rng = 0
-alterparam tb4 = 1
-alterparam tb3 = 0
-alterparam tb2 = 0
-alterparam tb1 = 0
-alterparam tb0 = 0
-reset
-tran 2n 40u 0 10n uic
-let vmid = 0.5*v(vdd)[0]
-meas tran ta when v(clk)=$&vmid td=10u rise=1
-meas tran tb when v(clk)=$&vmid td=10u rise=5
-let fnom = 250e3
-let ptrim = (tb-ta)/4
+set fnom = 250e3
 .endc
-.include $ROOT/benches/pretrim.ctl
+.include $ROOT/benches/trimsearch.ctl
 .control
 set c250 = "$code"
 * ---- 250 kHz range at that code, kept from 10 us on (settled)

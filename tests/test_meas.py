@@ -3,6 +3,7 @@ of 2, a swapped edge or a sign; a worst picked from unequal values in both order
 inputs, which must raise or exit non-zero. Waveform files: tests/cases/make_cases.py."""
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -16,8 +17,8 @@ CASES = os.path.join(ROOT, "tests", "cases")
 sys.path[:0] = [PY, CASES]
 
 import make_cases as mc  # noqa: E402
-from aldtri_meas import (MeasureError, clock, crossings, event_mv, pick_best, pp_err_pct,  # noqa: E402
-                         read_wave, runts, spike, startup_us, step_mv, trim_solve)
+from aldtri_meas import (MeasureError, clock, crossings, event_mv, pp_err_pct, read_wave, runts,  # noqa: E402
+                         spike, startup_us, step_mv)
 
 VDD = mc.VDD
 
@@ -274,70 +275,54 @@ def test_mode_range_step_is_found_at_the_next_turn():
 
 # ---- trim --------------------------------------------------------------------------------------------
 
-def test_trim_solve_rising_and_falling_f():
-    assert trim_solve(8, 480e3, 23, 560e3, 500e3) == (12, False)    # 11.97
-    assert trim_solve(8, 560e3, 23, 480e3, 500e3) == (19, False)    # 19.03
-    assert trim_solve(23, 560e3, 8, 480e3, 500e3) == (12, False)    # order of the two runs
-
-
-def test_trim_solve_clamps_and_rounds_half_up():
-    assert trim_solve(8, 400e3, 23, 420e3, 500e3) == (31, True)
-    assert trim_solve(8, 600e3, 23, 620e3, 500e3) == (0, True)
-    assert trim_solve(0, 1.0, 1, math.exp(2), math.exp(1)) == (1, False)   # 0.5 goes up
-    with pytest.raises(MeasureError):
-        trim_solve(8, 500e3, 23, 500e3, 500e3)
-
-
-def test_pick_best_least_error_ties_low_both_orders():
-    runs = [(11, 497e3), (12, 501e3), (13, 505e3)]
-    assert pick_best(runs, 500e3) == (12, pytest.approx(0.2))
-    assert pick_best(runs[::-1], 500e3) == (12, pytest.approx(0.2))
-    assert pick_best([(12, 505e3), (11, 495e3)], 500e3) == (11, pytest.approx(-1.0))
-    assert pick_best([(11, 495e3), (12, 505e3)], 500e3) == (11, pytest.approx(-1.0))
-    with pytest.raises(MeasureError):
-        pick_best([], 500e3)
-
-
-def test_trim_deck_codes_and_range():
-    sys.path.insert(0, PY)
-    import trim
-    d8 = trim.deck(500, 8, "H", "N")
-    assert ".param rng=1 tb4=0 tb3=1 tb2=0 tb1=0 tb0=0" in d8
-    assert ".param rng=0 tb4=1 tb3=0 tb2=1 tb1=1 tb0=1" in trim.deck(250, 23, "H", "N")
-    assert ".include H\n.include N\n" in d8 and "spice/aldtri.spice" in d8 and "top_drive.inc" in d8
-
-
-def trim_root(tmp_path):
-    """A project root holding the stand-in top of tests/cases/trim_fake and the real top_drive.inc."""
+def run_trim(tmp_path, edit=lambda text: text):
+    """benches/trim.sp, with its .ctl files, on the stand-in clock of tests/cases/trim_fake (after `edit`),
+    as signoff would run it: header, cells, then the deck, with $ROOT at a copy of the files it names."""
     root = tmp_path / "root"
-    shutil.copytree(os.path.join(CASES, "trim_fake", "spice"), root / "spice")
     (root / "benches").mkdir(parents=True)
-    shutil.copy(os.path.join(ROOT, "benches", "top_drive.inc"), root / "benches")
-    (root / "run").mkdir()
-    return root
+    (root / "spice").mkdir()
+    for name in ["top_drive.inc", "trim.sp", "trimsearch.ctl", "twocodes.ctl", "neighbours.ctl"]:
+        with open(os.path.join(ROOT, "benches", name)) as f:
+            (root / "benches" / name).write_text(f.read().replace("$ROOT", str(root)))
+    with open(os.path.join(CASES, "trim_fake", "spice", "aldtri.spice")) as f:
+        (root / "spice" / "aldtri.spice").write_text(edit(f.read()))
+    head = (open(os.path.join(CASES, "trim_fake", "header.spice")).read()
+            + f".include {os.path.join(CASES, 'trim_fake', 'cells.spice')}\n")
+    (root / "run.sp").write_text(head + (root / "benches" / "trim.sp").read_text())
+    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=root, capture_output=True, text=True, timeout=120)
+    out = p.stdout + p.stderr
+    figs = dict((m.group(1), float(m.group(2))) for m in
+                re.finditer(r"^(\w+) = (\S+)$", out, re.M) if re.match(r"(f\d+_err|code|clamped|pick)", m.group(1)))
+    return figs, out
 
 
-def run_trim(root, netlist):
-    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    env.update(SIGNOFF_DIR=str(root / "run"), SIGNOFF_VDD="3.3",
-               SIGNOFF_HEADER=os.path.join(CASES, "trim_fake", "header.spice"), SIGNOFF_NETLIST=netlist)
-    p = subprocess.run([sys.executable, os.path.join(PY, "trim.py")], cwd=root, env=env,
-                       capture_output=True, text=True)
-    figs = dict((ln.split(" = ")[0], float(ln.split(" = ")[1])) for ln in p.stdout.splitlines() if " = " in ln)
-    return p.returncode, figs, p.stdout + p.stderr
+@pytest.mark.parametrize("solve, code", [(19.3, 19), (19.7, 20)])
+def test_trim_search_picks_the_nearer_code_both_sides(tmp_path, solve, code):
+    figs, out = run_trim(tmp_path, lambda s: s.replace("pow(1.0142, 19.3)", f"pow(1.0142, {solve})"))
+    assert figs["code500"] == code and figs["clamped"] == 0, out
+    # T(c) = fa r^-c + fb: the stand-in's error at the picked code, within the 4-period measure
+    want = 100 * (2e-6 / (1.92e-6 * 1.0142 ** (solve - code) + 80e-9) - 1)
+    assert figs["f500_err_pct"] == pytest.approx(want, abs=0.02)
+    assert figs["pick500_margin_pct"] > 0.1
 
 
-def test_trim_search_on_a_stand_in_clock(tmp_path):
-    rc, figs, out = run_trim(trim_root(tmp_path), os.path.join(CASES, "trim_fake", "cells.spice"))
-    assert rc == 0, out
-    assert figs["code500"] == 19 and figs["code250"] == 13 and figs["clamped"] == 0
-    assert figs["f500_err_pct"] == pytest.approx(-0.198, abs=0.02)
-    assert figs["f250_err_pct"] == pytest.approx(-0.570, abs=0.02)
+def test_trim_search_both_ranges_with_the_delay_term(tmp_path):
+    figs, out = run_trim(tmp_path)
+    assert figs["code500"] == 19 and figs["code250"] == 21 and figs["clamped"] == 0, out
+    assert figs["f500_err_pct"] == pytest.approx(-0.405, abs=0.02)
+    assert figs["f250_err_pct"] == pytest.approx(-0.654, abs=0.02)
+    # 21 against 22 at 250 kHz: 0.653% against 0.699%
+    assert figs["pick250_margin_pct"] == pytest.approx(0.046, abs=0.02)
 
 
-def test_trim_failed_run_exits_nonzero(tmp_path):
-    rc, figs, out = run_trim(trim_root(tmp_path), str(tmp_path / "missing.spice"))
-    assert rc != 0 and "error" in out and not figs
+def test_trim_search_clamps_at_31(tmp_path):
+    figs, out = run_trim(tmp_path, lambda s: s.replace("fb=80n", "fb=400n"))   # solve at 32.2
+    assert figs["code500"] == 31 and figs["clamped"] >= 1, out
+
+
+def test_trim_search_without_a_clock_prints_no_figure(tmp_path):
+    figs, out = run_trim(tmp_path, lambda s: s.replace("1.65*(1 + tanh(", "0*(1 + tanh("))
+    assert "twocodes: error" in out and not figs
 
 
 # ---- post scripts ------------------------------------------------------------------------------------

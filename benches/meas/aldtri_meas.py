@@ -213,24 +213,6 @@ def event_mv(t, tri, phb, vdd, te, turns=2):
     return max([step_mv(t, tri, phb, vdd, te)] + [1e3 * _turn_dev(t, tri, c, k) for k in ks])
 
 
-def trim_solve(code_a, f_a, code_b, f_b, f_target):
-    """Log-linear solve for f_target from two codes: code = a + (ln ft - ln fa)(b - a)/(ln fb - ln fa),
-    rounded half up; returns (code clamped into 0..31, whether it fell outside)."""
-    if min(f_a, f_b, f_target) <= 0 or f_a == f_b:
-        raise MeasureError(f"trim: cannot solve from f({code_a})={f_a}, f({code_b})={f_b}")
-    x = code_a + (log(f_target) - log(f_a)) * (code_b - code_a) / (log(f_b) - log(f_a))
-    code = int(floor(x + 0.5))
-    return min(max(code, 0), TRIM_MAX), not 0 <= code <= TRIM_MAX
-
-
-def pick_best(codes_and_freqs, f_target):
-    """(code, error %) of the (code, f) pair with the least |f/f_target - 1|, ties to the lower code."""
-    if not codes_and_freqs:
-        raise MeasureError("trim: no code to pick from")
-    code, f = min(codes_and_freqs, key=lambda cf: (abs(cf[1] - f_target), cf[0]))
-    return code, 100 * (f / f_target - 1)
-
-
 def run_post(doc, figures, extra=()):
     """Command line of a post script: [DIR] [--vdd V] plus `extra` (flag, help) options; DIR defaults
     to $SIGNOFF_DIR, V to $SIGNOFF_VDD. figures(dir, vdd, opts) returns [(name, value)], all printed as

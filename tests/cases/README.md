@@ -6,6 +6,7 @@ Inputs the project writes for its own tests (tests/test_meas.py).
   `make_cases.py` (run `python3 tests/cases/make_cases.py` to write them again); each is a piecewise-linear
   signal with a known answer, written down beside its call in that script.
 - `wrdata_format.sp`: a small deck the tests run through ngspice, to parse wrdata's real output.
-- `trim_fake/`: a stand-in for the whole circuit (a clock whose frequency follows the trim code by a fixed
-  law) and a stand-in header and cell file, so that the trim search of benches/meas/trim.py can be run end to
-  end with a known answer. It is a test input, not a circuit of the IP.
+- `trim_fake/`: a stand-in for the whole circuit (a clock whose period follows the code on the TRIM pins by
+  the search's own law, T = k (fa r^-c + fb)) and a stand-in header and cell file, so that the trim bench
+  benches/trim.sp and its search (benches/trimsearch.ctl, twocodes.ctl, neighbours.ctl) run end to end in
+  ngspice with a known answer. It is a test input, not a circuit of the IP.
