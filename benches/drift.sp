@@ -1,37 +1,23 @@
 * drift: |f/f(3.3 V, 27 C) - 1| at one point of the row's supply and temperature grid, both ranges, at the
-* shipped code. signoff sets the grid point's {vdd} and temperature; the trim search (benches/trimsearch.ctl)
-* and the reference run at 3.3 V, 27 C of the same process and passives run in this deck: 'alterparam vdd',
-* then 'reset', then 'option temp' (reset restores the netlist's temperature, so the option comes after it).
-* f: 4 whole CLK periods after settling (8 us at 500 kHz, 10 us at 250 kHz), by meas.
+* shipped code. signoff sets the grid point's {vdd} and temperature; the trim search runs at 3.3 V, 27 C of
+* the same process and passives in this deck and gives the reference, the period at the code
+* (benches/shipcode.ctl: 'alterparam vdd', then 'reset', then 'option temp', since reset restores the
+* netlist's temperature). f at the grid point: 4 whole CLK periods after settling (8 us at 500 kHz, 10 us
+* at 250 kHz), by meas.
 .include $ROOT/spice/aldtri.spice
-.param rng=1 code=16 codeb=16 tsw=1 en_on=100n
+.param rng=1 code=16 en_on=100n
 .include $ROOT/benches/top_drive.inc
 .save v(clk) v(vdd)
 .control
 set num_threads=1
-* the grid point, as signoff set it
-set tg = $temp
-let vg = @vdd[dc]
-set vgs = "$&vg"
 * ---- 500 kHz: the shipped code
 set fnom = 500e3
 .endc
-.include $ROOT/benches/trimsearch.ctl
+.include $ROOT/benches/shipcode.ctl
 .control
 set c500 = "$code"
-* ---- 500 kHz: reference at that code
-alterparam vdd = 3.3
-reset
-option temp = 27
-tran 2n 22u 0 10n uic
-meas tran ta when v(clk)=1.65 td=8u rise=1
-meas tran tb when v(clk)=1.65 td=8u rise=5
-let pref = (tb-ta)/4
-set pref500 = "$&pref"
+set pref500 = $pcode
 * ---- 500 kHz: the grid point at that code
-alterparam vdd = $vgs
-reset
-option temp = $tg
 tran 2n 22u 0 10n uic
 let vmid = 0.5*v(vdd)[0]
 meas tran ta when v(clk)=$&vmid td=8u rise=1
@@ -42,22 +28,11 @@ print drift500_pct
 alterparam rng = 0
 set fnom = 250e3
 .endc
-.include $ROOT/benches/trimsearch.ctl
+.include $ROOT/benches/shipcode.ctl
 .control
 set c250 = "$code"
-* ---- 250 kHz: reference at that code
-alterparam vdd = 3.3
-reset
-option temp = 27
-tran 2n 34u 0 10n uic
-meas tran ta when v(clk)=1.65 td=10u rise=1
-meas tran tb when v(clk)=1.65 td=10u rise=5
-let pref = (tb-ta)/4
-set pref250 = "$&pref"
+set pref250 = $pcode
 * ---- 250 kHz: the grid point at that code
-alterparam vdd = $vgs
-reset
-option temp = $tg
 tran 2n 34u 0 10n uic
 let vmid = 0.5*v(vdd)[0]
 meas tran ta when v(clk)=$&vmid td=10u rise=1

@@ -7,7 +7,7 @@
 * swing (oscNNNt.dat), and for 500 kHz the supply current and the delays td_h_ns, td_l_ns (TRI crossing VH
 * or VL to the next PHB crossing of VDD/2, mean of two turns). post_osc.py reads the four files.
 .include $ROOT/spice/aldtri.spice
-.param rng=1 code=16 codeb=16 tsw=1 en_on=100n
+.param rng=1 code=16 en_on=100n
 .include $ROOT/benches/top_drive.inc
 .save v(tri) v(clk) v(clkb) v(xdut.phb) v(xdut.vh) v(xdut.vl) i(vdd) v(vdd)
 .control
@@ -21,7 +21,7 @@ let vmid = 0.5*v(vdd)[0]
 wrdata osc500.dat v(tri) v(clk) v(clkb) v(xdut.phb)
 set fnom = 500e3
 .endc
-.include $ROOT/benches/trimsearch.ctl
+.include $ROOT/benches/shipcode.ctl
 .control
 set c500 = "$code"
 * ---- 500 kHz range, the shipped code
@@ -48,14 +48,13 @@ print td_h_ns td_l_ns idd500_ua
 * ---- 250 kHz range, code 16
 alterparam rng = 0
 alterparam code = 16
-alterparam codeb = 16
 reset
 tran 2n 40u 0 10n uic
 let vmid = 0.5*v(vdd)[0]
 wrdata osc250.dat v(tri) v(clk) v(clkb) v(xdut.phb)
 set fnom = 250e3
 .endc
-.include $ROOT/benches/trimsearch.ctl
+.include $ROOT/benches/shipcode.ctl
 .control
 set c250 = "$code"
 * ---- 250 kHz range, the shipped code

@@ -8,7 +8,7 @@
 * vdss), of the I_up and I_dn cascodes and their mirror devices over the measured cycles; and the dumps:
 * DN - VH at the top turn, DP - VL at the bottom turn (F1).
 .include $ROOT/spice/aldtri.spice
-.param rng=1 code=16 codeb=16 tsw=1 en_on=100n
+.param rng=1 code=16 en_on=100n
 .include $ROOT/benches/top_drive.inc
 .save v(tri) v(clk) v(xdut.phb) v(xdut.vh) v(xdut.vl) v(vdd) v(xdut.xcore.dn) v(xdut.xcore.dp)
 + @n.xdut.xcore.xmpuc.nsg13_hv_pmos[vds] @n.xdut.xcore.xmpuc.nsg13_hv_pmos[vdss]
@@ -23,7 +23,7 @@ option numdgt=15
 * ---- 500 kHz range: the shipped code
 set fnom = 500e3
 .endc
-.include $ROOT/benches/trimsearch.ctl
+.include $ROOT/benches/shipcode.ctl
 .control
 set c500 = "$code"
 * ---- 500 kHz range at that code, kept from 8 us on (settled)
@@ -52,7 +52,7 @@ print casc500_margin_mv dump_dn500_mv dump_dp500_mv
 alterparam rng = 0
 set fnom = 250e3
 .endc
-.include $ROOT/benches/trimsearch.ctl
+.include $ROOT/benches/shipcode.ctl
 .control
 set c250 = "$code"
 * ---- 250 kHz range at that code, kept from 10 us on (settled)

@@ -4,7 +4,7 @@
 * startup500.dat and startup250.dat (time v(en) v(clk)): t0 = EN through VDD/2, settled period = mean of
 * the record's last 4 periods.
 .include $ROOT/spice/aldtri.spice
-.param rng=1 code=16 codeb=16 tsw=1 en_on=2u
+.param rng=1 code=16 en_on=2u
 .include $ROOT/benches/top_drive.inc
 .save v(en) v(clk) v(vdd)
 .control
@@ -15,7 +15,7 @@ option numdgt=15
 * ---- 500 kHz range: the shipped code
 set fnom = 500e3
 .endc
-.include $ROOT/benches/trimsearch.ctl
+.include $ROOT/benches/shipcode.ctl
 .control
 set c500 = "$code"
 alterparam en_on = 2u
@@ -27,7 +27,7 @@ wrdata startup500.dat v(en) v(clk)
 alterparam rng = 0
 set fnom = 250e3
 .endc
-.include $ROOT/benches/trimsearch.ctl
+.include $ROOT/benches/shipcode.ctl
 .control
 set c250 = "$code"
 alterparam en_on = 2u

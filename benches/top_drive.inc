@@ -1,5 +1,5 @@
 * aldtri: the whole circuit with the bench drive and loads of the whole-circuit benches
-* The deck that includes this file gives .param vdd (signoff's header), and rng, code, codeb, tsw and en_on
+* The deck that includes this file gives .param vdd (signoff's header), and rng, code and en_on
 * (EN's rising edge, s). Save and analysis are the deck's.
 XDUT vdd 0 en range trim4 trim3 trim2 trim1 trim0 clk clkb tri aldtri
 VDD vdd 0 {vdd}
@@ -9,18 +9,18 @@ VEN en_s 0 PWL(0 0 {en_on} 0 {en_on+5n} {vdd})
 REN en_s en 1k
 VRANGE range_s 0 DC {rng*vdd}
 RRANGE range_s range 1k
-* TRIM4..0 take the code 'code' (0..31) and change to 'codeb' at tsw with a 5 ns edge (the trim search's
-* two codes in one run; the other benches set codeb = code)
+* TRIM4..0 take the code 'code' (0..31); a run stopped mid-way moves them with a 5 ns edge (alter, in
+* benches/segment.ctl)
 .func bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k+1))}
-VT4 t4_s 0 PWL(0 {bit(code, 4)*vdd} {tsw} {bit(code, 4)*vdd} {tsw+5n} {bit(codeb, 4)*vdd})
+VT4 t4_s 0 PWL(0 {bit(code, 4)*vdd} 1 {bit(code, 4)*vdd})
 RT4 t4_s trim4 1k
-VT3 t3_s 0 PWL(0 {bit(code, 3)*vdd} {tsw} {bit(code, 3)*vdd} {tsw+5n} {bit(codeb, 3)*vdd})
+VT3 t3_s 0 PWL(0 {bit(code, 3)*vdd} 1 {bit(code, 3)*vdd})
 RT3 t3_s trim3 1k
-VT2 t2_s 0 PWL(0 {bit(code, 2)*vdd} {tsw} {bit(code, 2)*vdd} {tsw+5n} {bit(codeb, 2)*vdd})
+VT2 t2_s 0 PWL(0 {bit(code, 2)*vdd} 1 {bit(code, 2)*vdd})
 RT2 t2_s trim2 1k
-VT1 t1_s 0 PWL(0 {bit(code, 1)*vdd} {tsw} {bit(code, 1)*vdd} {tsw+5n} {bit(codeb, 1)*vdd})
+VT1 t1_s 0 PWL(0 {bit(code, 1)*vdd} 1 {bit(code, 1)*vdd})
 RT1 t1_s trim1 1k
-VT0 t0_s 0 PWL(0 {bit(code, 0)*vdd} {tsw} {bit(code, 0)*vdd} {tsw+5n} {bit(codeb, 0)*vdd})
+VT0 t0_s 0 PWL(0 {bit(code, 0)*vdd} 1 {bit(code, 0)*vdd})
 RT0 t0_s trim0 1k
 * loads: TRI 0.2 pF, the modulator's two PWM comparator inputs
 CTRI tri 0 0.2p

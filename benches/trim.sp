@@ -1,8 +1,8 @@
-* trim: the code search of each range at 3.3 V and 27 C (benches/trimsearch.ctl), the error at the chosen
-* code from rest, and the errors of its two neighbours in one run (benches/neighbours.ctl): pickNNN_margin_pct
-* is how much worse the better neighbour is than the chosen code
+* trim: the code search of each range at 3.3 V and 27 C (benches/trimsearch.ctl) and the error at the
+* chosen code, then its two neighbours in the same run (benches/neighbours.ctl): pickNNN_margin_pct is how
+* much worse the better neighbour is than the chosen code
 .include $ROOT/spice/aldtri.spice
-.param rng=1 code=16 codeb=16 tsw=1 en_on=100n
+.param rng=1 code=16 en_on=100n
 .include $ROOT/benches/top_drive.inc
 .save v(clk)
 .control
@@ -12,13 +12,10 @@ set fnom = 500e3
 .endc
 .include $ROOT/benches/trimsearch.ctl
 .control
+let err = 100*(1/($pcode*$fnom) - 1)
+set err500 = "$&err"
 set code500 = $code
 set clamp500 = $clamped
-tran 2n 23.4u 0 10n uic
-meas tran ta when v(clk)=1.65 td=10u rise=1
-meas tran tb when v(clk)=1.65 td=10u rise=5
-let err = 100*(4/(tb - ta)/$fnom - 1)
-set err500 = "$&err"
 .endc
 .include $ROOT/benches/neighbours.ctl
 .control
@@ -29,13 +26,10 @@ set fnom = 250e3
 .endc
 .include $ROOT/benches/trimsearch.ctl
 .control
+let err = 100*(1/($pcode*$fnom) - 1)
+set err250 = "$&err"
 set code250 = $code
 set clamp250 = $clamped
-tran 2n 38.8u 0 10n uic
-meas tran ta when v(clk)=1.65 td=12u rise=1
-meas tran tb when v(clk)=1.65 td=12u rise=5
-let err = 100*(4/(tb - ta)/$fnom - 1)
-set err250 = "$&err"
 .endc
 .include $ROOT/benches/neighbours.ctl
 .control

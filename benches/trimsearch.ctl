@@ -1,23 +1,55 @@
-* trimsearch.ctl: the trim search of one range, shared by the trim bench and every bench that runs at the
-* shipped code, so that each lands on the search's code (F13)
-* in: variable fnom (the range's nominal f, Hz) and the deck's rng; out: variables code and clamped (1 where
-* the solve fell outside 0..31); the circuit back at the corner's supply and temperature, trimmed to the
-* code from the start
-* The periods at codes 8 and 23, at 3.3 V and 27 C of the same process and passives, fix the two terms of
-* T(c) = A r^-c + B (r = 1.0142, the R5 string's step; B the delay term that does not scale with R5); the
-* code is the integer on either side of the solve whose modelled frequency error is least (ties low).
+* trimsearch.ctl: the trim search of one range at 3.3 V and 27 C of the corner's process and passives,
+* shared by the trim bench and every bench that runs at the shipped code, so that each lands on the
+* search's code (F13)
+* in: variable fnom (the range's nominal f, Hz) and the deck's rng
+* out: variables code, clamped (1 where the solve fell outside 0..31) and pcode (the period at the code,
+* s); the run stopped after the code's segment, at 3.3 V and 27 C
+* One run from rest: code 8 (from a settled start, 10 us at 500 kHz or 12 us at 250 kHz, three rising CLK
+* edges within 4.2 nominal periods, down to 0.71 of nominal), then code 23, then the chosen code. The
+* periods at codes 8 and 23 fix the two terms of T(c) = A r^-c + B (r = 1.0142, the R5 string's step; B
+* the delay term that does not scale with R5); the code is the integer on either side of the solve whose
+* modelled frequency error is least (ties low).
 .control
 set tg = $temp
 let vg = @vdd[dc]
 set vgs = "$&vg"
-set ca = 8
-set cb = 23
+set tvdd = 3.3
+let tp = 1/$fnom
+set tp = "$&tp"
+let tset = 10e-6
+if $fnom < 400e3
+  let tset = 12e-6
+end
+let t8 = tset + 4.2*tp
+let tend = tset + 30*tp
+set tset = "$&tset"
+set t8 = "$&t8"
+alterparam vdd = 3.3
+alterparam en_on = 100n
+alterparam code = 8
+reset
+option temp = 27
+set trimcode = 8
+stop when time > $t8
+tran 2n $&tend 0 10n uic
+let s1 = -1
+let s3 = -1
+meas tran s1 when v(clk)=1.65 td=$tset rise=1
+meas tran s3 when v(clk)=1.65 td=$tset rise=3
+if s1 < 0 | s3 < 0
+  echo "trimsearch: error: code 8: fewer than three CLK edges in its window"
+  quit
+end
+let per = (s3 - s1)/2
+set pa = "$&per"
+set next = 23
 .endc
-.include $ROOT/benches/twocodes.ctl
+.include $ROOT/benches/segment.ctl
 .control
+set pb = $per
 let r = 1.0142
-let ka = exp(-$ca*ln(r))
-let kb = exp(-$cb*ln(r))
+let ka = exp(-8*ln(r))
+let kb = exp(-23*ln(r))
 let am = ($pa - $pb)/(ka - kb)
 let bm = $pa - am*ka
 let tn = 1/$fnom
@@ -49,11 +81,9 @@ if e1 < e0
   let ccode = c1
 end
 set code = "$&ccode"
-* back to the corner, trimmed
-alterparam code = $&ccode
-alterparam codeb = $&ccode
-alterparam tsw = 1
-alterparam vdd = $vgs
-reset
-option temp = $tg
+set next = $code
+.endc
+.include $ROOT/benches/segment.ctl
+.control
+set pcode = $per
 .endc

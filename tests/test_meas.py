@@ -281,7 +281,7 @@ def run_trim(tmp_path, edit=lambda text: text):
     root = tmp_path / "root"
     (root / "benches").mkdir(parents=True)
     (root / "spice").mkdir()
-    for name in ["top_drive.inc", "trim.sp", "trimsearch.ctl", "twocodes.ctl", "neighbours.ctl"]:
+    for name in ["top_drive.inc", "trim.sp", "trimsearch.ctl", "segment.ctl", "neighbours.ctl"]:
         with open(os.path.join(ROOT, "benches", name)) as f:
             (root / "benches" / name).write_text(f.read().replace("$ROOT", str(root)))
     with open(os.path.join(CASES, "trim_fake", "spice", "aldtri.spice")) as f:
@@ -322,7 +322,7 @@ def test_trim_search_clamps_at_31(tmp_path):
 
 def test_trim_search_without_a_clock_prints_no_figure(tmp_path):
     figs, out = run_trim(tmp_path, lambda s: s.replace("1.65*(1 + tanh(", "0*(1 + tanh("))
-    assert "twocodes: error" in out and not figs
+    assert "trimsearch: error" in out and not figs
 
 
 # ---- post scripts ------------------------------------------------------------------------------------

@@ -11,16 +11,19 @@ slow_cold), while the part is trimmed at 3.3 V and 27 C.
 **Cause.** Two rules for one decision, and the one the benches used leaves out the delay term.
 
 **Fix.** One search, in one file, that every bench runs: benches/trimsearch.ctl. At 3.3 V and 27 C of the
-corner's process and passives it runs codes 8 and 23 in one transient (benches/twocodes.ctl: the code
-changes mid-run through the TRIM pins, 1.5 periods to settle, three CLK edges of each code), fits
-T(c) = A r^-c + B (r = 1.0142, B the delay term), and takes whichever integer beside the solve has the
-least modelled error. The trim bench (benches/trim.sp) runs the same file, then measures the error at that
-code from rest and the two neighbours; the project rows trim_pick_500 and trim_pick_250 hold the chosen code
-no worse than either neighbour. osc, spike, startup and drift include the same file, so each lands on the
-search's code by construction and prints it (code500, code250). The Python search (benches/meas/trim.py,
-its log-linear solve and its pick) is gone; tests/test_meas.py runs the deck on a stand-in clock with a
-known answer in both directions, at both ranges, at a clamp and without a clock.
+corner's process and passives it runs one transient from rest at code 8, stops, moves the TRIM pins to code
+23 with a 5 ns edge (benches/segment.ctl: alter of the pin sources, resume, 1.5 periods to settle, three
+rising CLK edges), fits T(c) = A r^-c + B (r = 1.0142, B the delay term), takes whichever integer beside
+the solve has the least modelled error, and runs on at that code to measure its period. The trim bench
+(benches/trim.sp) runs the same file and then the two neighbours in the same run; the project rows
+trim_pick_500 and trim_pick_250 hold the chosen code no worse than either neighbour. osc, spike, startup
+and drift include it through benches/shipcode.ctl, which brings the circuit back to the corner trimmed to
+that code, so each lands on the search's code by construction and prints it (code500, code250); drift
+takes its 3.3 V, 27 C reference from the search's last segment. The Python search (benches/meas/trim.py,
+its log-linear solve and its pick) is gone; tests/test_meas.py runs the trim deck on a stand-in clock with
+a known answer on both sides of a half code, at both ranges, at a clamp and without a clock.
 
-**Cost.** A search is one run per range (about 30 us of circuit time at 500 kHz, 51 us at 250 kHz), about
-the length of the code-16 run it replaces in spike, startup and drift; osc keeps its code-16 run for the
-function rows, so it grows by one run per range.
+**Cost.** A search is one run per range (about 36 us of circuit time at 500 kHz and 65 us at 250 kHz, 10 us
+and 12 us of them the start from rest); it replaces the code-16 run of spike and startup and both the
+code-16 and the reference runs of drift, and adds one run per range to osc, which keeps its code-16 run
+for the function rows. At tt on the schematic: trim 4 min 43 s, drift at one grid point 4 min 22 s (slow_cold).
