@@ -6,15 +6,16 @@
 * only the settled cycles are kept (from 8 us at 500 kHz, 10 us at 250 kHz), so start-up turns are not judged.
 * Also printed (deck): the least saturation margin, |Vds| - |Vdsat| with Vdsat the kit model's own (PSP's
 * vdss), of the I_up and I_dn cascodes and their mirror devices over the measured cycles; and the dumps:
-* DN - VH at the top turn, DP - VL at the bottom turn (F1).
+* DN - VH at the top turn, DP - VL at the bottom turn (F1). The devices are named by their drain, gate and
+* source nets between percent signs, since the extracted core renumbers them (benches/meas/run_probed.py).
 .include $ROOT/spice/aldtri.spice
 .param rng=1 code=16 en_on=100n
 .include $ROOT/benches/top_drive.inc
 .save v(tri) v(clk) v(xdut.phb) v(xdut.vh) v(xdut.vl) v(vdd) v(xdut.xcore.dn) v(xdut.xcore.dp)
-+ @n.xdut.xcore.xmpuc.nsg13_hv_pmos[vds] @n.xdut.xcore.xmpuc.nsg13_hv_pmos[vdss]
-+ @n.xdut.xcore.xmpu.nsg13_hv_pmos[vds] @n.xdut.xcore.xmpu.nsg13_hv_pmos[vdss]
-+ @n.xdut.xcore.xmndc.nsg13_hv_nmos[vds] @n.xdut.xcore.xmndc.nsg13_hv_nmos[vdss]
-+ @n.xdut.xcore.xmnd.nsg13_hv_nmos[vds] @n.xdut.xcore.xmnd.nsg13_hv_nmos[vdss]
++ @n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vds] @n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vds] @n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.%nn:vcn:nx1%.nsg13_hv_nmos[vds] @n.xdut.xcore.%nn:vcn:nx1%.nsg13_hv_nmos[vdss]
++ @n.xdut.xcore.%nx1:ng:vss%.nsg13_hv_nmos[vds] @n.xdut.xcore.%nx1:ng:vss%.nsg13_hv_nmos[vdss]
 .control
 set num_threads=1
 set wr_singlescale
@@ -30,10 +31,10 @@ set c500 = "$code"
 tran 1n 18u 8u 2n uic
 let vmid = 0.5*v(vdd)[0]
 wrdata spike500.dat v(tri) v(xdut.phb)
-let mpc = abs(@n.xdut.xcore.xmpuc.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xmpuc.nsg13_hv_pmos[vdss])
-let mpm = abs(@n.xdut.xcore.xmpu.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xmpu.nsg13_hv_pmos[vdss])
-let mnc = abs(@n.xdut.xcore.xmndc.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xmndc.nsg13_hv_nmos[vdss])
-let mnm = abs(@n.xdut.xcore.xmnd.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xmnd.nsg13_hv_nmos[vdss])
+let mpc = abs(@n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vdss])
+let mpm = abs(@n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vdss])
+let mnc = abs(@n.xdut.xcore.%nn:vcn:nx1%.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.%nn:vcn:nx1%.nsg13_hv_nmos[vdss])
+let mnm = abs(@n.xdut.xcore.%nx1:ng:vss%.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.%nx1:ng:vss%.nsg13_hv_nmos[vdss])
 meas tran mpc5 min mpc from=10u to=18u
 meas tran mpm5 min mpm from=10u to=18u
 meas tran mnc5 min mnc from=10u to=18u
@@ -59,10 +60,10 @@ set c250 = "$code"
 tran 1n 28u 10u 2n uic
 let vmid = 0.5*v(vdd)[0]
 wrdata spike250.dat v(tri) v(xdut.phb)
-let mpc = abs(@n.xdut.xcore.xmpuc.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xmpuc.nsg13_hv_pmos[vdss])
-let mpm = abs(@n.xdut.xcore.xmpu.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xmpu.nsg13_hv_pmos[vdss])
-let mnc = abs(@n.xdut.xcore.xmndc.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xmndc.nsg13_hv_nmos[vdss])
-let mnm = abs(@n.xdut.xcore.xmnd.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xmnd.nsg13_hv_nmos[vdss])
+let mpc = abs(@n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vdss])
+let mpm = abs(@n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vdss])
+let mnc = abs(@n.xdut.xcore.%nn:vcn:nx1%.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.%nn:vcn:nx1%.nsg13_hv_nmos[vdss])
+let mnm = abs(@n.xdut.xcore.%nx1:ng:vss%.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.%nx1:ng:vss%.nsg13_hv_nmos[vdss])
 meas tran mpc2 min mpc from=12u to=28u
 meas tran mpm2 min mpm from=12u to=28u
 meas tran mnc2 min mnc from=12u to=28u

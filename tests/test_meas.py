@@ -325,6 +325,42 @@ def test_trim_search_without_a_clock_prints_no_figure(tmp_path):
     assert "trimsearch: error" in out and not figs
 
 
+# ---- probes named by nets (run_probed.py) -----------------------------------------------------------
+
+def probed_case(name):
+    with open(os.path.join(CASES, "probed", name)) as f:
+        return f.read()
+
+
+@pytest.mark.parametrize("case, up, casc", [("schematic.spice", "xmpu", "xmpuc"), ("extracted.spice", "x1", "x7")])
+def test_probe_tokens_name_the_device_by_its_nets(case, up, casc):
+    import run_probed
+    devices = run_probed.core_devices(probed_case(case))
+    deck = "@n.xdut.xcore.%px1:pg:vdd%.n[vds] @n.xdut.xcore.%NP:VCP:PX1%.n[vdss]"
+    assert run_probed.resolve(deck, devices) == f"@n.xdut.xcore.{up}.n[vds] @n.xdut.xcore.{casc}.n[vdss]"
+
+
+def test_probe_token_with_no_such_device_or_no_core_raises():
+    import run_probed
+    devices = run_probed.core_devices(probed_case("schematic.spice"))
+    with pytest.raises(MeasureError):
+        run_probed.resolve("%nq:vcp:px1%", devices)       # only in another subcircuit
+    with pytest.raises(MeasureError):
+        run_probed.resolve("%px1:vdd:pg%", devices)       # gate and source swapped
+    with pytest.raises(MeasureError):
+        run_probed.core_devices(probed_case("run_ok.log"))
+
+
+def test_probed_run_figures_and_failed_measure():
+    import run_probed
+    figs = dict(run_probed.figures(probed_case("run_ok.log")))
+    assert figs["casc500_margin_mv"] == pytest.approx(31.25) and figs["code500"] == 16
+    with pytest.raises(MeasureError):
+        run_probed.figures(probed_case("run_failed.log"))
+    with pytest.raises(MeasureError):
+        run_probed.figures("Circuit: * spike\n")
+
+
 # ---- post scripts ------------------------------------------------------------------------------------
 
 KNOWN = {

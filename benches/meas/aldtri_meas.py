@@ -15,11 +15,9 @@ Every function either returns the whole figure or raises MeasureError: none retu
 result. Times in seconds, voltages in volts, unless a name says otherwise.
 """
 from collections import namedtuple
-from math import floor, log
 
 import numpy as np
 
-TRIM_MAX = 31  # 5-bit trim code
 PHB = "v(phb)|v(xdut.phb)"  # the PHB column: the top's pin if probed there, else the net inside XDUT
 
 

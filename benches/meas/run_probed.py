@@ -1,0 +1,108 @@
+"""spike's command bench: a deck whose device probes name the core's devices by their nets, run on the
+netlist signoff gives (schematic, or the extracted core, whose devices are renumbered and split finger by
+finger), then its post script.
+
+    python3 benches/meas/run_probed.py DECK POST      (signoff's command, from the project root)
+
+A token %D:G:S% in DECK (the core's drain, gate and source nets) becomes the instance name, lower case,
+of the first device of the core with those nets in $SIGNOFF_NETLIST. The deck runs in $SIGNOFF_DIR after
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, with $ROOT at the project root (in its text, and in the environment
+for the files it includes), as signoff runs a deck; the figures
+it prints ("name = number") are printed, then POST's (its figures(dir, vdd, None)). Exit 1, printing why,
+when a device, the run, a measure or a figure fails.
+"""
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from aldtri_meas import MeasureError  # noqa: E402
+
+TOKEN = re.compile(r"%([\w.]+):([\w.]+):([\w.]+)%")
+FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def core_devices(text, cell="core"):
+    """[(name, d, g, s)] of the X lines in .subckt `cell` of a netlist, lower case, continuations joined."""
+    lines, out, inside = [], [], False
+    for ln in text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    for ln in lines:
+        w = ln.lower().split()
+        if not w:
+            continue
+        if w[0] == ".subckt":
+            inside = len(w) > 1 and w[1] == cell
+        elif w[0] == ".ends":
+            inside = False
+        elif inside and w[0].startswith("x") and len(w) >= 5:
+            out.append((w[0], w[1], w[2], w[3]))
+    if not out:
+        raise MeasureError(f"no device of .subckt {cell} in the netlist")
+    return out
+
+
+def resolve(deck, devices):
+    """The deck with each %d:g:s% token replaced by its device's name."""
+    def name(m):
+        d, g, s = (x.lower() for x in m.groups())
+        for n, dd, gg, ss in devices:
+            if (dd, gg, ss) == (d, g, s):
+                return n
+        raise MeasureError(f"no device of the core with drain {d}, gate {g}, source {s}")
+    return TOKEN.sub(name, deck)
+
+
+def figures(log_text):
+    """[(name, value)] printed by the run; MeasureError on an ngspice error or a failed measure."""
+    bad = [ln.strip() for ln in log_text.splitlines()
+           if ln.lstrip().lower().startswith("error") or "failed!" in ln or "aborted" in ln or "too small" in ln]
+    if bad:
+        raise MeasureError("; ".join(bad[:3]))
+    out = [(m.group(1), float(m.group(2))) for m in map(FIGURE.match, log_text.splitlines()) if m]
+    if not out:
+        raise MeasureError("the run printed no figure")
+    return out
+
+
+def main():
+    try:
+        if len(sys.argv) != 3:
+            raise MeasureError("usage: run_probed.py DECK POST")
+        env = [os.environ.get(k) for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")]
+        if None in env or "" in env:
+            raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+        d, header, netlist, vdd = env
+        root = os.getcwd()
+        with open(netlist) as f:
+            devices = core_devices(f.read())
+        with open(sys.argv[1]) as f:
+            deck = resolve(f.read(), devices).replace("$ROOT", root)
+        title, rest = deck.split("\n", 1)
+        with open(os.path.join(d, "run.sp"), "w") as f:
+            f.write(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
+        with open(os.path.join(d, "run.log"), "w") as log:
+            rc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, ROOT=root)).returncode
+        with open(os.path.join(d, "run.log")) as f:
+            out = figures(f.read())
+        if rc != 0:
+            raise MeasureError(f"ngspice exit {rc}")
+        spec = importlib.util.spec_from_file_location("post", sys.argv[2])
+        post = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(post)
+        out += post.figures(d, float(vdd), None)
+    except (MeasureError, OSError) as e:
+        print(f"run_probed.py: error: {e}")
+        sys.exit(1)
+    for n, v in out:
+        print(f"{n} = {v:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -10,3 +10,5 @@ Inputs the project writes for its own tests (tests/test_meas.py).
   the search's own law, T = k (fa r^-c + fb)) and a stand-in header and cell file, so that the trim bench
   benches/trim.sp and its search (benches/trimsearch.ctl, twocodes.ctl, neighbours.ctl) run end to end in
   ngspice with a known answer. It is a test input, not a circuit of the IP.
+- `probed/`: a core netlist as xschem writes it and as an extraction writes it (renumbered, a device a
+  finger), and two ngspice logs, for the probe tokens and the log reading of benches/meas/run_probed.py.
