@@ -9,6 +9,7 @@ CELLS   := ladder follower_n follower_p ota_miller trim_dec core comp_n comp_p l
 NETDIR  := build/netlist
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON  ?= python3
+NPROC   := $(shell nproc)
 
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
@@ -30,7 +31,7 @@ unit:
 signoff: netlist
 	@for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || exit 1; \
+	  echo "== signoff run $$c"; signoff run -j $(NPROC) $$c || exit 1; \
 	done
 
 test: netlist unit signoff

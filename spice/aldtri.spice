@@ -36,6 +36,8 @@ Cw_R R VSS 20f
 Cw_PH PH VSS 20f
 Cw_PHB PHB VSS 20f
 Cw_RANGE_Q RANGE_Q VSS 20f
+* TRI's route from the drawn core to both comparators and the pin
+Cw_TRI TRI VSS 20f
 Cw_A0 A0 VSS 20f
 Cw_A1 A1 VSS 20f
 Cw_A2 A2 VSS 20f
