@@ -1,11 +1,14 @@
 * osc: the whole circuit, both ranges: mid-scale code 16 for the function rows, then the shipped code
 * Drive and loads from benches/top_drive.inc: pins through 1 kOhm with 5 ns edges, TRI 0.2 pF, CLK and
-* CLKB each an hv inverter and 50 fF. EN rises at 100 ns; each run starts from rest (uic) and settles.
-* Per range: a run at code 16 gives f (oscNNN.dat; the function rows and ratio_err_pct, one code); the trim
-* search at 3.3 V and 27 C gives the code this part ships with (benches/trimsearch.ctl), and a run at that
-* code, at the corner's own supply and temperature, gives duty, peak-to-peak and
-* swing (oscNNNt.dat), and for 500 kHz the supply current and the delays td_h_ns, td_l_ns (TRI crossing VH
-* or VL to the next PHB crossing of VDD/2, mean of two turns). post_osc.py reads the four files.
+* CLKB each an hv inverter and 50 fF. EN rises at 100 ns; runs start from rest (uic) and settle.
+* Per range: code 16 gives f (oscNNN.dat, 6 periods after 8 us at 500 kHz or 10 us at 250 kHz; the
+* function rows and ratio_err_pct); the trim search at 3.3 V and 27 C gives the code this part ships with
+* (benches/trimsearch.ctl); the shipped code at the corner's own supply and temperature gives duty,
+* peak-to-peak and swing over the last 4 periods of oscNNNt.dat, and at 500 kHz the supply current and
+* the delays td_h_ns, td_l_ns (TRI crossing VH or VL to the next PHB crossing of VDD/2, mean of two turns).
+* Where the corner is itself 3.3 V and 27 C (tt and its mismatch samples) the three are one run: code 16
+* from rest, stopped, the search's codes, then the shipped code held on (oscNNNt.dat is the whole run).
+* post_osc.py reads the four files.
 .include $ROOT/spice/aldtri.spice
 .param rng=1 code=16 en_on=100n
 .include $ROOT/benches/top_drive.inc
@@ -15,33 +18,61 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
+* the corner at 3.3 V and 27 C: one run
+let vc = @vdd[dc]
+let tc = $temp
+set here = 0
+if abs(vc - 3.3) < 1e-6 & abs(tc - 27) < 1e-6
+  set here = 1
+end
 * ---- 500 kHz range, code 16
-tran 2n 23u 0 10n uic
-let vmid = 0.5*v(vdd)[0]
-wrdata osc500.dat v(tri) v(clk) v(clkb) v(xdut.phb)
 set fnom = 500e3
+set trimcode = 16
+if $here
+  stop when time > 20u
+  tran 2n 80u 0 10n uic
+else
+  tran 2n 20u 0 10n uic
+end
+wrdata osc500.dat v(tri) v(clk) v(clkb) v(xdut.phb)
+set running = $here
 .endc
-.include $ROOT/benches/shipcode.ctl
+.include $ROOT/benches/trimsearch.ctl
 .control
 set c500 = "$code"
-* ---- 500 kHz range, the shipped code
-tran 2n 20u 0 10n uic
+* ---- 500 kHz range, the shipped code, settled from ts
+if $here
+  delete all
+  let tx = $tm + 5.6*$tp
+  set tx = "$&tx"
+  stop when time > $tx
+  resume
+  set ts = $tm
+else
+  alterparam code = $code
+  alterparam vdd = $vgs
+  reset
+  option temp = $tg
+  tran 2n 20u 0 10n uic
+  set ts = 8e-6
+end
 let vmid = 0.5*v(vdd)[0]
 wrdata osc500t.dat v(tri) v(clk) v(clkb) v(xdut.phb)
 let dh = v(tri)-v(xdut.vh)
 let dl = v(tri)-v(xdut.vl)
-meas tran th1 when dh=0 td=8u rise=1
+let ts2 = $ts + 2*$tp
+meas tran th1 when dh=0 td=$ts rise=1
 meas tran th2 when v(xdut.phb)=$&vmid td=$&th1 rise=1
-meas tran th3 when dh=0 td=12u rise=1
+meas tran th3 when dh=0 td=$&ts2 rise=1
 meas tran th4 when v(xdut.phb)=$&vmid td=$&th3 rise=1
-meas tran tl1 when dl=0 td=8u fall=1
+meas tran tl1 when dl=0 td=$ts fall=1
 meas tran tl2 when v(xdut.phb)=$&vmid td=$&tl1 fall=1
-meas tran tl3 when dl=0 td=12u fall=1
+meas tran tl3 when dl=0 td=$&ts2 fall=1
 meas tran tl4 when v(xdut.phb)=$&vmid td=$&tl3 fall=1
 let td_h_ns = (th2-th1+th4-th3)/2*1e9
 let td_l_ns = (tl2-tl1+tl4-tl3)/2*1e9
-meas tran tc1 when v(clk)=$&vmid td=8u rise=1
-meas tran tc2 when v(clk)=$&vmid td=8u rise=5
+meas tran tc1 when v(clk)=$&vmid td=$ts rise=1
+meas tran tc2 when v(clk)=$&vmid td=$ts rise=5
 meas tran iavg avg i(vdd) from=tc1 to=tc2
 let idd500_ua = -iavg*1e6
 print td_h_ns td_l_ns idd500_ua
@@ -49,16 +80,34 @@ print td_h_ns td_l_ns idd500_ua
 alterparam rng = 0
 alterparam code = 16
 reset
-tran 2n 40u 0 10n uic
-let vmid = 0.5*v(vdd)[0]
-wrdata osc250.dat v(tri) v(clk) v(clkb) v(xdut.phb)
 set fnom = 250e3
+set trimcode = 16
+if $here
+  stop when time > 34u
+  tran 2n 160u 0 10n uic
+else
+  tran 2n 34u 0 10n uic
+end
+wrdata osc250.dat v(tri) v(clk) v(clkb) v(xdut.phb)
+set running = $here
 .endc
-.include $ROOT/benches/shipcode.ctl
+.include $ROOT/benches/trimsearch.ctl
 .control
 set c250 = "$code"
 * ---- 250 kHz range, the shipped code
-tran 2n 28u 0 10n uic
+if $here
+  delete all
+  let tx = $tm + 5.2*$tp
+  set tx = "$&tx"
+  stop when time > $tx
+  resume
+else
+  alterparam code = $code
+  alterparam vdd = $vgs
+  reset
+  option temp = $tg
+  tran 2n 28u 0 10n uic
+end
 wrdata osc250t.dat v(tri) v(clk) v(clkb) v(xdut.phb)
 echo "code500 = $c500"
 echo "code250 = $c250"

@@ -1,47 +1,65 @@
 * trimsearch.ctl: the trim search of one range at 3.3 V and 27 C of the corner's process and passives,
 * shared by the trim bench and every bench that runs at the shipped code, so that each lands on the
 * search's code (F13)
-* in: variable fnom (the range's nominal f, Hz) and the deck's rng
-* out: variables code, clamped (1 where the solve fell outside 0..31) and pcode (the period at the code,
-* s); the run stopped after the code's segment, at 3.3 V and 27 C
-* One run from rest: code 8 (from a settled start, 10 us at 500 kHz or 12 us at 250 kHz, three rising CLK
-* edges within 4.2 nominal periods, down to 0.71 of nominal), then code 23, then the chosen code. The
-* periods at codes 8 and 23 fix the two terms of T(c) = A r^-c + B (r = 1.0142, the R5 string's step; B
-* the delay term that does not scale with R5); the code is the integer on either side of the solve whose
-* modelled frequency error is least (ties low).
+* in: variable fnom (the range's nominal f, Hz) and the deck's rng; running = 1 where the deck's own run at
+* 3.3 V and 27 C stands stopped (osc at tt), to go on from it, with trimcode set to its code
+* out: variables code, clamped (1 where the solve fell outside 0..31), pcode (the period at the code, s)
+* and tm (where the code's settled part starts, s); the run stopped after the code's segment, at 3.3 V
+* and 27 C; running unset
+* One run: code 8 from rest (a settled start, 10 us at 500 kHz or 12 us at 250 kHz, three rising CLK
+* edges within 4.2 nominal periods, down to 0.71 of nominal) or as a segment of the deck's run, then code
+* 23, then the chosen code (benches/segment.ctl). The periods at codes 8 and 23 fix the two terms of
+* T(c) = A r^-c + B (r = 1.0142, the R5 string's step; B the delay term that does not scale with R5); the
+* code is the integer on either side of the solve whose modelled frequency error is least (ties low).
 .control
+if $?running = 0
+  set running = 0
+end
 set tg = $temp
 let vg = @vdd[dc]
 set vgs = "$&vg"
 set tvdd = 3.3
+set segw = 3.6
 let tp = 1/$fnom
 set tp = "$&tp"
-let tset = 10e-6
-if $fnom < 400e3
-  let tset = 12e-6
+if $running = 0
+  let tset = 10e-6
+  if $fnom < 400e3
+    let tset = 12e-6
+  end
+  let t8 = tset + 4.2*tp
+  let tend = tset + 40*tp
+  set tset = "$&tset"
+  set t8 = "$&t8"
+  alterparam vdd = 3.3
+  alterparam en_on = 100n
+  alterparam code = 8
+  reset
+  option temp = 27
+  set trimcode = 8
+  stop when time > $t8
+  tran 2n $&tend 0 10n uic
+  let s1 = -1
+  let s3 = -1
+  meas tran s1 when v(clk)=1.65 td=$tset rise=1
+  meas tran s3 when v(clk)=1.65 td=$tset rise=3
+  if s1 < 0 | s3 < 0
+    echo "trimsearch: error: code 8: fewer than three CLK edges in its window"
+    quit
+  end
+  let per = (s3 - s1)/2
+  set per = "$&per"
 end
-let t8 = tset + 4.2*tp
-let tend = tset + 30*tp
-set tset = "$&tset"
-set t8 = "$&t8"
-alterparam vdd = 3.3
-alterparam en_on = 100n
-alterparam code = 8
-reset
-option temp = 27
-set trimcode = 8
-stop when time > $t8
-tran 2n $&tend 0 10n uic
-let s1 = -1
-let s3 = -1
-meas tran s1 when v(clk)=1.65 td=$tset rise=1
-meas tran s3 when v(clk)=1.65 td=$tset rise=3
-if s1 < 0 | s3 < 0
-  echo "trimsearch: error: code 8: fewer than three CLK edges in its window"
-  quit
-end
-let per = (s3 - s1)/2
-set pa = "$&per"
+* code 8 as a segment of the deck's run
+set segon = $running
+set segw = 4.2
+set next = 8
+.endc
+.include $ROOT/benches/segment.ctl
+.control
+set segon = 1
+set segw = 3.6
+set pa = $per
 set next = 23
 .endc
 .include $ROOT/benches/segment.ctl
@@ -86,4 +104,5 @@ set next = $code
 .include $ROOT/benches/segment.ctl
 .control
 set pcode = $per
+unset running
 .endc
