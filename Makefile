@@ -3,7 +3,7 @@
 #   make test     the README's test command: build, own tests, then signoff run on every configuration
 #   make osc      the main job: the whole circuit at the typical corner, printing its figures
 #   make blocks   the block benches at every corner and crossing (outside CI)
-#   make crossings  the whole circuit at the crossings (outside CI)
+#   make crossings  every whole-circuit bench at the crossings (outside CI)
 
 CELLS   := ladder follower_n follower_p ota_miller trim_dec core comp_n comp_p latch
 NETDIR  := build/netlist
@@ -45,11 +45,20 @@ blocks: netlist
 	@for b in $(BLOCK_BENCHES); do for c in $(BLOCK_CORNERS); do \
 	  signoff sim benches/blocks/blocks.toml $$b --corner $$c || exit 1; done; done
 
-# the whole circuit (osc, spike) at the crossings of benches/crossings.toml (outside CI)
-CROSSINGS := ss_hot_hi ff_cold_lo ss_rbcs ff_rwcs
+# every whole-circuit bench at the crossings of benches/crossings.toml (outside CI); trim stays out (its
+# rows are taken at 3.3 V and 27 C, which a crossing's own supply and temperature would replace), and drift
+# runs at each crossing's own point, not over its grid. Each run keeps its folder and log under
+# build/crossings/; every run is made, and the target fails at the end if any run failed.
+CROSS_BENCHES := osc spike startup stab drift mode
+CROSSINGS := ss_hot_hi ff_cold_lo ff_hot_lo ss_hot_lo ss_rbcs ff_rwcs
 crossings: netlist
-	@for b in osc spike; do for c in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml $$b --corner $$c || exit 1; done; done
+	@mkdir -p build/crossings; failed=""; \
+	for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
+	  signoff sim benches/crossings.toml $$b --corner $$c -j 1 --out build/crossings/$$b.$$c \
+	    > build/crossings/$$b.$$c.log 2>&1 || failed="$$failed $$b.$$c"; \
+	  grep -E '^row ' build/crossings/$$b.$$c.log; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build
