@@ -14,3 +14,15 @@ the real comparators and latch, and C0 of 38 units, left the frequency at each c
 2. R5 one step higher than the first cut (R(c) = 208.2k / 1.0142^c, mid code 167.3 kOhm), the dump
    resistors with it (R5(mid)/2 = 83.7 kOhm), so that the codes move up by one: tt near 16, both ends
    keeping about two codes. The codes the search found are in the README's table run.
+
+## The extracted core, one step further
+
+**What failed.** Not a missed row yet: with the core drawn (layout/core.py) and extracted, the osc bench at tt
+(core extracted, the rest schematic) ran 2.4% slow at 500 kHz and 1.9% at 250 kHz at code 16, and the
+corner's codes moved from 16 to 18. TRI carries about 140 fF of layout (mostly the cmim units' own fringe)
+and the top now gives TRI's route to the comparators 20 fF. At slow_cold, whose schematic code was 29,
+that leaves the search at or past 31 (architecture, section 5: each corner keeps a code at each end).
+
+**Fix.** R5 two steps lower, every piece and segment of the string and both dump resistors scaled by
+1/1.0142^2: R(c) = 202.4k / 1.0142^c (mid code 162.6 kOhm), RDP = RDN = R5(mid)/2 = 81.3 kOhm. The codes
+each corner ships with on the extracted core are in the README's table run.
