@@ -16,8 +16,9 @@ CASES = os.path.join(ROOT, "tests", "cases")
 sys.path[:0] = [PY, CASES]
 
 import make_cases as mc  # noqa: E402
-from aldtri_meas import (MeasureError, clock, crossings, event_mv, pick_best, pp_err_pct,  # noqa: E402
-                         read_wave, runts, spike, startup_us, step_mv, trim_solve)
+from aldtri_meas import (MeasureError, clock, crossings, event_mv, half_period, mean_ua,  # noqa: E402
+                         mid_rail, pick_best, pp_err_pct, read_wave, runts, runts_after, spike, startup_us,
+                         step_mv, stop_wait, trim_solve)
 
 VDD = mc.VDD
 
@@ -272,6 +273,116 @@ def test_mode_range_step_is_found_at_the_next_turn():
     assert event_mv(t, tri, phb, VDD, te) == pytest.approx(20, abs=0.1)
 
 
+# ---- the stop: half period, runts after t0, ENQ between the rails, wait, supply --------------------------
+
+def test_half_period_is_the_median_in_its_window():
+    t, clk = clock_wave([2e-6, 2.4e-6, 2e-6, 2e-6], 0.5)          # pulses 1.0 1.0 1.2 1.2 1.0 1.0 1.0 1.0 us
+    assert half_period(t, clk, VDD) == pytest.approx(1.0e-6, abs=1e-9)
+    assert half_period(t, clk, VDD, t0=2.2e-6, t1=5.8e-6) == pytest.approx(1.2e-6, abs=1e-9)
+    assert half_period(t, clk, VDD, t0=2.2e-6, t1=4.8e-6, least=2) == pytest.approx(1.2e-6, abs=1e-9)
+    with pytest.raises(MeasureError):
+        half_period(t, clk, VDD, t0=7e-6)
+
+
+def test_runts_after_leaves_out_pulses_before_t0():
+    pts = [(0, 0), (20e-9, 0), (21e-9, VDD), (40e-9, VDD), (41e-9, 0),        # a 20 ns glitch at the start
+           (1.0e-6, 0), (1.002e-6, VDD), (2.0e-6, VDD), (2.002e-6, 0), (3.0e-6, 0), (3.002e-6, VDD)]
+    t, clk = sampled(3.5e-6, mc.pwl(pts), dt=10e-9)
+    assert runts(t, clk, VDD, 0.9e-6) == 1
+    assert runts_after(t, clk, VDD, 0.9e-6, 50e-9) == 0
+    assert runts_after(t, clk, VDD, 1.5e-6, 50e-9) == 2
+
+
+def edge_wave(edges, t_end=2e-6, dt=1e-9):
+    """A level starting low, moving linearly to each (t, v, duration) in turn, sampled every dt."""
+    pts, level = [(0.0, 0.0)], 0.0
+    for t0, v, dur in edges:
+        pts += [(t0, level), (t0 + dur, v)]
+        level = v
+    pts.append((t_end, level))
+    return sampled(t_end, mc.pwl(pts), dt=dt)
+
+
+def test_mid_rail_clean_edges_read_zero_both_ways():
+    t, v = edge_wave([(0.5e-6, VDD, 5e-9), (1.5e-6, 0.0, 5e-9)])
+    assert mid_rail(t, v, VDD) == 0
+
+
+def test_mid_rail_slow_edge_runt_and_open_end_count():
+    # 100 ns edge: 80 ns between 10% and 90%, about 80 samples at 1 ns
+    t, v = edge_wave([(0.5e-6, VDD, 100e-9)])
+    assert mid_rail(t, v, VDD) == pytest.approx(80, abs=1)
+    # a pulse to VDD/2 and back (5 ns edges): counted whole, about 30 samples
+    t, v = edge_wave([(0.5e-6, VDD / 2, 5e-9), (0.53e-6, 0.0, 5e-9)])
+    assert mid_rail(t, v, VDD) == pytest.approx(33, abs=2)
+    assert mid_rail(t, v, VDD, t0=0.6e-6) == 0
+    # left at VDD/2 at the end of the record
+    t, v = edge_wave([(1.9e-6, VDD / 2, 5e-9)])
+    assert mid_rail(t, v, VDD) == pytest.approx(98, abs=2)
+
+
+def stop_wave(t_en, t_clk, t_enq, t_end):
+    """EN falling through VDD/2 at t_en, CLK's last fall at t_clk, ENQ's fall at t_enq."""
+    en = mc.pwl([(0, VDD), (t_en - 2.5e-9, VDD), (t_en + 2.5e-9, 0), (t_end, 0)])
+    clk = mc.pwl([(0, 0), (0.5e-6, 0), (0.502e-6, VDD), (t_clk - 1e-9, VDD), (t_clk + 1e-9, 0), (t_end, 0)])
+    enq = mc.pwl([(0, VDD), (t_enq - 1e-9, VDD), (t_enq + 1e-9, 0), (t_end, 0)])
+    t, e, c, q = sampled(t_end, en, clk, enq, dt=10e-9)
+    return t, c, q, e
+
+
+@pytest.mark.parametrize("t_clk,t_enq", [(1.5e-6, 1.504e-6), (1.504e-6, 1.5e-6)])
+def test_stop_wait_takes_the_later_of_clk_and_enq(t_clk, t_enq):
+    t, clk, enq, en = stop_wave(1.0e-6, t_clk, t_enq, 4.0e-6)
+    assert stop_wait(t, clk, enq, en, VDD, 2e-6) == pytest.approx(0.252, abs=1e-4)
+
+
+def test_stop_wait_raises_without_a_stop():
+    t, clk, enq, en = stop_wave(1.0e-6, 1.5e-6, 1.504e-6, 3.0e-6)       # quiet 1.5 us, less than a period
+    with pytest.raises(MeasureError):
+        stop_wait(t, clk, enq, en, VDD, 2e-6)
+    t, clk, enq, en = stop_wave(1.0e-6, 1.5e-6, 1.504e-6, 4.0e-6)
+    with pytest.raises(MeasureError):
+        stop_wait(t, clk, enq, VDD - en, VDD, 2e-6)                      # EN ends high
+    with pytest.raises(MeasureError):
+        stop_wait(t, VDD - clk, enq, en, VDD, 2e-6)                      # CLK ends high
+    with pytest.raises(MeasureError):
+        stop_wait(t, clk, VDD - enq, en, VDD, 2e-6)                      # ENQ ends high
+
+
+def test_mean_ua_sign_window_and_range():
+    t, i = sampled(10e-6, mc.pwl([(0, -100e-6), (5e-6, -100e-6), (5.1e-6, -2e-6), (10e-6, -2e-6)]))
+    assert mean_ua(t, i, 6e-6, 10e-6) == pytest.approx(2.0, abs=1e-9)
+    assert mean_ua(t, i, 0, 5e-6) == pytest.approx(100.0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        mean_ua(t, i, 9e-6, 11e-6)
+
+
+def test_post_stop_count_must_match(tmp_path):
+    d = case_dir("stop", tmp_path)
+    (d / "run.log").write_text("stop_runs 3\n")
+    rc, figs, out = run_cli("post_stop.py", str(d), "--vdd", "3.3")
+    assert rc != 0 and not figs
+    (d / "run.log").write_text("stop_runs 2\n")
+    (d / "stop_2early.dat").unlink()
+    rc, figs, out = run_cli("post_stop.py", str(d), "--vdd", "3.3")
+    assert rc != 0 and not figs
+
+
+def test_post_stop_worst_wait_in_either_file_order(tmp_path):
+    d = case_dir("stop", tmp_path)
+    (d / "stop_1late.dat").rename(d / "stop_9late.dat")                 # the longer wait read last
+    rc, figs, out = run_cli("post_stop.py", str(d), "--vdd", "3.3")
+    assert rc == 0, out
+    assert figs["stop_wait"] == pytest.approx(0.952, abs=1e-3)
+
+
+def test_post_stop_run_without_a_stop_fails(tmp_path):
+    d = case_dir("stop", tmp_path)
+    shutil.copy(d / "find.dat", d / "stop_2early.dat")                  # EN never falls
+    rc, figs, out = run_cli("post_stop.py", str(d), "--vdd", "3.3")
+    assert rc != 0 and not figs and "error" in out
+
+
 # ---- trim --------------------------------------------------------------------------------------------
 
 def test_trim_solve_rising_and_falling_f():
@@ -348,7 +459,9 @@ KNOWN = {
                             "ratio_err_pct": 0.1996}),
     "post_spike.py": ("spike", {"top500_mv": 28, "bottom500_mv": 3, "top250_mv": 6, "bottom250_mv": 12}),
     "post_startup.py": ("startup", {"t500_us": 11.925, "t250_us": 19.53}),
-    "post_mode.py": ("mode", {"runts": 1, "step_range_mv": 20, "step_trim_mv": 4}),
+    "post_mode.py": ("mode", {"runts": 1, "step_range_mv": 20, "step_trim_mv": 4, "half_us": 1.0}),
+    "post_stop.py": ("stop", {"runts": 1, "enq_mid": 8, "stop_wait": 0.952, "idd_stop_ua": 0.5, "ramp_high": 5,
+                              "idd_ramp_ua": 0.03, "half_us": 1.0}),
 }
 
 

@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {latch} -400 -420 0 0 0.3 0.3 {}
-T {RS latch (reset wins), range flop and drivers. S high: discharge (PH 0, PHB 1, CLK 1, CLKB 0). R high or EN low: charge (PH 1, PHB 0, CLK 0, CLKB 1).} -400 -390 0 0 0.2 0.2 {}
+T {RS latch (reset wins), range flop, ENQ flop and drivers. S high: discharge (PH 0, PHB 1, CLK 1, CLKB 0). R high or ENQ low: charge (PH 1, PHB 0, CLK 0, CLKB 1).} -400 -390 0 0 0.2 0.2 {}
 T {PH is PHB inverted once more, so PHB switches first in both edges. RANGE_Q takes RANGE when PH rises (master-slave, non-overlapping clocks phim/phis);} -400 -360 0 0 0.2 0.2 {}
-T {while EN is low both latches are open and RANGE_Q follows RANGE.} -400 -330 0 0 0.2 0.2 {}
+T {while ENQ is low both latches are open and RANGE_Q follows RANGE. ENQ takes EN at the same edge in a flop of its own (F8-F10), and while ENQ is low its flop is open, so EN rising sets ENQ at once; EN enters nothing else.} -400 -330 0 0 0.2 0.2 {}
+T {A stop therefore waits for the end of a discharge phase, and an EN edge near that edge only decides between stopping now or one period later, both with CLK low. ENQ powers up low (F11): es leans high (cmim to VDD), e1 low (strong pull-down).} -400 -315 0 0 0.2 0.2 {}
 T {junction areas (as/ad/ps/pd) left unset: the kit subcircuit computes them from w, l, ng} -400 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -80 0 0 {name=p2 lab=VSS}
@@ -20,18 +21,19 @@ C {opin.sym} -600 40 0 0 {name=p8 lab=CLKB}
 C {opin.sym} -600 60 0 0 {name=p9 lab=PH}
 C {opin.sym} -600 80 0 0 {name=p10 lab=PHB}
 C {opin.sym} -600 100 0 0 {name=p11 lab=RANGE_Q}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=NEI l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=EN}
+C {opin.sym} -600 120 0 0 {name=p12 lab=ENQ}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=NEB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=enqb}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {NEI: EN inverter: enb forces the charge phase through the NOR3} 60 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=PEI l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 30 0 1 {name=l5 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=EN}
+T {NEB: enqb = not e1: 1/0.45, 2/0.4 drive the NOR3's enqb gates and the ENQ driver} 60 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=PEB l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 30 0 1 {name=l5 sig_type=std_logic lab=enqb}
+C {lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 520 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {PEI: EI pull-up} 560 -60 0 0 0.15 0.15 {}
+T {PEB: EB pull-up} 560 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=NQR l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l9 sig_type=std_logic lab=q}
 C {lab_pin.sym} 980 0 0 0 {name=l10 sig_type=std_logic lab=R}
@@ -40,10 +42,10 @@ C {lab_pin.sym} 1020 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {NQR: NOR3 pull-down by R: reset (charge) wins over set} 1060 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=NQE l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l13 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1480 0 0 0 {name=l14 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1480 0 0 0 {name=l14 sig_type=std_logic lab=enqb}
 C {lab_pin.sym} 1520 30 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {NQE: NOR3 pull-down by enb: EN low forces the charge phase} 1560 -60 0 0 0.15 0.15 {}
+T {NQE: NOR3 pull-down by enqb: ENQ low holds the charge phase} 1560 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=NQF l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l17 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1980 0 0 0 {name=l18 sig_type=std_logic lab=qb}
@@ -52,7 +54,7 @@ C {lab_pin.sym} 2020 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {NQF: NOR3 pull-down by qb: latch feedback} 2060 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2500 0 0 0 {name=PQE l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 30 0 1 {name=l21 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 2480 0 0 0 {name=l22 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2480 0 0 0 {name=l22 sig_type=std_logic lab=enqb}
 C {lab_pin.sym} 2520 -30 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2520 0 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {PQE: NOR3 pull-up stack, 3 in series: 3x the width of a single pull-up} 2560 -60 0 0 0.15 0.15 {}
@@ -154,10 +156,10 @@ C {lab_pin.sym} 1520 780 0 1 {name=l88 sig_type=std_logic lab=VDD}
 T {PDCB: DCB pull-up} 1560 720 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 780 0 0 {name=NME l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 750 0 1 {name=l89 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 1980 780 0 0 {name=l90 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1980 780 0 0 {name=l90 sig_type=std_logic lab=ENQ}
 C {lab_pin.sym} 2020 810 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 780 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {NME: OAI21 phim = not(EN and (qn or phis)): master open in discharge or while EN low} 2060 720 0 0 0.15 0.15 {}
+T {NME: OAI21 phim = not(ENQ and (qn or phis)): masters open in discharge or while ENQ is low} 2060 720 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 780 0 0 {name=NMQ l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 750 0 1 {name=l93 sig_type=std_logic lab=phim}
 C {lab_pin.sym} 2480 780 0 0 {name=l94 sig_type=std_logic lab=qn}
@@ -172,7 +174,7 @@ C {lab_pin.sym} 20 1040 0 1 {name=l100 sig_type=std_logic lab=VSS}
 T {NMS: OAI21 pull-down; phis cross-coupled: master opens only after the slave closed} 60 980 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 1040 0 0 {name=PME l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1070 0 1 {name=l101 sig_type=std_logic lab=phim}
-C {lab_pin.sym} 480 1040 0 0 {name=l102 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 480 1040 0 0 {name=l102 sig_type=std_logic lab=ENQ}
 C {lab_pin.sym} 520 1010 0 1 {name=l103 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 1040 0 1 {name=l104 sig_type=std_logic lab=VDD}
 T {PME: OAI21 pull-up} 560 980 0 0 0.15 0.15 {}
@@ -193,7 +195,7 @@ C {lab_pin.sym} 2020 1010 0 1 {name=l113 sig_type=std_logic lab=phis}
 C {lab_pin.sym} 1980 1040 0 0 {name=l114 sig_type=std_logic lab=q}
 C {lab_pin.sym} 2020 1070 0 1 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 1040 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {NSQ: AOI21 phis = not(q or (phim and EN)): slave open in charge phase, after the master closed} 2060 980 0 0 0.15 0.15 {}
+T {NSQ: AOI21 phis = not(q or (phim and ENQ)): slaves open in charge phase, after the masters closed} 2060 980 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 1040 0 0 {name=NSM l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 1010 0 1 {name=l117 sig_type=std_logic lab=phis}
 C {lab_pin.sym} 2480 1040 0 0 {name=l118 sig_type=std_logic lab=phim}
@@ -202,7 +204,7 @@ C {lab_pin.sym} 2520 1040 0 1 {name=l120 sig_type=std_logic lab=VSS}
 T {NSM: AOI21 pull-down stack} 2560 980 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=NSE l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l121 sig_type=std_logic lab=m3}
-C {lab_pin.sym} -20 1300 0 0 {name=l122 sig_type=std_logic lab=EN}
+C {lab_pin.sym} -20 1300 0 0 {name=l122 sig_type=std_logic lab=ENQ}
 C {lab_pin.sym} 20 1330 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1300 0 1 {name=l124 sig_type=std_logic lab=VSS}
 T {NSE: AOI21 pull-down stack} 60 1240 0 0 0.15 0.15 {}
@@ -220,7 +222,7 @@ C {lab_pin.sym} 1020 1300 0 1 {name=l132 sig_type=std_logic lab=VDD}
 T {PSM: AOI21 pull-up} 1060 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1300 0 0 {name=PSE l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1330 0 1 {name=l133 sig_type=std_logic lab=phis}
-C {lab_pin.sym} 1480 1300 0 0 {name=l134 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1480 1300 0 0 {name=l134 sig_type=std_logic lab=ENQ}
 C {lab_pin.sym} 1520 1270 0 1 {name=l135 sig_type=std_logic lab=m4}
 C {lab_pin.sym} 1520 1300 0 1 {name=l136 sig_type=std_logic lab=VDD}
 T {PSE: AOI21 pull-up} 1560 1240 0 0 0.15 0.15 {}
@@ -344,8 +346,8 @@ C {lab_pin.sym} 2480 2080 0 0 {name=l214 sig_type=std_logic lab=q1b}
 C {lab_pin.sym} 2520 2050 0 1 {name=l215 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2520 2080 0 1 {name=l216 sig_type=std_logic lab=VDD}
 T {PRD: RD pull-up} 2560 2020 0 0 0.15 0.15 {}
-C {capa.sym} 0 2340 0 0 {name=Cw_enb m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 2310 0 0 {name=l217 sig_type=std_logic lab=enb}
+C {capa.sym} 0 2340 0 0 {name=Cw_enqb m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 2310 0 0 {name=l217 sig_type=std_logic lab=enqb}
 C {lab_pin.sym} 0 2370 0 0 {name=l218 sig_type=std_logic lab=VSS}
 T {estimated wire load, removed once drawn} 30 2280 0 0 0.15 0.15 {}
 C {capa.sym} 500 2340 0 0 {name=Cw_q m=1 value=20f footprint=1206 device="ceramic capacitor"}
@@ -424,3 +426,148 @@ C {capa.sym} 500 3120 0 0 {name=Cw_q1b m=1 value=20f footprint=1206 device="cera
 C {lab_pin.sym} 500 3090 0 0 {name=l255 sig_type=std_logic lab=q1b}
 C {lab_pin.sym} 500 3150 0 0 {name=l256 sig_type=std_logic lab=VSS}
 T {estimated wire load, removed once drawn} 530 3060 0 0 0.15 0.15 {}
+T {ENQ flop: master and slave on phim and phis, as the range flop; clocked keepers, so no gate fights a keeper and a sample near the edge resolves in about a nanosecond} 0 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3400 0 0 {name=NTE l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3370 0 1 {name=l257 sig_type=std_logic lab=em}
+C {lab_pin.sym} -20 3400 0 0 {name=l258 sig_type=std_logic lab=phim}
+C {lab_pin.sym} 20 3430 0 1 {name=l259 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 3400 0 1 {name=l260 sig_type=std_logic lab=VSS}
+T {NTE: master transmission gate, n: EN in while phim is high (discharge, or stopped); EN's only load} 60 3340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 3400 0 0 {name=PTE l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 3430 0 1 {name=l261 sig_type=std_logic lab=em}
+C {lab_pin.sym} 480 3400 0 0 {name=l262 sig_type=std_logic lab=phimb}
+C {lab_pin.sym} 520 3370 0 1 {name=l263 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 520 3400 0 1 {name=l264 sig_type=std_logic lab=VDD}
+T {PTE: master transmission gate, p} 560 3340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3400 0 0 {name=NEM l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3370 0 1 {name=l265 sig_type=std_logic lab=emb}
+C {lab_pin.sym} 980 3400 0 0 {name=l266 sig_type=std_logic lab=em}
+C {lab_pin.sym} 1020 3430 0 1 {name=l267 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 3400 0 1 {name=l268 sig_type=std_logic lab=VSS}
+T {NEM: master inverter, weak pull-down against PEM} 1060 3340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 3400 0 0 {name=PEM l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 3430 0 1 {name=l269 sig_type=std_logic lab=emb}
+C {lab_pin.sym} 1480 3400 0 0 {name=l270 sig_type=std_logic lab=em}
+C {lab_pin.sym} 1520 3370 0 1 {name=l271 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 3400 0 1 {name=l272 sig_type=std_logic lab=VDD}
+T {PEM: 2/0.4, four times the width of NEM: emb leans high at power-up, the stopped state} 1560 3340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 3400 0 0 {name=PKE1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 3430 0 1 {name=l273 sig_type=std_logic lab=k1}
+C {lab_pin.sym} 1980 3400 0 0 {name=l274 sig_type=std_logic lab=emb}
+C {lab_pin.sym} 2020 3370 0 1 {name=l275 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 3400 0 1 {name=l276 sig_type=std_logic lab=VDD}
+T {PKE1: master keeper, clocked: on only while phim is low} 2060 3340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 3400 0 0 {name=PKE2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 3430 0 1 {name=l277 sig_type=std_logic lab=em}
+C {lab_pin.sym} 2480 3400 0 0 {name=l278 sig_type=std_logic lab=phim}
+C {lab_pin.sym} 2520 3370 0 1 {name=l279 sig_type=std_logic lab=k1}
+C {lab_pin.sym} 2520 3400 0 1 {name=l280 sig_type=std_logic lab=VDD}
+T {PKE2: master keeper clock, p} 2560 3340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3660 0 0 {name=NKE2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3630 0 1 {name=l281 sig_type=std_logic lab=em}
+C {lab_pin.sym} -20 3660 0 0 {name=l282 sig_type=std_logic lab=phimb}
+C {lab_pin.sym} 20 3690 0 1 {name=l283 sig_type=std_logic lab=k2}
+C {lab_pin.sym} 20 3660 0 1 {name=l284 sig_type=std_logic lab=VSS}
+T {NKE2: master keeper clock, n} 60 3600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 3660 0 0 {name=NKE1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 3630 0 1 {name=l285 sig_type=std_logic lab=k2}
+C {lab_pin.sym} 480 3660 0 0 {name=l286 sig_type=std_logic lab=emb}
+C {lab_pin.sym} 520 3690 0 1 {name=l287 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 3660 0 1 {name=l288 sig_type=std_logic lab=VSS}
+T {NKE1: master keeper, n} 560 3600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3660 0 0 {name=NTF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3630 0 1 {name=l289 sig_type=std_logic lab=es}
+C {lab_pin.sym} 980 3660 0 0 {name=l290 sig_type=std_logic lab=phis}
+C {lab_pin.sym} 1020 3690 0 1 {name=l291 sig_type=std_logic lab=emb}
+C {lab_pin.sym} 1020 3660 0 1 {name=l292 sig_type=std_logic lab=VSS}
+T {NTF: slave transmission gate, n: open in the charge phase, after the master closed} 1060 3600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 3660 0 0 {name=PTF l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 3690 0 1 {name=l293 sig_type=std_logic lab=es}
+C {lab_pin.sym} 1480 3660 0 0 {name=l294 sig_type=std_logic lab=phisb}
+C {lab_pin.sym} 1520 3630 0 1 {name=l295 sig_type=std_logic lab=emb}
+C {lab_pin.sym} 1520 3660 0 1 {name=l296 sig_type=std_logic lab=VDD}
+T {PTF: slave transmission gate, p} 1560 3600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3660 0 0 {name=NES l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 3630 0 1 {name=l297 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 1980 3660 0 0 {name=l298 sig_type=std_logic lab=es}
+C {lab_pin.sym} 2020 3690 0 1 {name=l299 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 3660 0 1 {name=l300 sig_type=std_logic lab=VSS}
+T {NES: slave inverter, e1 = EN as taken; 2/0.45 against a 1/0.4 pull-up: e1 leans low at power-up} 2060 3600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 3660 0 0 {name=PES l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 3690 0 1 {name=l301 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 2480 3660 0 0 {name=l302 sig_type=std_logic lab=es}
+C {lab_pin.sym} 2520 3630 0 1 {name=l303 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2520 3660 0 1 {name=l304 sig_type=std_logic lab=VDD}
+T {PES: ES pull-up} 2560 3600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3920 0 0 {name=PKS1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3950 0 1 {name=l305 sig_type=std_logic lab=k3}
+C {lab_pin.sym} -20 3920 0 0 {name=l306 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 20 3890 0 1 {name=l307 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 3920 0 1 {name=l308 sig_type=std_logic lab=VDD}
+T {PKS1: slave keeper, clocked: on only while phis is low} 60 3860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 3920 0 0 {name=PKS2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 3950 0 1 {name=l309 sig_type=std_logic lab=es}
+C {lab_pin.sym} 480 3920 0 0 {name=l310 sig_type=std_logic lab=phis}
+C {lab_pin.sym} 520 3890 0 1 {name=l311 sig_type=std_logic lab=k3}
+C {lab_pin.sym} 520 3920 0 1 {name=l312 sig_type=std_logic lab=VDD}
+T {PKS2: slave keeper clock, p} 560 3860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3920 0 0 {name=NKS2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3890 0 1 {name=l313 sig_type=std_logic lab=es}
+C {lab_pin.sym} 980 3920 0 0 {name=l314 sig_type=std_logic lab=phisb}
+C {lab_pin.sym} 1020 3950 0 1 {name=l315 sig_type=std_logic lab=k4}
+C {lab_pin.sym} 1020 3920 0 1 {name=l316 sig_type=std_logic lab=VSS}
+T {NKS2: slave keeper clock, n} 1060 3860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3920 0 0 {name=NKS1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 3890 0 1 {name=l317 sig_type=std_logic lab=k4}
+C {lab_pin.sym} 1480 3920 0 0 {name=l318 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 1520 3950 0 1 {name=l319 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 3920 0 1 {name=l320 sig_type=std_logic lab=VSS}
+T {NKS1: slave keeper, n} 1560 3860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3920 0 0 {name=NED l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 3890 0 1 {name=l321 sig_type=std_logic lab=ENQ}
+C {lab_pin.sym} 1980 3920 0 0 {name=l322 sig_type=std_logic lab=enqb}
+C {lab_pin.sym} 2020 3950 0 1 {name=l323 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 3920 0 1 {name=l324 sig_type=std_logic lab=VSS}
+T {NED: ENQ driver: ladder, OTA and core EN gates (about 30 um of hv gate) + the phim/phis gates + 20 fF, edge a few ns} 2060 3860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 3920 0 0 {name=PED l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 3950 0 1 {name=l325 sig_type=std_logic lab=ENQ}
+C {lab_pin.sym} 2480 3920 0 0 {name=l326 sig_type=std_logic lab=enqb}
+C {lab_pin.sym} 2520 3890 0 1 {name=l327 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2520 3920 0 1 {name=l328 sig_type=std_logic lab=VDD}
+T {PED: ED pull-up} 2560 3860 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 4180 0 0 {name=CPU model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 4150 0 0 {name=l329 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 4210 0 0 {name=l330 sig_type=std_logic lab=es}
+T {CPU: 7 x 7 um cmim (74 fF), es to VDD: a rising VDD lifts es over its 20 fF wire load and gates, so ENQ powers up low with EN low (F11)} 30 4120 0 0 0.15 0.15 {}
+C {capa.sym} 1000 4180 0 0 {name=Cw_em m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1000 4150 0 0 {name=l331 sig_type=std_logic lab=em}
+C {lab_pin.sym} 1000 4210 0 0 {name=l332 sig_type=std_logic lab=VSS}
+T {estimated wire load, removed once drawn} 1030 4120 0 0 0.15 0.15 {}
+C {capa.sym} 1500 4180 0 0 {name=Cw_emb m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 4150 0 0 {name=l333 sig_type=std_logic lab=emb}
+C {lab_pin.sym} 1500 4210 0 0 {name=l334 sig_type=std_logic lab=VSS}
+T {estimated wire load, removed once drawn} 1530 4120 0 0 0.15 0.15 {}
+C {capa.sym} 2000 4180 0 0 {name=Cw_es m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2000 4150 0 0 {name=l335 sig_type=std_logic lab=es}
+C {lab_pin.sym} 2000 4210 0 0 {name=l336 sig_type=std_logic lab=VSS}
+T {estimated wire load, removed once drawn} 2030 4120 0 0 0.15 0.15 {}
+C {capa.sym} 2500 4180 0 0 {name=Cw_e1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2500 4150 0 0 {name=l337 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 2500 4210 0 0 {name=l338 sig_type=std_logic lab=VSS}
+T {estimated wire load, removed once drawn} 2530 4120 0 0 0.15 0.15 {}
+C {capa.sym} 0 4440 0 0 {name=Cw_k1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 4410 0 0 {name=l339 sig_type=std_logic lab=k1}
+C {lab_pin.sym} 0 4470 0 0 {name=l340 sig_type=std_logic lab=VSS}
+T {estimated wire load, removed once drawn} 30 4380 0 0 0.15 0.15 {}
+C {capa.sym} 500 4440 0 0 {name=Cw_k2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 500 4410 0 0 {name=l341 sig_type=std_logic lab=k2}
+C {lab_pin.sym} 500 4470 0 0 {name=l342 sig_type=std_logic lab=VSS}
+T {estimated wire load, removed once drawn} 530 4380 0 0 0.15 0.15 {}
+C {capa.sym} 1000 4440 0 0 {name=Cw_k3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1000 4410 0 0 {name=l343 sig_type=std_logic lab=k3}
+C {lab_pin.sym} 1000 4470 0 0 {name=l344 sig_type=std_logic lab=VSS}
+T {estimated wire load, removed once drawn} 1030 4380 0 0 0.15 0.15 {}
+C {capa.sym} 1500 4440 0 0 {name=Cw_k4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 4410 0 0 {name=l345 sig_type=std_logic lab=k4}
+C {lab_pin.sym} 1500 4470 0 0 {name=l346 sig_type=std_logic lab=VSS}
+T {estimated wire load, removed once drawn} 1530 4380 0 0 0.15 0.15 {}

@@ -64,6 +64,23 @@ def read_wave(path, names):
     return tuple(data[:, head.index(n)] for n in want)
 
 
+def read_whole(path, names):
+    """read_wave(), for a file that must also end with a newline: wrdata ends every row with one, so a
+    run killed while writing, cut inside the last number, still fails."""
+    try:
+        with open(path, "rb") as f:
+            f.seek(0, 2)
+            if f.tell() == 0:
+                raise MeasureError(f"{path}: empty file")
+            f.seek(-1, 2)
+            last = f.read(1)
+    except OSError as e:
+        raise MeasureError(f"{path}: cannot read ({e.strerror})")
+    if last != b"\n":
+        raise MeasureError(f"{path}: the last row is cut short (no newline at the end)")
+    return read_wave(path, names)
+
+
 def crossings(t, v, level, edge):
     """Times where v crosses `level`, linearly interpolated; edge 'rise' (from below to at-or-above)
     or 'fall' (from at-or-above to below)."""
@@ -211,6 +228,87 @@ def event_mv(t, tri, phb, vdd, te, turns=2):
     if len(ks) < turns or ks[-1] == len(c) - 1:
         raise MeasureError(f"event: fewer than {turns} whole turns after {te:.6g} s")
     return max([step_mv(t, tri, phb, vdd, te)] + [1e3 * _turn_dev(t, tri, c, k) for k in ks])
+
+
+def pulses(t, clk, vdd):
+    """Lengths (s) of the whole high and low clk pulses, between consecutive vdd/2 crossings, in time
+    order, with the time each starts."""
+    e = np.sort(np.concatenate([crossings(t, clk, vdd / 2, "rise"), crossings(t, clk, vdd / 2, "fall")]))
+    return np.diff(e), e[:-1]
+
+
+def half_period(t, clk, vdd, t0=None, t1=None, least=3):
+    """Median length (s) of the whole clk pulses that start at or after t0 and end at or before t1
+    (default: the whole record); at least `least` are needed."""
+    p, start = pulses(t, clk, vdd)
+    m = np.ones(len(p), bool)
+    if t0 is not None:
+        m &= start >= t0
+    if t1 is not None:
+        m &= start + p <= t1
+    if np.count_nonzero(m) < max(least, 1):
+        raise MeasureError(f"half period: {np.count_nonzero(m)} whole clk pulses in the window, need {least}")
+    return float(np.median(p[m]))
+
+
+def runts_after(t, clk, vdd, min_half_s, t0):
+    """runts() over the whole clk pulses that start at or after t0."""
+    p, start = pulses(t, clk, vdd)
+    return int(np.count_nonzero((start >= t0) & (p < min_half_s)))
+
+
+def mid_rail(t, v, vdd, lo=0.1, hi=0.9, edge_max=20e-9, t0=None):
+    """Number of samples of v between lo*vdd and hi*vdd (exclusive) outside its edges, from t0 on
+    (default: the whole record). An edge is a run of such samples entered from one side and left to
+    the other within edge_max (from the last sample outside to the first sample outside); a run that
+    turns back, lasts longer, or is still open at either end of the window counts whole."""
+    if t0 is not None:
+        keep = t >= t0
+        t, v = t[keep], v[keep]
+    inside = (v > lo * vdd) & (v < hi * vdd)
+    if not np.any(inside):
+        return 0
+    d = np.diff(np.concatenate([[0], inside.astype(np.int8), [0]]))
+    starts, ends = np.nonzero(d == 1)[0], np.nonzero(d == -1)[0]   # run is samples starts..ends-1
+    count = 0
+    for a, b in zip(starts, ends):
+        if a > 0 and b < len(v):
+            before, after = v[a - 1] >= hi * vdd, v[b] >= hi * vdd
+            if before != after and t[b] - t[a - 1] <= edge_max:
+                continue
+        count += b - a
+    return int(count)
+
+
+def stop_wait(t, clk, enq, en, vdd, period):
+    """Time from EN's last fall through vdd/2 to the stop, in periods: the stop is the last vdd/2
+    crossing of clk or enq. EN must stay low after its fall, and clk and enq must end low and stay
+    quiet for a whole period before the record ends; otherwise the record shows no stop, and this
+    raises."""
+    f = crossings(t, en, vdd / 2, "fall")
+    if len(f) == 0 or en[-1] >= vdd / 2:
+        raise MeasureError("stop: EN does not fall for good in the record")
+    te = f[-1]
+    if clk[-1] >= vdd / 2 or enq[-1] >= vdd / 2:
+        raise MeasureError(f"stop: clk or ENQ still high at the end of the record ({t[-1]:.6g} s)")
+    last = [te]
+    for v in (clk, enq):
+        c = np.concatenate([crossings(t, v, vdd / 2, "rise"), crossings(t, v, vdd / 2, "fall")])
+        last += list(c[c > te])
+    done = max(last)
+    if t[-1] - done < period:
+        raise MeasureError(f"stop: quiet for {t[-1] - done:.3g} s at the end of the record, less than a period")
+    return (done - te) / period
+
+
+def mean_ua(t, i, t0, t1):
+    """Mean of -i over [t0, t1] in uA, trapezoidal: the supply current when i is ngspice's current
+    through the supply source (negative when it delivers)."""
+    m = (t >= t0) & (t <= t1)
+    if np.count_nonzero(m) < 2 or t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"current: [{t0:.6g}, {t1:.6g}] s is not inside the record")
+    tm, im = t[m], -i[m]
+    return 1e6 * float(np.sum((im[1:] + im[:-1]) * np.diff(tm)) / 2 / (tm[-1] - tm[0]))
 
 
 def trim_solve(code_a, f_a, code_b, f_b, f_target):

@@ -1,6 +1,5 @@
 """post script of the mode bench: runt clock pulses and the largest TRI step for a range change and a
 trim change, from mode.dat (wrdata columns time v(tri) v(clk) v(phb), or v(xdut.phb)) in the run folder.
-EN toggled mid-cycle is judged by its runts alone: TRI returns to its reset level by design there.
 
     python3 benches/meas/post_mode.py [DIR] [--vdd V] [--te-range S --te-trim S]
                                     [--min-half S]   (defaults: $SIGNOFF_DIR, $SIGNOFF_VDD)
@@ -9,16 +8,19 @@ Event times, in seconds: the arguments, or else lines the deck echoes into its l
 one per event, with no '=' so that they are not read as figures:
     echo mode_event range 12e-6
     echo mode_event trim 20e-6
-runts: whole high or low CLK pulses shorter than --min-half (default 0.4 us, 40% of the 500 kHz
-half period), over the whole record. step_trim_mv: aldtri_meas.step_mv at the event. step_range_mv:
+runts: whole high or low CLK pulses shorter than --min-half, by default 0.9 of the run's own 500 kHz
+half period (half_us: the median of the whole pulses before the range change), from 50 ns on (after the
+settling of the uic start with VDD standing). step_trim_mv: aldtri_meas.step_mv at the event. step_range_mv:
 aldtri_meas.event_mv, which also takes the next two turns, since the range is applied at the start
 of a charge phase. Exit 1, printing why, when the file, a column, an event time or a turn is missing.
 """
 import os
 
-from aldtri_meas import PHB, MeasureError, event_mv, read_wave, run_post, runts, step_mv
+from aldtri_meas import PHB, MeasureError, event_mv, half_period, read_wave, run_post, runts_after, step_mv
 
 EVENTS = ("range", "trim")
+RUNT_SHARE = 0.9
+SETTLE = 50e-9
 
 
 def event_times(d, opts):
@@ -42,9 +44,12 @@ def event_times(d, opts):
 def figures(d, vdd, opts):
     te = event_times(d, opts)
     t, tri, clk, phb = read_wave(os.path.join(d, "mode.dat"), ["time", "v(tri)", "v(clk)", PHB])
-    return [("runts", runts(t, clk, vdd, opts.min_half if opts.min_half is not None else 0.4e-6)),
+    half = half_period(t, clk, vdd, t1=te["range"])
+    bound = opts.min_half if opts.min_half is not None else RUNT_SHARE * half
+    return [("runts", runts_after(t, clk, vdd, bound, SETTLE)),
             ("step_range_mv", event_mv(t, tri, phb, vdd, te["range"])),
-            ("step_trim_mv", step_mv(t, tri, phb, vdd, te["trim"]))]
+            ("step_trim_mv", step_mv(t, tri, phb, vdd, te["trim"])),
+            ("half_us", 1e6 * half)]
 
 
 if __name__ == "__main__":

@@ -166,6 +166,76 @@ def mode_case():
             f.write(f"mode_event {n} {te:.9e}\n")
 
 
+def clock_pwl(edges, t_end, edge=2e-9):
+    """CLK from 0, toggling at each time in `edges` (first a rise), each edge centred there."""
+    pts, level = [(0.0, 0.0)], 0.0
+    for t in edges:
+        new = VDD - level
+        pts += [(t - edge / 2, level), (t + edge / 2, new)]
+        level = new
+    pts.append((t_end, level))
+    return pwl(pts)
+
+
+def level_pwl(changes, t_end, start=0.0, edge=2e-9):
+    """A level from `start`, moving to v at each (t, v) with a linear edge starting at t."""
+    pts, level = [(0.0, start)], start
+    for t, v in changes:
+        pts += [(t, level), (t + edge, v)]
+        level = v
+    pts.append((t_end, level))
+    return pwl(pts)
+
+
+def stop_case():
+    """Files of a stop deck's run folder, 500 kHz (half period 1 us), EN rising at 0.1 us:
+    find.dat: whole CLK pulses 1.0, 1.2, 1.0, 1.0 us: half period 1.0 us (the median; the mean is 1.05).
+    stop_1late.dat: EN falls through VDD/2 at 2.1 us, after the bottom turn at 2 us; a CLK high pulse of
+      0.5 us (3.0 to 3.5 us, a runt); ENQ falls through VDD/2 at 4.004 us, after CLK: wait 0.952 periods.
+    stop_2early.dat: EN at 1.5 us; ENQ falls at 1.990 us, CLK at 2.0 us, last: wait 0.25 periods.
+    toggle.dat: EN low 1.5 to 3.5 us; ENQ dips to VDD/2 from 3.0 to 3.2 us (5 samples mid-rail).
+    idle.dat: EN at 1.5 us, ENQ at 2.004 us (wait 0.252); supply 100 uA, then 0.5 uA from 3 us to the end.
+    ramp.dat: VDD from 0 over 10 us, EN low; ENQ at 0.5 V from 5.0 to 5.1 us (3 samples above 10% of
+      VDD, and 3 more mid-rail); supply 5 uA, then 0.03 uA over the last 2 us.
+    ramp_fast.dat: VDD from 0 over 1 us; CLK at 0.4 V from 1.5 to 1.55 us (2 samples above 10% of VDD,
+      not ENQ's: none mid-rail).
+    Answers: runts 1, enq_mid 8, stop_wait 0.952, idd_stop_ua 0.5, ramp_high 5, idd_ramp_ua 0.03,
+    half_us 1.0."""
+    d = os.path.join(HERE, "stop")
+    names = ["v(clk)", "v(xdut.enq)", "v(en)"]
+    en_on = level_pwl([(0.0975e-6, VDD)], 30e-6, edge=5e-9)
+
+    def write(name, t_end, clk, enq, en, extra=(), dt=50e-9):
+        t, cols = sample(t_end, dt, clk, enq, en, *[e[1] for e in extra])
+        write_wrdata(os.path.join(d, name), names + [e[0] for e in extra], t, cols)
+
+    enq_up = [(0.099e-6, VDD)]
+    write("find.dat", 5.5e-6, clock_pwl([1.0e-6, 2.0e-6, 3.2e-6, 4.2e-6, 5.2e-6], 5.5e-6),
+          level_pwl(enq_up, 5.5e-6), en_on)
+    write("stop_1late.dat", 6.5e-6, clock_pwl([1.0e-6, 2.0e-6, 3.0e-6, 3.5e-6], 6.5e-6),
+          level_pwl(enq_up + [(4.002e-6, 0.0)], 6.5e-6, edge=4e-9),
+          level_pwl([(0.0975e-6, VDD), (2.0975e-6, 0.0)], 6.5e-6, edge=5e-9))
+    write("stop_2early.dat", 4.5e-6, clock_pwl([1.0e-6, 2.0e-6], 4.5e-6),
+          level_pwl(enq_up + [(1.988e-6, 0.0)], 4.5e-6, edge=4e-9),
+          level_pwl([(0.0975e-6, VDD), (1.4975e-6, 0.0)], 4.5e-6, edge=5e-9))
+    write("toggle.dat", 6.55e-6, clock_pwl([1.0e-6, 2.0e-6, 5.0e-6, 6.0e-6], 6.55e-6),
+          level_pwl(enq_up + [(2.998e-6, VDD / 2), (3.2e-6, VDD)], 6.55e-6),
+          level_pwl([(0.0975e-6, VDD), (1.4975e-6, 0.0), (3.4975e-6, VDD)], 6.55e-6, edge=5e-9))
+    write("idle.dat", 12.5e-6, clock_pwl([1.0e-6, 2.0e-6], 12.5e-6),
+          level_pwl(enq_up + [(2.002e-6, 0.0)], 12.5e-6, edge=4e-9),
+          level_pwl([(0.0975e-6, VDD), (1.4975e-6, 0.0)], 12.5e-6, edge=5e-9),
+          extra=[("i(vdd)", pwl([(0, -100e-6), (2.1e-6, -100e-6), (3e-6, -0.5e-6), (12.5e-6, -0.5e-6)]))])
+    write("ramp.dat", 20e-6, pwl([(0, 0.0), (20e-6, 0.0)]),
+          level_pwl([(4.998e-6, 0.5), (5.1e-6, 0.0)], 20e-6), pwl([(0, 0.0), (20e-6, 0.0)]),
+          extra=[("i(vdd)", pwl([(0, -5e-6), (17e-6, -5e-6), (17.9e-6, -0.03e-6), (20e-6, -0.03e-6)])),
+                 ("v(vdd)", pwl([(0, 0.0), (10e-6, VDD), (20e-6, VDD)]))])
+    write("ramp_fast.dat", 3e-6, level_pwl([(1.498e-6, 0.4), (1.55e-6, 0.0)], 3e-6), pwl([(0, 0.0), (3e-6, 0.0)]),
+          pwl([(0, 0.0), (3e-6, 0.0)]),
+          extra=[("i(vdd)", pwl([(0, -1e-6), (3e-6, -1e-6)])), ("v(vdd)", pwl([(0, 0.0), (1e-6, VDD), (3e-6, VDD)]))])
+    with open(os.path.join(d, "run_log.txt"), "w") as f:
+        f.write("ngspice output as a stop deck would echo it\nstop_runs 2\n")
+
+
 GARBLED = {  # name: text; each must make read_wave raise
     "empty.dat": "",
     "header_only.dat": " time             time             v(tri)          \n",
@@ -198,6 +268,8 @@ def main():
     startup_case("startup250.dat", 0.8e-6, [6.0, 4.6, 4.1, 4.03, 4.0, 4.0, 4.0, 4.0, 4.0])
     # mode: runts 1, step_range 20 mV, step_trim 4 mV, step_en 7 mV
     mode_case()
+    # stop: runts 1, enq_mid 8, stop_wait 0.952, idd_stop_ua 0.5, ramp_high 5, idd_ramp_ua 0.03
+    stop_case()
     os.makedirs(os.path.join(HERE, "garbled"), exist_ok=True)
     for n, text in GARBLED.items():
         with open(os.path.join(HERE, "garbled", n), "w") as f:

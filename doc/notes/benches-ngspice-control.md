@@ -1,4 +1,4 @@
-# benches: three ngspice control-language traps met while writing the decks
+# benches: four ngspice control-language traps met while writing the decks
 
 These are bench failures, not circuit ones; each made a run give no figure, never a wrong one.
 
@@ -13,3 +13,9 @@ These are bench failures, not circuit ones; each made a run give no figure, neve
    `alterparam`, then `reset`, then `option temp`; the same scratch deck then ran at -40 C and the rppd and
    MOS currents moved as their temperature laws say. The grid point's supply is read from the source
    (`@vdd[dc]`), since a transient started only to read it stopped with 'timestep too small'.
+4. In a control block that a deck takes in by `.include`, ngspice reads ` $` as the start of a netlist
+   comment: `let toff = $ttop + ...` lost its right-hand side ('RHS "" invalid'), `tran 2n $tend` its stop
+   time, and `foreach dt $offsets` its list, so that its body ran no time and said nothing (a scratch deck
+   for the stop decks). In the deck's own control block the same lines ran. Fix: the included
+   benches/stop_find.ctl reads only `$&vector` and `"$&..."`; each stop deck keeps its own `foreach` over a
+   literal list, in its own control block.

@@ -18,3 +18,7 @@ against 10 uA ramp currents). The saved decks of the failing runs were run again
 mode at slow_cold (also ran through with trtol=1, or without the wire loads on th0 and th1, or with a
 narrower RH; it stopped again unchanged), the osc mismatch sample 4, and drift at tt and fast_hot at -40 C
 all ran through. The solver tolerance changed, not the circuit; a run that still fails fails its rows.
+
+**Seen again.** The stop_p deck with VDD ramped from 0 over 1 ms (EN low, every block off, tran step
+limit 200 ns) stopped the same way at tt, at 484 us, with rshunt in place; the same ramp ran through at
+slow_cold and fast_hot in a scratch deck. The deck ramps over 100 us instead, which ran through at tt.
