@@ -33,7 +33,7 @@ pulses before the range change; stop decks: the median of the deck's first run, 
 | mode | runts; step_range_mv; step_trim_mv | 0; 13.58; 1.62 | 0; 11.06; 1.50 | 0; 16.93; 4.30 |
 | stop_a..d | EN's fall -8..+8, +10, +12, +14 ns from TRI crossing VH: runts, ENQ mid-rail samples; worst wait | 0, 0; 0.510 | 0, 0; 0.510 | 0, 0; 0.512 |
 | stop_e | -3..-1 ns from PHB falling at the bottom turn: runts, mid-rail; wait (all stop there) | 0, 0; 0.003 | 0, 0; 0.003 | 0, 0; 0.003 |
-| stop_f | 0..+2 ns from PHB falling: runts, mid-rail; wait (all stop a period later) | 0, 0; 1.001 | 0, 0; 1.001 | 0, 0; 1.003 |
+| stop_f | 0..+2 ns from PHB falling: runts, mid-rail; worst wait | 0, 0; 1.001 | 0, 0; 1.001 | 0, 0; 1.003 |
 | stop_g | mid discharge, mid charge, 20 ns after the bottom turn: runts, mid-rail; worst wait | 0, 0; 0.991 | 0, 0; 0.993 | 0, 0; 0.991 |
 | stop_p | EN toggled in start-up, a stop with 10 us after, VDD ramps: runts, mid-rail; CLK or ENQ above 10% in the ramps | 0, 0; 0 | 0, 0; 0 | 0, 0; 0 |
 
@@ -42,10 +42,10 @@ The edge between stopping now and a period later lies 0.40 ns before PHB's fall 
 (not in CI) bisected EN's fall onto it in 12 runs, to -0.4043 and -0.4028 ns: the master node em sat
 near mid-rail for about 2 ns and the slave node es rose to 1.1 V or 0.87 V before the flop resolved;
 ENQ then fell 0.5 ns later than usual in one run and did not move in the other, with no sample between
-10% and 90% of VDD outside its edge in either. The mode deck no longer holds EN's fall and its first finding run: it takes 73 s at tt
-instead of 232 s. The supply current after a stop is not at leakage; that is a separate failure
-(doc/notes/stop-supply-comp-bias.md).
+10% and 90% of VDD outside its edge in either. The mode deck no longer holds EN's fall and its first
+finding run: it takes 73 s at tt instead of 232 s. The supply current after a stop is not at leakage;
+that is a separate failure (doc/notes/stop-supply-comp-bias.md).
 
-osc and startup at tt, before (this tree's parent commit) and after the change: td_h_ns 10.566 and
-10.568, td_l_ns 10.911 and 10.911, duty500 49.929% and 49.929%, duty250 49.932% and 49.932%, idd500
-119.01 and 119.03 uA; t500_us 3.855 and 3.836, t250_us 7.355 and 7.336 (start-up 19 ns sooner; not traced further).
+osc and startup at tt, before (commit 115a678) and after the change: td_h_ns 10.566 and 10.568, td_l_ns
+10.911 and 10.911, duty500 49.929% and 49.929%, duty250 49.932% and 49.932%, idd500 119.01 and 119.03 uA;
+t500_us 3.855 and 3.836, t250_us 7.355 and 7.336 (start-up 19 ns sooner, not traced further).
