@@ -38,7 +38,7 @@ VB1 j1 gate1 dc 0 ac 0
 IZ1 0 j1 dc 0 ac 0
 xdec1 vdd 0 t1 t1 t1 t1 t1 a0_1 a1_1 a2_1 a3_1 b0_1 b1_1 b2_1 b3_1 b4_1 b5_1 b6_1 b7_1 trim_dec
 xcore1 vdd 0 en gate1 fb1 a0_1 a1_1 a2_1 a3_1 b0_1 b1_1 b2_1 b3_1 b4_1 b5_1 b6_1 b7_1 rq1 ph1 phb1 vl1 tri1 ibfn1 ibfp1 ibcn1 ibcp1 core
-xcn1 vdd 0 tri1 vh1 s1 ibcn1 comp_n
+xcn1 vdd 0 tri1 vh1 s1 ibcn1 en comp_n
 xcp1 vdd 0 vl1 tri1 r1 ibcp1 comp_p
 CS1 s1 0 20f
 CR1 r1 0 20f
@@ -70,7 +70,7 @@ VB2 j2 gate2 dc 0 ac 0
 IZ2 0 j2 dc 0 ac 0
 xdec2 vdd 0 t2 t2 t2 t2 t2 a0_2 a1_2 a2_2 a3_2 b0_2 b1_2 b2_2 b3_2 b4_2 b5_2 b6_2 b7_2 trim_dec
 xcore2 vdd 0 en gate2 fb2 a0_2 a1_2 a2_2 a3_2 b0_2 b1_2 b2_2 b3_2 b4_2 b5_2 b6_2 b7_2 rq2 ph2 phb2 vl2 tri2 ibfn2 ibfp2 ibcn2 ibcp2 core
-xcn2 vdd 0 tri2 vh2 s2 ibcn2 comp_n
+xcn2 vdd 0 tri2 vh2 s2 ibcn2 en comp_n
 xcp2 vdd 0 vl2 tri2 r2 ibcp2 comp_p
 CS2 s2 0 20f
 CR2 r2 0 20f

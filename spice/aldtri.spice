@@ -17,7 +17,7 @@ xota  VDD VSS ENQ VM FB GATE ota_miller
 xdec  VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 A0 A1 A2 A3 B0 B1 B2 B3 B4 B5 B6 B7 trim_dec
 xcore VDD VSS ENQ GATE FB A0 A1 A2 A3 B0 B1 B2 B3 B4 B5 B6 B7 RANGE_Q PH PHB VL TRI IBFN IBFP IBCN IBCP core
 * comparators: S when TRI > VH, R when TRI < VL
-xcn   VDD VSS TRI VH S IBCN comp_n
+xcn   VDD VSS TRI VH S IBCN ENQ comp_n
 xcp   VDD VSS VL TRI R IBCP comp_p
 * RS latch, range and ENQ flops, clock and phase drivers
 xlat  VDD VSS EN S R RANGE CLK CLKB PH PHB RANGE_Q ENQ latch

@@ -14,6 +14,7 @@ C {ipin.sym} -600 -60 0 0 {name=p3 lab=INP}
 C {ipin.sym} -600 -40 0 0 {name=p4 lab=INN}
 C {opin.sym} -600 -20 0 0 {name=p5 lab=OUT}
 C {iopin.sym} -600 0 0 0 {name=p6 lab=IB}
+C {ipin.sym} -600 20 0 0 {name=p7 lab=EN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB l=2u w=2.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=IB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IB}
@@ -142,3 +143,32 @@ C {capa.sym} 1000 1040 0 0 {name=Cw_x1 m=1 value=20f footprint=1206 device="cera
 C {lab_pin.sym} 1000 1010 0 0 {name=l81 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1000 1070 0 0 {name=l82 sig_type=std_logic lab=VSS}
 T {estimated wire load, removed once drawn} 1030 980 0 0 0.15 0.15 {}
+T {stopped: with the core's bias off IB floats, and o2 between the rails held the output inverters half on (14-94 uA after a stop); EN low puts o1 at VDD and o2 at VSS, so OUT (S) is low and no stage conducts} -400 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MEN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l_ment sig_type=std_logic lab=enb}
+C {lab_pin.sym} -20 1300 0 0 {name=l_meng sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 1330 0 1 {name=l_menu sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1300 0 1 {name=l_menb sig_type=std_logic lab=VSS}
+T {MEN: EN inverter, small: its edge is not timed} 60 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 1300 0 0 {name=MEP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1270 0 1 {name=l_mept sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 1300 0 0 {name=l_mepg sig_type=std_logic lab=EN}
+C {lab_pin.sym} 520 1330 0 1 {name=l_mepu sig_type=std_logic lab=enb}
+C {lab_pin.sym} 520 1300 0 1 {name=l_mepb sig_type=std_logic lab=VDD}
+T {MEP: EN inverter pull-up} 560 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1300 0 0 {name=MO1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1270 0 1 {name=l_mo1t sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 1300 0 0 {name=l_mo1g sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1020 1330 0 1 {name=l_mo1u sig_type=std_logic lab=o1}
+C {lab_pin.sym} 1020 1300 0 1 {name=l_mo1b sig_type=std_logic lab=VDD}
+T {MO1: o1 to VDD while EN is low, P2 off; 1/0.45 adds about 1 fF to o1} 1060 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1300 0 0 {name=MO2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1270 0 1 {name=l_mo2t sig_type=std_logic lab=o2}
+C {lab_pin.sym} 1480 1300 0 0 {name=l_mo2g sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1520 1330 0 1 {name=l_mo2u sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 1300 0 1 {name=l_mo2b sig_type=std_logic lab=VSS}
+T {MO2: o2 to VSS while EN is low, so x1 is high and OUT low} 1560 1240 0 0 0.15 0.15 {}
+C {capa.sym} 2000 1300 0 0 {name=Cw_enb m=1 value=20f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2000 1270 0 0 {name=l_cwenb1 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2000 1330 0 0 {name=l_cwenb2 sig_type=std_logic lab=VSS}
+T {estimated wire load, removed once drawn} 2030 1280 0 0 0.15 0.15 {}

@@ -21,14 +21,14 @@ rtri tri0 tri 1k
 ctri tri 0 0.2p
 iibn vddn ibn dc {ibnom}
 iibp ibp vss dc {ibnom}
-xn vddn vss tri vh sn ibn comp_n
+xn vddn vss tri vh sn ibn vddn comp_n
 xp vddp vss vl tri rp ibp comp_p
 * the real next stage: the latch with its own loads
 ven en0 0 pwl(0 0 100n 0 105n {vdd})
 ren en0 en 1k
 vrg rg0 0 {vdd}
 rrg rg0 rg 1k
-xl vddl vss en sn rp rg clk clkb ph phb rq latch
+xl vddl vss en sn rp rg clk clkb ph phb rq enq latch
 vmid mid 0 {0.5*vdd}
 xs1 mid ph mid vss sg13_hv_nmos w=2u l=0.45u ng=1
 xs2 mid ph mid vddl sg13_hv_pmos w=2u l=0.45u ng=1

@@ -5,7 +5,8 @@ latch: RS latch, range flop and drivers with their real loads
 * + 50 fF each; RANGE_Q 100 fF (bank switch gates).
 * Sequence (ns): EN low, RANGE 0->1 at 100, S pulse at 150 (ignored), EN high at 300, RANGE 1->0 at 400,
 * S at 500, R at 1000 (RANGE_Q -> 0), RANGE 0->1 at 1200, S at 1500, S 2000-2040 with R 2010-2030 (R wins),
-* R at 2500 (RANGE_Q -> 1), S at 2800, EN low at 3000 (forces the charge phase).
+* R at 2500 (RANGE_Q -> 1), S at 2800, EN low at 3000 (taken into ENQ at the next charge start), R at 3200
+* (the charge start: ENQ falls, and the latch stops in the charge phase).
 vdl vddl 0 {vdd}
 vdd vdd 0 {vdd}
 vs vss 0 0
@@ -17,7 +18,7 @@ vs0 s0 0 pwl(0 0 150n 0 155n {vdd} 175n {vdd} 180n 0 500n 0 505n {vdd} 525n {vdd
 + 1500n 0 1505n {vdd} 1525n {vdd} 1530n 0 2000n 0 2005n {vdd} 2040n {vdd} 2045n 0 2800n 0 2805n {vdd} 2825n {vdd} 2830n 0)
 rs0 s0 s1 1k
 vr0 r0 0 pwl(0 0 1000n 0 1005n {vdd} 1025n {vdd} 1030n 0 2010n 0 2015n {vdd} 2030n {vdd} 2035n 0
-+ 2500n 0 2505n {vdd} 2525n {vdd} 2530n 0)
++ 2500n 0 2505n {vdd} 2525n {vdd} 2530n 0 3200n 0 3205n {vdd} 3225n {vdd} 3230n 0)
 rr0 r0 r1 1k
 * the comparators' output stages
 xs1n s2 s1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
@@ -30,7 +31,7 @@ xr2n r r2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xr2p r r2 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 cs2 s2 0 20f
 cr2 r2 0 20f
-xl vddl vss en s r rg clk clkb ph phb rq latch
+xl vddl vss en s r rg clk clkb ph phb rq enq latch
 * loads
 vmid mid 0 {0.5*vdd}
 xa1 mid ph mid vss sg13_hv_nmos w=2u l=0.45u ng=1
@@ -49,7 +50,7 @@ crq rq 0 100f
 .save v(s) v(r) v(en) v(ph) v(phb) v(clk) v(clkb) v(rq) i(vdl) v(vddl)
 .option method=gear reltol=1e-4
 .control
-tran 0.02n 3.2u 0 0.2n
+tran 0.02n 3.5u 0 0.2n
 let vd = v(vddl)[0]
 let vhf = 0.5*vd
 * EN low: S ignored, charge phase held, RANGE_Q follows RANGE
@@ -81,9 +82,9 @@ meas tran ph3 when v(ph)=$&vhf rise=1 from=2005n
 meas tran rq_upd2 find v(rq) at=2600n
 * EN low after a set
 meas tran dis_phb find v(phb) at=2900n
-meas tran off_phb find v(phb) at=3100n
-meas tran off_ph find v(ph) at=3100n
-meas tran off_clk find v(clk) at=3100n
+meas tran off_phb find v(phb) at=3400n
+meas tran off_ph find v(ph) at=3400n
+meas tran off_clk find v(clk) at=3400n
 meas tran cmax max v(clk) from=400n to=3000n
 meas tran cmin min v(clk) from=400n to=3000n
 meas tran cbmax max v(clkb) from=400n to=3000n

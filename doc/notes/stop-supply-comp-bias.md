@@ -21,3 +21,13 @@ and the comparator schematics): pull each bias line to its off rail while ENQ is
 VSS by an NMOS on the core's ENB, IBCP and IBFP to VDD by a PMOS on ENQ), and give each comparator's
 inner nodes a defined level when its bias is off, so that no node of a stopped comparator sits between
 the rails. The row stays, unmet, until then; it is for the pending list.
+
+**Fix (made).** A first attempt in the core, pulling IBCN and IBFN to VSS and IBCP and IBFP to VDD while
+EN is low (and PG to VDD, NG to VSS), made it worse at tt: 95.7 uA, then 93.8 uA. A split of the supply by
+block in a scratch copy of the stop_p run (a 0 V source in each block's VDD, 8 to 10 us after the stop)
+read comp_n at 93.8 uA and every other block under 25 nA: with its tail and sinks off, o1 rests near
+VDD - |Vt| through the clamp PR, the second stage's PMOS are held at their threshold, o2 drifts between
+the rails and the two output inverters conduct. The core change was taken out. comp_n now has an EN port
+(ENQ from the top): while EN is low a 1/0.45 PMOS holds o1 at VDD, so the second stage is off, and a 1/0.45
+NMOS on its own EN inverter holds o2 at VSS, so x1 is high and S low, which is the level the stopped latch
+expects. stop_p at tt: stop_supply 0.085 uA (from 17.6 uA), power_up_supply 0.010 uA.
