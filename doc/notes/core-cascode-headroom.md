@@ -40,7 +40,7 @@ the master cascode MNMC to its edge at 105 C.
 | tt, 2.7 V, 105 C | | +84 / +84 mV |
 | tt (3.3 V, 27 C) | | +91 / +92 mV |
 | slow_cold (2.7 V, -40 C) | +6.3 / +6.5 mV (README) | +44 / +45 mV |
-| fast_hot (3.6 V, 105 C) | | FAST_HOT_FIGURES |
+| fast_hot (3.6 V, 105 C) | | +138 / +140 mV |
 
 The spike rows stay at 1.3-3.3 mV at all these points. The spike bench picks its code from a code-16 run at the
 point it runs (benches/pretrim.ctl), so at 2.7 V and 105 C it measured codes 4 (ff) and 31 (ss), not the
