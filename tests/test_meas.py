@@ -523,3 +523,18 @@ def test_post_mode_event_times_from_arguments_and_missing(tmp_path):
                             "--te-trim", "14.5e-6")
     assert rc == 0, out
     assert figs["step_trim_mv"] == pytest.approx(4, abs=0.01) and figs["step_range_mv"] == pytest.approx(20, abs=0.01)
+
+
+@pytest.mark.parametrize("khz, want", [("500", {"top500_mv": 28, "bottom500_mv": 3}),
+                                       ("250", {"top250_mv": 6, "bottom250_mv": 12})])
+def test_post_spike_one_range(khz, want, tmp_path):
+    d = case_dir("spike", tmp_path)
+    rc, figs, out = run_cli("post_spike.py", str(d), "--vdd", "3.3", "--khz", khz)
+    assert rc == 0, out
+    assert figs == pytest.approx(want, abs=0.01)
+    other = "250" if khz == "500" else "500"
+    (d / f"spike{khz}.dat").unlink()
+    rc, figs, out = run_cli("post_spike.py", str(d), "--vdd", "3.3", "--khz", khz)
+    assert rc != 0 and not figs, out                  # its own file gone; the other range's is no stand-in
+    rc, figs, out = run_cli("post_spike.py", str(d), "--vdd", "3.3", "--khz", "300")
+    assert rc != 0 and not figs and other not in figs
