@@ -1,38 +1,149 @@
-Second review of the plan: cases and how each stands
-=====================================================
+Design review: every case and what shows it
+===========================================
 
-Three cases from a second reading of the plan and the specification. Each is stated briefly; the project's
-review table for the first review is doc/review.md.
+The project's one review table. It takes each finding of the design review of the plan (F1-F7, by
+reading, before any circuit existed), of its second round after the first whole circuit (F8-F14), and of
+the second reading of the plan and specification (cases 1-3), and says how each failed, how much it
+matters, what was done, and which row, test or run shows it. A figure names its run and says whether it is
+from the schematic or the extracted core; the README's table holds the last whole run. Each design failure
+met on the way has a note in doc/notes/.
 
-1. The spike measurement halved a switch-charge step
-----------------------------------------------------
+Severity: *high*, a binding row or the technique itself fails; *medium*, a row passes only by chance or a
+check does not see the part as shipped; *low*, a margin or a bench's cost.
 
-A step that the timing capacitor keeps moves the whole outgoing ramp, so a rule that takes the nearer of
-the two fitted lines reads half the step (a 28 mV step read as 14 mV against the 15 mV row).
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 30 37
 
-*State: fixed.* ``aldtri_meas.spike`` splits each turn at the PHB crossing: before it the incoming fitted
-line, after it a line with the outgoing fitted slope that starts at the incoming line's value at the
-crossing. tests/test_meas.py holds the case: a 28 mV step at the top turn reads 28 +- 1 mV and the bottom
-turn under 1 mV, in both orders of unequal turns.
-
-2. Corner rows were measured at mid-scale code
-----------------------------------------------
-
-At slow and fast corners the shipped code moves every mirrored current by about 20%, so headroom, duty,
-peak-to-peak and overrun at mid-scale code do not show the part as shipped.
-
-*State: fixed.* ``osc`` keeps code 16 for the function rows and the range ratio, and measures duty,
-peak-to-peak, swing, the delays and the supply current at the corner's own code; ``spike``, ``startup`` and
-``drift`` run at that code too. Benches share no results, so each deck finds the code from a code-16 run at
-the corner (drift: at its 3.3 V, 27 C reference) by one log-linear step of 1.42% a code, the rule the trim
-search starts from, and prints it (code500, code250).
-
-3. No bench ran the level shifters, and the corners did not pair the worst supplies
-----------------------------------------------------------------------------------
-
-EN, RANGE and TRIM reach the oscillator only through ls_up; with vddl at 1.08 V and VDD at 3.6 V, slow and
-cold, a high-voltage NMOS driven from 1.08 V must overpower a PMOS driven from up to 3.6 V.
-
-*State: not built yet.* The level shifters, the control logic and their benches are the third step.
-signoff/pending holds the rule: a transistor bench of ls_up and ls_down with project rows for both output
-states and the delay, at vddl 1.08 V with VDD 3.6 V and at 1.32 V with 2.7 V, slow-cold and fast-hot.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - F1
+     - The steered currents' dump nodes had no holder and VH, VL were the only candidates: the aux N switch
+       sinks 10 uA from VH, whose follower has a 6 uA tail, VH sags, the cascode drops out and the spike
+       returns.
+     - high
+     - Each dump is an rppd resistor of R5(mid)/2 (DP to VSS, DN to VDD), matched to R5, so DP = VDD/4 and
+       DN = 3 VDD/4 while it carries the ramp current; VH and VL drive only comparator gates and the bank's
+       hold. The latch makes PHB lead PH at both edges, so the pair whose dump lies at the far threshold
+       breaks before it makes.
+     - spike rows at every corner; the spike bench's project rows dump_dn/dp_500/250 (DN - VH and DP - VL
+       at the turns, 0.3 V budget) and cascode_saturation_500/250.
+   * - F2
+     - The trim could not reach the kit's stacked corners: 31 linear steps of 1.25% span 1.484 against the
+       1.52 needed.
+     - high
+     - A 32-tap rppd string, R(c) = 208.2k / 1.0142^c (span 1.55, half step 0.71%), taps switched to VSS by
+       two series 20/0.45 NMOS (about 0.1% of R5 at 2.7 V) from the predecode leaf trim_dec; centred so
+       that each corner keeps codes at both ends (doc/notes/core-trim-centre.md).
+     - trim_500 and trim_250 at every corner; the trim bench prints the codes and ``clamped``.
+   * - F3
+     - Comparator delay and the peak-to-peak budget did not close (3.3-4.1% against 3% at 500 kHz,
+       slow_cold, 2.7 V).
+     - high
+     - Comparators of about 10 ns; the ladder's window is pre-compensated per range (0.5% of VDD at
+       500 kHz, 0.25% at 250 kHz), selected by RANGE_Q.
+     - triangle rows at every corner; project rows delay_top_500 and delay_bottom_500 (15 ns).
+   * - F4
+     - The range bank equalled C0, not C0 plus the fixed parasitic and the delay term: ratio 1.94-1.95.
+     - medium
+     - C0 = 38 and CB = 39 units of one 10 x 10 um cmim array: the extra unit stands for the load, the
+       parasitics and the delay term (doc/notes/core-range-ratio.md); drawn point-symmetric with a ring of
+       dummies.
+     - the stretch row range_ratio; trim_250 at every corner (each range trimmed on its own); the core
+       configuration's row on the drawn array.
+   * - F5
+     - A range change landed late and stepped the triangle (10-35 mV).
+     - high
+     - The latch takes RANGE into RANGE_Q at each rising PH (start of the charge phase); the bank switches
+       break-before-make there.
+     - project rows mode_runts, mode_step_range and mode_step_trim of the mode bench.
+   * - F6
+     - The logic's only clock was the oscillator it controls, so the IP woke at a wrong code.
+     - high
+     - The register block runs on the host's clock with a power-on reset and picks the code by range
+       combinationally (third step).
+     - not built yet: signoff/pending (control-logic, level-shifters, the logic and flow rows).
+   * - F7
+     - The benches implied about 150 whole-circuit transients, over 30 minutes.
+     - low
+     - Drift takes one grid point a deck with its reference in the same deck; the trim search is one
+       stopped-and-resumed run per range (benches/trimsearch.ctl); osc at 3.3 V and 27 C is one run per
+       range.
+     - CI's wall time, printed by ``.ci/run`` (README).
+   * - F8
+     - EN falling cut the last CLK pulse: 0.3 us into a discharge phase at slow_cold the latch forced the
+       charge phase at once (mode_runts = 1 at every corner).
+     - high
+     - The latch makes ENQ, taken from EN at each rising PH with EN rising as an asynchronous set; the
+       ladder, the OTA, the core and comp_n take ENQ, so a stop always comes at a bottom turn with CLK low
+       (doc/notes/mode-en-runt.md).
+     - project rows mode_runts and stop_*_runts (no CLK pulse under 0.9 of the run's own half period),
+       stop_*_wait (the stop within 1.1 periods of EN's fall).
+   * - F9
+     - An ENQ for the analog blocks alone does nothing while the latch still holds on the EN pin.
+     - high
+     - The latch's own hold and the range flop take ENQ; EN enters only the ENQ flop.
+     - the same rows: the stop decks sweep EN's fall across the top turn.
+   * - F10
+     - "Clear at once in a charge phase" is an asynchronous decision that races the top turn: a 1 ns CLK
+       pulse or ENQ resting between the rails, about one stop in 2000.
+     - high
+     - ENQ is a flop at rising PH only; a late sample stops one period later, always with CLK low. Both
+       keepers of the flop switch on only while its gate is shut.
+     - stop_a to stop_d sweep EN's fall from -8 to +14 ns around the top turn in 1 ns steps, stop_e and
+       stop_f from -3 to +2 ns around the bottom turn where ENQ is taken, stop_g through both phases; rows
+       stop_*_enq (no sample of ENQ between 10% and 90% of VDD outside its edges).
+   * - F11
+     - ENQ had no defined power-up state: with EN low the block could run until the first bottom turn.
+     - medium
+     - ENQ powers up low with EN low (a 7 x 7 um cmim from the slave node to VDD and skewed inverters).
+     - stop_p ramps VDD over 1, 10 and 100 us with EN low: rows power_up_low (CLK or ENQ high, max 0) and
+       power_up_supply (1 uA).
+   * - F12
+     - Splitting the core into drawn leaves would leave TRI, CBT and FB out of every extracted netlist.
+     - high
+     - Only the predecoder leaves the core (trim_dec, schematic); the core is drawn as one cell by
+       layout/core.py and simulated extracted in every whole-circuit bench; the top keeps a 20 fF estimate
+       on TRI's route to the comparators. R5 moved two steps lower for the extracted TRI parasitic
+       (doc/notes/core-trim-centre.md).
+     - signoff/core.toml (DRC, LVS, the row ramp_ratio on the extracted core); trim and spike rows on the
+       extracted core at every corner; the trim bench's codes and ``clamped``.
+   * - F13
+     - One code-16 run and a nominal step could land a code away from the trim search's choice, and at the
+       corner's supply and temperature rather than at 3.3 V and 27 C.
+     - medium
+     - One search, benches/trimsearch.ctl, run by the trim bench and by osc, spike, startup and drift, at
+       3.3 V and 27 C of the corner's process and passives (doc/notes/benches-trim-code.md).
+     - every bench prints code500 and code250; the README shows them equal to the trim bench's at every
+       corner; project rows trim_pick_500 and trim_pick_250 (the chosen code no worse than either
+       neighbour).
+   * - F14
+     - The cascodes left saturation at hot and low supply: -11 mV at ff, 2.7 V, 105 C, about -29 mV on
+       slow devices (and -141/-159 mV once the core's wire estimates were gone).
+     - high
+     - The mirrors' stack widened with its ratios kept, the cascode biases re-centred and bypassed
+       (doc/notes/core-cascode-headroom.md).
+     - project rows cascode_saturation_500/250 at each corner and cascode_saturation_500/250_hot at 2.7 V
+       and 105 C at each corner.
+   * - case 1
+     - The spike measurement halved a switch-charge step (a 28 mV step read as 14 mV against 15 mV).
+     - high
+     - ``aldtri_meas.spike`` splits each turn at the PHB crossing: the incoming fitted line before it, the
+       outgoing slope from the incoming line's value after it.
+     - tests/test_meas.py: a 28 mV step reads 28 +- 1 mV, in both orders of unequal turns.
+   * - case 2
+     - Corner rows were measured at mid-scale code, not at the part as shipped.
+     - medium
+     - osc keeps code 16 for the function rows and the range ratio; duty, peak-to-peak, swing, delays,
+       supply current, spike, start-up and drift run at the shipped code (F13).
+     - each bench prints its code.
+   * - case 3
+     - No bench ran the level shifters, and the corners did not pair the worst supplies (vddl 1.08 V with
+       VDD 3.6 V).
+     - high
+     - The rule: a transistor bench of ls_up and ls_down with project rows for both output states and the
+       delay, at vddl 1.08 V with VDD 3.6 V and 1.32 V with 2.7 V, slow-cold and fast-hot.
+     - not built yet: signoff/pending (level-shifters), third step.
