@@ -1,5 +1,5 @@
 # aldtri: build everything from source, and run the project's tests.
-#   make          xschem netlists of every leaf cell into build/netlist/
+#   make          xschem netlists of every leaf cell into build/netlist/, and the drawn core's GDS
 #   make test     the README's test command: build, own tests, then signoff run on every configuration
 #   make osc      the main job: the whole circuit at the typical corner, printing its figures
 #   make blocks   the block benches at every corner and crossing (outside CI)
@@ -11,10 +11,18 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON  ?= python3
 
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
+GDS      := build/gds/core.gds
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlist test unit signoff osc blocks crossings clean
-all: netlist
+.PHONY: all netlist gds test unit signoff osc blocks crossings clean
+all: netlist gds
 netlist: $(NETLISTS)
+gds: $(GDS)
+
+# the drawn core, from its KLayout script and the kit's PCells
+$(GDS): layout/core.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t -r layout/core.py
 
 # xschem needs a writable ~/.xschem; undo in memory lets parallel runs start together.
 $(NETDIR)/%.spice: xschem/%.sch
@@ -27,7 +35,7 @@ $(NETDIR)/%.spice: xschem/%.sch
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: netlist
+signoff: netlist gds
 	@for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; \

@@ -398,10 +398,12 @@ CPT.add("VDD", X_ROW - 1.0, Y_NTAP + 0.5)
 
 # ================================================================ C0 and the bank: one cmim array
 # 7 x 11 units in a checkerboard (CB on the 39 cells of even parity, the centre among them; C0 on the
-# 38 others), point-symmetric about the centre, inside a ring of dummy units tied to VSS
-UP = 12.0
+# 38 others), point-symmetric about the centre, inside a ring of dummy units tied to VSS. Top plates
+# reach their TopMetal2 line through a TopMetal1 tab into the gap above or below the row: the gaps
+# hold TRI and CBT lines in turn, so no line of one net runs over a plate of the other.
+UX, UY = 14.0, 15.6                         # unit pitch; the row gap takes a line and two tabs
 X_CAP = max(x_nend, x_pend) + 20.0
-Y_CAP = 20.0
+Y_CAP = 10.0
 NCOL, NROW = 13, 9
 unit = pcell("cmim", w="10u", l="10u")
 
@@ -412,62 +414,80 @@ def ucell(i, j):
     return "CBT" if (i + j) % 2 == 0 else "TRI"
 
 
+def gap_net(k):
+    """Net of the line in the gap above row k."""
+    return "TRI" if k % 2 == 0 else "CBT"
+
+
+def gap_y(k):
+    return Y_CAP + UY * k + 5.0 + UY / 2
+
+
+lines = {k: [] for k in range(NROW - 1)}
 for i in range(NCOL):
     for j in range(NROW):
-        ux, uy = X_CAP + UP * i, Y_CAP + UP * j
+        ux, uy = X_CAP + UX * i, Y_CAP + UY * j
         place(unit, ux, uy)
         if i < NCOL - 1:
-            box("Metal5", ux + 10.6, uy + 4.0, ux + UP - 0.6, uy + 6.0)
+            box("Metal5", ux + 10.6, uy + 4.0, ux + UX - 0.6, uy + 6.0)
         if j < NROW - 1:
-            box("Metal5", ux + 4.0, uy + 10.6, ux + 6.0, uy + UP - 0.6)
-        if ucell(i, j) == "dummy":
-            for di, dj in ((1, 0), (0, 1)):
-                if ucell(i + di, j + dj) == "dummy" and i + di < NCOL and j + dj < NROW:
-                    if di:
-                        box("TopMetal1", ux + 10.0, uy + 3.5, ux + UP, uy + 6.5)
-                    else:
-                        box("TopMetal1", ux + 3.5, uy + 10.0, ux + 6.5, uy + UP)
-        elif ucell(i, j) == "TRI":
-            via(ux + 5.0, uy + 2.5, "TopMetal1", "TopMetal2")
+            box("Metal5", ux + 1.0, uy + 10.6, ux + 3.0, uy + UY - 0.6)
+        net = ucell(i, j)
+        if net == "dummy":
+            if i < NCOL - 1 and ucell(i + 1, j) == "dummy" and j in (0, NROW - 1):
+                box("TopMetal1", ux + 10.0, uy + 3.5, ux + UX, uy + 6.5)
+            if j < NROW - 1 and i in (0, NCOL - 1):
+                box("TopMetal1", ux + 3.5, uy + 10.0, ux + 6.5, uy + UY)
+            continue
+        k = j if gap_net(j) == net else j - 1          # the gap above, or the one below
+        yc = gap_y(k)
+        if k == j:
+            box("TopMetal1", ux + 3.5, uy + 10.0, ux + 6.5, yc + 0.95)
         else:
-            via(ux + 5.0, uy + 7.5, "TopMetal1", "TopMetal2")
+            box("TopMetal1", ux + 3.5, yc - 0.95, ux + 6.5, uy)
+        via(ux + 5.0, yc, "TopMetal1", "TopMetal2")
+        lines[k].append(ux + 5.0)
 # the ring's top plates to the bottom plates (VSS), on the bridges at the four corners
-for ux, uy in ((X_CAP, Y_CAP), (X_CAP + UP * (NCOL - 2), Y_CAP), (X_CAP, Y_CAP + UP * (NROW - 1)),
-               (X_CAP + UP * (NCOL - 2), Y_CAP + UP * (NROW - 1))):
+for ux, uy in ((X_CAP, Y_CAP), (X_CAP + UX * (NCOL - 2), Y_CAP), (X_CAP, Y_CAP + UY * (NROW - 1)),
+               (X_CAP + UX * (NCOL - 2), Y_CAP + UY * (NROW - 1))):
     box("TopVia1", ux + 11.0 - 0.21, uy + 5.0 - 0.21, ux + 11.0 + 0.21, uy + 5.0 + 0.21)
 # TRI lines to a spine on the west, CBT lines to a spine on the east
 xw = X_CAP - 6.0
-xe = X_CAP + UP * NCOL + 1.0
-for j in range(1, NROW - 1):
-    uy = Y_CAP + UP * j
-    tri = [i for i in range(NCOL) if ucell(i, j) == "TRI"]
-    cbt = [i for i in range(NCOL) if ucell(i, j) == "CBT"]
-    box("TopMetal2", xw, uy + 1.0, X_CAP + UP * max(tri) + 6.5, uy + 4.0)
-    box("TopMetal2", X_CAP + UP * min(cbt) + 3.5, uy + 6.0, xe + 3.0, uy + 9.0)
+xe = X_CAP + UX * NCOL + 1.0
+for k, xs in lines.items():
+    yc = gap_y(k)
+    if gap_net(k) == "TRI":
+        box("TopMetal2", xw, yc - 1.0, max(xs) + 1.0, yc + 1.0)
+    else:
+        box("TopMetal2", min(xs) - 1.0, yc - 1.0, xe + 3.0, yc + 1.0)
 y_tri = CNT.y("TRI")
-box("TopMetal2", xw, Y_CAP + UP + 1.0, xw + 3.0, max(y_tri + 1.0, Y_CAP + UP * (NROW - 2) + 4.0))
+box("TopMetal2", xw, gap_y(0) - 1.0, xw + 3.0, max(y_tri + 1.0, gap_y(NROW - 3) + 1.0))
 via(xw + 1.5, y_tri, "Metal3", "TopMetal2", 2)
 CNT.touch("TRI", xw + 1.5)
+# CBT: the east spine up past the array, back west above it, then down on Metal4 to its track
+y_run = Y_CAP + UY * (NROW - 1) + 10.0 + 3.0
 y_cbt = CPT.y("CBT")
-box("TopMetal2", xe, Y_CAP + UP + 6.0, xe + 3.0, y_cbt + 1.0)
-box("TopMetal2", X_CAP - 14.0, y_cbt - 1.0, xe + 3.0, y_cbt + 1.0)
-via(X_CAP - 13.0, y_cbt, "Metal3", "TopMetal2", 2)
+box("TopMetal2", xe, gap_y(1) - 1.0, xe + 3.0, y_run + 1.0)
+box("TopMetal2", X_CAP - 14.0, y_run - 1.0, xe + 3.0, y_run + 1.0)
+via(X_CAP - 13.0, y_run, "Metal4", "TopMetal2", 2)
+box("Metal4", X_CAP - 13.15, y_cbt, X_CAP - 12.85, y_run)
+via(X_CAP - 13.0, y_cbt, "Metal3", "Metal4")
 CPT.touch("CBT", X_CAP - 13.0)
 # bottom plates: a Metal5 tab on the west to the VSS track below the NMOS row
 y_vss = CNB.y("VSS")
-box("Metal5", X_CAP - 9.5, Y_CAP + UP * 3 + 4.0, X_CAP - 0.6, Y_CAP + UP * 3 + 6.0)
-box("Metal5", X_CAP - 9.5, min(y_vss, Y_CAP + UP * 3 + 4.0) - 0.5, X_CAP - 8.5,
-    max(y_vss, Y_CAP + UP * 3 + 6.0) + 0.5)
+y5 = Y_CAP + UY * 3 + 4.0
+box("Metal5", X_CAP - 9.5, y5, X_CAP - 0.6, y5 + 2.0)
+box("Metal5", X_CAP - 9.5, min(y_vss, y5) - 0.5, X_CAP - 8.5, max(y_vss, y5 + 2.0) + 0.5)
 via(X_CAP - 9.0, y_vss, "Metal3", "Metal5", 2)
 CNB.touch("VSS", X_CAP - 9.0)
 
 # ================================================================ trunks and ports
 # TRI and CBT join their tracks beside the steered pairs and bank switches; every other net that has
-# tracks in more than one channel gets a trunk in a field west of the resistors
+# tracks in more than one channel gets a trunk in a field over the long R5 pieces
 channels = [C1, C2, CNB, CNT, CPB, CPT]
 trunk("TRI", X_CAP - 18.0, CNT, CPB)
 trunk("CBT", X_CAP - 19.0, CNB, CNT, CPT)
-x_field = X_RC - 4.0
+x_field = X_ROW - 2.5
 for net in sorted({n for ch in channels for n in ch.nets}):
     if net in ("TRI", "CBT"):
         continue
