@@ -1,0 +1,46 @@
+# core layout: failures met while drawing
+
+Figures are from the extracted core (Magic, parasitics "c") that `signoff run signoff/core.toml
+--only drc,lvs,pex` wrote to build/signoff/core/netlists/core.spice, summed per pair of nets.
+
+## TRI coupled to CBT by 224 fF
+
+**What failed.** First extraction: TRI to CBT 224 fF, TRI to VSS 99 fF. With the bank off (500 kHz)
+CBT is held at VL, so the coupling loads TRI like 1.5 extra units of C0, about two trim codes, on top of
+the parasitics that section 5 of the architecture expects (about 100 fF).
+
+**Cause.** The cap array is a checkerboard, and each row's TRI and CBT lines (TopMetal2) ran across the
+whole row, over the top plates of both nets.
+
+**Fix.** The lines moved into the gaps between rows, TRI and CBT in turn; each top plate reaches the line
+in the gap above or below its row through a TopMetal1 tab, so no line runs over a plate of the other
+net. TRI to CBT fell to 102 fF at a 12 um column pitch, and to 77 fF at 14 um (the plates' side walls).
+TRI to VSS is 148 fF, of which about 87 fF is the units' own fringe (2.3 fF a unit, from an extraction
+of one 10 x 10 um cmim).
+
+## PH and PHB beside the N switches' source
+
+**What failed.** PH and PHB joined their tracks through trunks west of the rows, so their tracks ran
+150 um along the NMOS row's channel next to NN (the N switches' common source): PHB to NN 23 fF, PH to
+PHB 54 fF, PH 81 fF and PHB 101 fF in all.
+
+**Fix.** PH and PHB got their own trunks beside the steered pairs and the tracks next to their rows,
+with a rail track between them and the rest; NN leaves MNS and MNA upward with TRI. PHB to NN is now
+0.1 fF, PH 13 fF and PHB 15 fF in all.
+
+## RANGE_Q shorted to TRI
+
+**What failed.** LVS: "the ports RANGE_Q and TRI are shorted".
+
+**Cause.** The channel above the NMOS row holds 22 tracks; the PMOS row's lower channel had been placed
+as if it held 12, so the two channels' tracks lay on top of each other.
+
+**Fix.** The PMOS row sits above room for 24 and 16 tracks, and the script stops with an error when two
+channels overlap (or when two stubs or two trunks meet) instead of writing the GDS.
+
+## The script failed and the build went on
+
+**What failed.** A check in the script ended it with SystemExit, and `klayout -zz -r` returned 0 with the
+old GDS in place, so make and DRC carried on with a stale layout.
+
+**Fix.** The script raises RuntimeError, which makes klayout exit with 1.
