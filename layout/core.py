@@ -393,80 +393,86 @@ box("ThickGateOx", X_ROW - 2.0, Y_N - 3.0, x + 1.5, Y_N + H_N + 1.8)
 via(X_ROW - 1.0, Y_N - 2.0, "Metal1", "Metal2")
 CNB.add("VSS", X_ROW - 1.0, Y_N - 2.0)
 
-# C0 and the bank: one cmim array. 7 x 11 units in a checkerboard, CB on the 39 cells of even parity
-# (the centre among them) and C0 on the 38 others, point-symmetric about the centre, in a ring of
-# dummy units on VSS. Each top plate reaches a TopMetal2 line through a TopMetal1 tab into the gap
-# above or below its row; the gaps hold TRI and CBT lines in turn, so that no line runs over a plate
-# of the other net (lines over the plates coupled TRI to CBT by 224 fF, doc/notes/core-layout.md).
-UX, UY = 14.0, 15.6                          # unit pitch; a row gap holds a line and two tabs
+# C0 and the bank: one cmim array of 7 x 11 units in a ring of dummy units on VSS. T is a C0 unit
+# (TRI), B a bank unit (CBT): point-symmetric about the centre, so both centroids sit there. Each net
+# is a few blocks rather than a checkerboard, so that few TRI plates face CBT plates: the top plates
+# of a block join on TopMetal1, and the blocks join on a TopMetal2 line in the gap under the array
+# (TRI) or over it (CBT). Lines across the plates of a checkerboard coupled TRI to CBT by 224 fF,
+# lines between its rows by 77 fF (doc/notes/core-layout.md).
+CAP_ROWS = [            # top row first
+    "BBTTBTTTTBB",
+    "BBTTBTTTTBB",
+    "BBTTBTBTTBB",
+    "BBTTBBBTTBB",
+    "BBTTBTBTTBB",
+    "BBTTTTBTTBB",
+    "BBTTTTBTTBB",
+]
+assert all(row == twin[::-1] for row, twin in zip(CAP_ROWS, CAP_ROWS[::-1]))
+assert sum(r.count("T") for r in CAP_ROWS) == 38 and sum(r.count("B") for r in CAP_ROWS) == 39
+UX, UY = 14.0, 12.0                          # unit pitch
+GAP_LINE = 15.6                              # row pitch at a line: the gap holds a line and its tabs
+NCOL, NROW = len(CAP_ROWS[0]) + 2, len(CAP_ROWS) + 2
 X_CAP = x_end + 20.0
 Y_CAP = 10.0
-NCOL, NROW = 13, 9
 unit = pcell("cmim", w="10u", l="10u")
+row_y = [Y_CAP] + [Y_CAP + GAP_LINE + UY * r for r in range(NROW - 2)]
+row_y.append(row_y[-1] + GAP_LINE)
 
 
 def ucell(i, j):
     if i in (0, NCOL - 1) or j in (0, NROW - 1):
         return "dummy"
-    return "CBT" if (i + j) % 2 == 0 else "TRI"
+    return "TRI" if CAP_ROWS[NROW - 2 - j][i - 1] == "T" else "CBT"
 
 
-def gap_net(k):
-    return "TRI" if k % 2 == 0 else "CBT"
-
-
-def gap_y(k):
-    return Y_CAP + UY * k + 5.0 + UY / 2
-
-
-lines = {k: [] for k in range(NROW - 1)}
 for i in range(NCOL):
     for j in range(NROW):
-        ux, uy = X_CAP + UX * i, Y_CAP + UY * j
+        ux, uy = X_CAP + UX * i, row_y[j]
         place(unit, ux, uy)
         # bottom plates: one Metal5 net
         if i < NCOL - 1:
             box("Metal5", ux + 10.6, uy + 4.0, ux + UX - 0.6, uy + 6.0)
         if j < NROW - 1:
-            box("Metal5", ux + 1.0, uy + 10.6, ux + 3.0, uy + UY - 0.6)
+            box("Metal5", ux + 1.0, uy + 10.6, ux + 3.0, row_y[j + 1] - 0.6)
+        # top plates: a TopMetal1 bridge to each neighbour of the same net (the ring's: along the ring)
         net = ucell(i, j)
-        if net == "dummy":
-            if i < NCOL - 1 and j in (0, NROW - 1):
-                box("TopMetal1", ux + 10.0, uy + 3.5, ux + UX, uy + 6.5)
-            if j < NROW - 1 and i in (0, NCOL - 1):
-                box("TopMetal1", ux + 3.5, uy + 10.0, ux + 6.5, uy + UY)
-            continue
-        k = j if gap_net(j) == net else j - 1
-        yc = gap_y(k)
-        if k == j:
-            box("TopMetal1", ux + 3.5, uy + 10.0, ux + 6.5, yc + 0.95)
-        else:
-            box("TopMetal1", ux + 3.5, yc - 0.95, ux + 6.5, uy)
-        via(ux + 5.0, yc, "TopMetal1", "TopMetal2")
-        lines[k].append(ux + 5.0)
+        ring = net == "dummy"
+        if i < NCOL - 1 and ucell(i + 1, j) == net and (not ring or j in (0, NROW - 1)):
+            box("TopMetal1", ux + 10.0, uy + 3.5, ux + UX, uy + 6.5)
+        if j < NROW - 1 and ucell(i, j + 1) == net and (not ring or i in (0, NCOL - 1)):
+            box("TopMetal1", ux + 3.5, uy + 10.0, ux + 6.5, row_y[j + 1])
 # the ring's top plates to the bottom plates at the four corners
-for ux, uy in ((X_CAP, Y_CAP), (X_CAP + UX * (NCOL - 2), Y_CAP), (X_CAP, Y_CAP + UY * (NROW - 1)),
-               (X_CAP + UX * (NCOL - 2), Y_CAP + UY * (NROW - 1))):
-    xv = ux + (10.0 + UX) / 2
-    box("TopVia1", xv - 0.21, uy + 4.79, xv + 0.21, uy + 5.21)
-# TRI lines to a spine on the west, up to TRI's track; CBT lines to a spine on the east
+for i, j in ((0, 0), (NCOL - 2, 0), (0, NROW - 1), (NCOL - 2, NROW - 1)):
+    xv, yv = X_CAP + UX * i + (10.0 + UX) / 2, row_y[j] + 5.0
+    box("TopVia1", xv - 0.21, yv - 0.21, xv + 0.21, yv + 0.21)
+# the lines: a tab from each block's unit next to the gap, TRI under the array and CBT over it
 xw = X_CAP - 6.0
 xe = X_CAP + UX * NCOL + 1.0
-for k, xs in lines.items():
-    yc = gap_y(k)
-    if gap_net(k) == "TRI":
-        box("TopMetal2", xw, yc - 1.0, max(xs) + 1.0, yc + 1.0)
-    else:
-        box("TopMetal2", min(xs) - 1.0, yc - 1.0, xe + 3.0, yc + 1.0)
+y_line = {"TRI": (row_y[0] + 10.0 + row_y[1]) / 2, "CBT": (row_y[-2] + 10.0 + row_y[-1]) / 2}
+tabs = {"TRI": (1, [3, 8]), "CBT": (NROW - 2, [2, 5, 10])}
+for net, (j, cols) in tabs.items():
+    yc = y_line[net]
+    for i in cols:
+        assert ucell(i, j) == net
+        ux, uy = X_CAP + UX * i, row_y[j]
+        if net == "TRI":
+            box("TopMetal1", ux + 3.5, yc - 0.95, ux + 6.5, uy)
+        else:
+            box("TopMetal1", ux + 3.5, uy + 10.0, ux + 6.5, yc + 0.95)
+        via(ux + 5.0, yc, "TopMetal1", "TopMetal2")
+box("TopMetal2", xw, y_line["TRI"] - 1.0, X_CAP + UX * max(tabs["TRI"][1]) + 6.0, y_line["TRI"] + 1.0)
+box("TopMetal2", X_CAP + UX * min(tabs["CBT"][1]) + 4.0, y_line["CBT"] - 1.0, xe + 2.0, y_line["CBT"] + 1.0)
+# TRI: the west spine up to TRI's two tracks
 y_tri = [CNT.y("TRI"), CPB.y("TRI")]
-box("TopMetal2", xw, gap_y(0) - 1.0, xw + 2.0, max(y_tri + [gap_y(NROW - 3)]) + 1.0)
+box("TopMetal2", xw, y_line["TRI"] - 1.0, xw + 2.0, max(y_tri) + 1.0)
 for ch, y in zip((CNT, CPB), y_tri):
     via(xw + 1.0, y, "Metal3", "TopMetal2", 2)
     ch.touch("TRI", xw + 1.0)
 # CBT: up the east spine, west above the array, down on Metal4 to its track
-y_run = Y_CAP + UY * (NROW - 1) + 13.0
+y_run = row_y[-1] + 13.0
 y_cbt = CPT.y("CBT")
-box("TopMetal2", xe, gap_y(1) - 1.0, xe + 2.0, y_run + 1.0)
+box("TopMetal2", xe, y_line["CBT"] - 1.0, xe + 2.0, y_run + 1.0)
 box("TopMetal2", X_CAP - 14.0, y_run - 1.0, xe + 2.0, y_run + 1.0)
 via(X_CAP - 13.0, y_run, "Metal4", "TopMetal2", 2)
 box("Metal4", X_CAP - 13.15, y_cbt, X_CAP - 12.85, y_run)
@@ -474,7 +480,7 @@ via(X_CAP - 13.0, y_cbt, "Metal3", "Metal4")
 CPT.touch("CBT", X_CAP - 13.0)
 # bottom plates: a Metal5 tab on the west down to VSS's track under the NMOS row
 y_vss = CNB.y("VSS")
-y5 = Y_CAP + UY * 3 + 4.0
+y5 = row_y[3] + 4.0
 box("Metal5", X_CAP - 9.5, y5, X_CAP - 0.6, y5 + 2.0)
 box("Metal5", X_CAP - 9.5, min(y_vss, y5) - 0.5, X_CAP - 8.5, max(y_vss, y5 + 2.0) + 0.5)
 via(X_CAP - 9.0, y_vss, "Metal3", "Metal5", 2)

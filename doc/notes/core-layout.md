@@ -9,14 +9,23 @@ Figures are from the extracted core (Magic, parasitics "c") that `signoff run si
 CBT is held at VL, so the coupling loads TRI like 1.5 extra units of C0, about two trim codes, on top of
 the parasitics that section 5 of the architecture expects (about 100 fF).
 
-**Cause.** The cap array is a checkerboard, and each row's TRI and CBT lines (TopMetal2) ran across the
-whole row, over the top plates of both nets.
+**Cause.** The cap array was a checkerboard, and each row's TRI and CBT lines (TopMetal2) ran across
+the whole row, over the top plates of both nets.
 
-**Fix.** The lines moved into the gaps between rows, TRI and CBT in turn; each top plate reaches the line
-in the gap above or below its row through a TopMetal1 tab, so no line runs over a plate of the other
-net. TRI to CBT fell to 102 fF at a 12 um column pitch, and to 77 fF at 14 um (the plates' side walls).
-TRI to VSS is 148 fF, of which about 87 fF is the units' own fringe (2.3 fF a unit, from an extraction
-of one 10 x 10 um cmim).
+**Attempts.**
+1. The lines moved into the gaps between rows, TRI and CBT in turn, each top plate reaching its line
+   through a TopMetal1 tab: TRI to CBT 102 fF at a 12 um column pitch, 77 fF at 14 um, and 50 fF at
+   24 um, so that most of what was left came from the lines beside the other net's plates. TRI in all
+   235 fF, and the whole circuit at tt with this core (osc bench, core extracted, the rest schematic)
+   ran at 478.2 kHz and 243.0 kHz at code 16, against 498.4 and 249.4 kHz with the schematic core:
+   three codes, and the range ratio 1.6% low.
+2. Blocks instead of a checkerboard (the table CAP_ROWS in layout/core.py): each net is a few blocks of
+   units, still point-symmetric about the centre; a block's top plates join on TopMetal1 bridges, and
+   the blocks join on one TopMetal2 line in the gap under the array (TRI) or over it (CBT), which runs
+   beside only the ring's dummy plates and one row.
+
+**Fix.** Attempt 2: TRI to CBT 21 fF, TRI to VSS 107 fF (about 87 fF of it the units' own fringe, 2.3 fF
+a unit from an extraction of one 10 x 10 um cmim), TRI 139 fF in all; CBT 160 fF in all.
 
 ## PH and PHB beside the N switches' source
 
