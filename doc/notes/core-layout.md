@@ -16,16 +16,21 @@ the whole row, over the top plates of both nets.
 1. The lines moved into the gaps between rows, TRI and CBT in turn, each top plate reaching its line
    through a TopMetal1 tab: TRI to CBT 102 fF at a 12 um column pitch, 77 fF at 14 um, and 50 fF at
    24 um, so that most of what was left came from the lines beside the other net's plates. TRI in all
-   235 fF, and the whole circuit at tt with this core (osc bench, core extracted, the rest schematic)
-   ran at 478.2 kHz and 243.0 kHz at code 16, against 498.4 and 249.4 kHz with the schematic core:
-   three codes, and the range ratio 1.6% low.
+   235 fF. The whole circuit at tt with this core ran at 478.2 kHz and 243.0 kHz at code 16, against
+   498.4 and 249.4 kHz with the schematic core: three codes, and the range ratio 1.6% low (osc bench,
+   `signoff sim CONFIG osc --corner tt --samples 0`, CONFIG a copy of signoff/aldtri.toml in build/
+   with a [[cell]] core that has the layout and parasitics = "c": core extracted, the rest schematic).
 2. Blocks instead of a checkerboard (the table CAP_ROWS in layout/core.py): each net is a few blocks of
    units, still point-symmetric about the centre; a block's top plates join on TopMetal1 bridges, and
    the blocks join on one TopMetal2 line in the gap under the array (TRI) or over it (CBT), which runs
    beside only the ring's dummy plates and one row.
 
 **Fix.** Attempt 2: TRI to CBT 21 fF, TRI to VSS 107 fF (about 87 fF of it the units' own fringe, 2.3 fF
-a unit from an extraction of one 10 x 10 um cmim), TRI 139 fF in all; CBT 160 fF in all.
+a unit from an extraction of one 10 x 10 um cmim), TRI 139 fF in all; CBT 160 fF in all. The same
+whole-circuit run at tt: 486.5 kHz and 244.6 kHz at code 16 (2.4% and 1.9% under the schematic core),
+the corner's codes 18 and 18 (16 and 16 with the schematic core), ratio_err_pct -0.57. What is left
+is mostly the units' fringe; the trim headroom that it costs (architecture, section 5) is the
+schematic's to restore, by re-centring R5.
 
 ## PH and PHB beside the N switches' source
 
