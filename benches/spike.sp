@@ -1,44 +1,40 @@
 * spike: switch-charge deviation from the straight-line ramp at both turning points, both ranges, at the
-* corner's own code (benches/pretrim.ctl, from a code-16 run).
+* shipped code (the trim search at 3.3 V and 27 C, benches/trimsearch.ctl).
 * post_spike.py reads spike500.dat and spike250.dat (time v(tri) v(xdut.phb)) and applies the
 * definition as the second review corrected it (aldtri_meas.spike): split at the PHB crossing, incoming line before it, outgoing slope from
 * the incoming line's value after it, worst within 5% of a half period. Run with a 2 ns largest step;
 * only the settled cycles are kept (from 8 us at 500 kHz, 10 us at 250 kHz), so start-up turns are not judged.
 * Also printed (deck): the least saturation margin, |Vds| - |Vdsat| with Vdsat the kit model's own (PSP's
 * vdss), of the I_up and I_dn cascodes and their mirror devices over the measured cycles; and the dumps:
-* DN - VH at the top turn, DP - VL at the bottom turn (F1).
+* DN - VH at the top turn, DP - VL at the bottom turn (F1). The devices are named by their drain, gate and
+* source nets between percent signs, since the extracted core renumbers them (benches/meas/run_probed.py).
 .include $ROOT/spice/aldtri.spice
-.param rng=1 tb4=1 tb3=0 tb2=0 tb1=0 tb0=0 en_on=100n
+.param rng=1 code=16 en_on=100n
 .include $ROOT/benches/top_drive.inc
 .save v(tri) v(clk) v(xdut.phb) v(xdut.vh) v(xdut.vl) v(vdd) v(xdut.xcore.dn) v(xdut.xcore.dp)
-+ @n.xdut.xcore.xmpuc.nsg13_hv_pmos[vds] @n.xdut.xcore.xmpuc.nsg13_hv_pmos[vdss]
-+ @n.xdut.xcore.xmpu.nsg13_hv_pmos[vds] @n.xdut.xcore.xmpu.nsg13_hv_pmos[vdss]
-+ @n.xdut.xcore.xmndc.nsg13_hv_nmos[vds] @n.xdut.xcore.xmndc.nsg13_hv_nmos[vdss]
-+ @n.xdut.xcore.xmnd.nsg13_hv_nmos[vds] @n.xdut.xcore.xmnd.nsg13_hv_nmos[vdss]
++ @n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vds] @n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vds] @n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vdss]
++ @n.xdut.xcore.%nn:vcn:nx1%.nsg13_hv_nmos[vds] @n.xdut.xcore.%nn:vcn:nx1%.nsg13_hv_nmos[vdss]
++ @n.xdut.xcore.%nx1:ng:vss%.nsg13_hv_nmos[vds] @n.xdut.xcore.%nx1:ng:vss%.nsg13_hv_nmos[vdss]
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-* ---- 500 kHz range, code 16, for the corner's code
-tran 2n 23u 0 10n uic
-let vmid = 0.5*v(vdd)[0]
-meas tran ta when v(clk)=$&vmid td=8u rise=1
-meas tran tb when v(clk)=$&vmid td=8u rise=5
-let fnom = 500e3
-let ptrim = (tb-ta)/4
+* ---- 500 kHz range: the shipped code
+set fnom = 500e3
 .endc
-.include $ROOT/benches/pretrim.ctl
+.include $ROOT/benches/shipcode.ctl
 .control
 set c500 = "$code"
 * ---- 500 kHz range at that code, kept from 8 us on (settled)
 tran 1n 18u 8u 2n uic
 let vmid = 0.5*v(vdd)[0]
 wrdata spike500.dat v(tri) v(xdut.phb)
-let mpc = abs(@n.xdut.xcore.xmpuc.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xmpuc.nsg13_hv_pmos[vdss])
-let mpm = abs(@n.xdut.xcore.xmpu.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xmpu.nsg13_hv_pmos[vdss])
-let mnc = abs(@n.xdut.xcore.xmndc.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xmndc.nsg13_hv_nmos[vdss])
-let mnm = abs(@n.xdut.xcore.xmnd.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xmnd.nsg13_hv_nmos[vdss])
+let mpc = abs(@n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vdss])
+let mpm = abs(@n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vdss])
+let mnc = abs(@n.xdut.xcore.%nn:vcn:nx1%.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.%nn:vcn:nx1%.nsg13_hv_nmos[vdss])
+let mnm = abs(@n.xdut.xcore.%nx1:ng:vss%.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.%nx1:ng:vss%.nsg13_hv_nmos[vdss])
 meas tran mpc5 min mpc from=10u to=18u
 meas tran mpm5 min mpm from=10u to=18u
 meas tran mnc5 min mnc from=10u to=18u
@@ -53,32 +49,21 @@ let casc500_margin_mv = 1000*(mp + mn - abs(mp - mn))/2
 let dump_dn500_mv = 1000*dn5
 let dump_dp500_mv = 1000*dp5
 print casc500_margin_mv dump_dn500_mv dump_dp500_mv
-* ---- 250 kHz range, code 16
+* ---- 250 kHz range: the shipped code
 alterparam rng = 0
-alterparam tb4 = 1
-alterparam tb3 = 0
-alterparam tb2 = 0
-alterparam tb1 = 0
-alterparam tb0 = 0
-reset
-tran 2n 40u 0 10n uic
-let vmid = 0.5*v(vdd)[0]
-meas tran ta when v(clk)=$&vmid td=10u rise=1
-meas tran tb when v(clk)=$&vmid td=10u rise=5
-let fnom = 250e3
-let ptrim = (tb-ta)/4
+set fnom = 250e3
 .endc
-.include $ROOT/benches/pretrim.ctl
+.include $ROOT/benches/shipcode.ctl
 .control
 set c250 = "$code"
 * ---- 250 kHz range at that code, kept from 10 us on (settled)
 tran 1n 28u 10u 2n uic
 let vmid = 0.5*v(vdd)[0]
 wrdata spike250.dat v(tri) v(xdut.phb)
-let mpc = abs(@n.xdut.xcore.xmpuc.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xmpuc.nsg13_hv_pmos[vdss])
-let mpm = abs(@n.xdut.xcore.xmpu.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xmpu.nsg13_hv_pmos[vdss])
-let mnc = abs(@n.xdut.xcore.xmndc.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xmndc.nsg13_hv_nmos[vdss])
-let mnm = abs(@n.xdut.xcore.xmnd.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xmnd.nsg13_hv_nmos[vdss])
+let mpc = abs(@n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vdss])
+let mpm = abs(@n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vdss])
+let mnc = abs(@n.xdut.xcore.%nn:vcn:nx1%.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.%nn:vcn:nx1%.nsg13_hv_nmos[vdss])
+let mnm = abs(@n.xdut.xcore.%nx1:ng:vss%.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.%nx1:ng:vss%.nsg13_hv_nmos[vdss])
 meas tran mpc2 min mpc from=12u to=28u
 meas tran mpm2 min mpm from=12u to=28u
 meas tran mnc2 min mnc from=12u to=28u

@@ -3,6 +3,7 @@ of 2, a swapped edge or a sign; a worst picked from unequal values in both order
 inputs, which must raise or exit non-zero. Waveform files: tests/cases/make_cases.py."""
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -16,8 +17,9 @@ CASES = os.path.join(ROOT, "tests", "cases")
 sys.path[:0] = [PY, CASES]
 
 import make_cases as mc  # noqa: E402
-from aldtri_meas import (MeasureError, clock, crossings, event_mv, pick_best, pp_err_pct,  # noqa: E402
-                         read_wave, runts, spike, startup_us, step_mv, trim_solve)
+from aldtri_meas import (MeasureError, clock, crossings, event_mv, half_period, mean_ua,  # noqa: E402
+                         mid_rail, pp_err_pct, read_wave, runts, runts_after, spike, startup_us, step_mv,
+                         stop_wait)
 
 VDD = mc.VDD
 
@@ -272,72 +274,202 @@ def test_mode_range_step_is_found_at_the_next_turn():
     assert event_mv(t, tri, phb, VDD, te) == pytest.approx(20, abs=0.1)
 
 
+# ---- the stop: half period, runts after t0, ENQ between the rails, wait, supply --------------------------
+
+def test_half_period_is_the_median_in_its_window():
+    t, clk = clock_wave([2e-6, 2.4e-6, 2e-6, 2e-6], 0.5)          # pulses 1.0 1.0 1.2 1.2 1.0 1.0 1.0 1.0 us
+    assert half_period(t, clk, VDD) == pytest.approx(1.0e-6, abs=1e-9)
+    assert half_period(t, clk, VDD, t0=2.2e-6, t1=5.8e-6) == pytest.approx(1.2e-6, abs=1e-9)
+    assert half_period(t, clk, VDD, t0=2.2e-6, t1=4.8e-6, least=2) == pytest.approx(1.2e-6, abs=1e-9)
+    with pytest.raises(MeasureError):
+        half_period(t, clk, VDD, t0=7e-6)
+
+
+def test_runts_after_leaves_out_pulses_before_t0():
+    pts = [(0, 0), (20e-9, 0), (21e-9, VDD), (40e-9, VDD), (41e-9, 0),        # a 20 ns glitch at the start
+           (1.0e-6, 0), (1.002e-6, VDD), (2.0e-6, VDD), (2.002e-6, 0), (3.0e-6, 0), (3.002e-6, VDD)]
+    t, clk = sampled(3.5e-6, mc.pwl(pts), dt=10e-9)
+    assert runts(t, clk, VDD, 0.9e-6) == 1
+    assert runts_after(t, clk, VDD, 0.9e-6, 50e-9) == 0
+    assert runts_after(t, clk, VDD, 1.5e-6, 50e-9) == 2
+
+
+def edge_wave(edges, t_end=2e-6, dt=1e-9):
+    """A level starting low, moving linearly to each (t, v, duration) in turn, sampled every dt."""
+    pts, level = [(0.0, 0.0)], 0.0
+    for t0, v, dur in edges:
+        pts += [(t0, level), (t0 + dur, v)]
+        level = v
+    pts.append((t_end, level))
+    return sampled(t_end, mc.pwl(pts), dt=dt)
+
+
+def test_mid_rail_clean_edges_read_zero_both_ways():
+    t, v = edge_wave([(0.5e-6, VDD, 5e-9), (1.5e-6, 0.0, 5e-9)])
+    assert mid_rail(t, v, VDD) == 0
+
+
+def test_mid_rail_slow_edge_runt_and_open_end_count():
+    # 100 ns edge: 80 ns between 10% and 90%, about 80 samples at 1 ns
+    t, v = edge_wave([(0.5e-6, VDD, 100e-9)])
+    assert mid_rail(t, v, VDD) == pytest.approx(80, abs=1)
+    # a pulse to VDD/2 and back (5 ns edges): counted whole, about 30 samples
+    t, v = edge_wave([(0.5e-6, VDD / 2, 5e-9), (0.53e-6, 0.0, 5e-9)])
+    assert mid_rail(t, v, VDD) == pytest.approx(33, abs=2)
+    assert mid_rail(t, v, VDD, t0=0.6e-6) == 0
+    # left at VDD/2 at the end of the record
+    t, v = edge_wave([(1.9e-6, VDD / 2, 5e-9)])
+    assert mid_rail(t, v, VDD) == pytest.approx(98, abs=2)
+
+
+def stop_wave(t_en, t_clk, t_enq, t_end):
+    """EN falling through VDD/2 at t_en, CLK's last fall at t_clk, ENQ's fall at t_enq."""
+    en = mc.pwl([(0, VDD), (t_en - 2.5e-9, VDD), (t_en + 2.5e-9, 0), (t_end, 0)])
+    clk = mc.pwl([(0, 0), (0.5e-6, 0), (0.502e-6, VDD), (t_clk - 1e-9, VDD), (t_clk + 1e-9, 0), (t_end, 0)])
+    enq = mc.pwl([(0, VDD), (t_enq - 1e-9, VDD), (t_enq + 1e-9, 0), (t_end, 0)])
+    t, e, c, q = sampled(t_end, en, clk, enq, dt=10e-9)
+    return t, c, q, e
+
+
+@pytest.mark.parametrize("t_clk,t_enq", [(1.5e-6, 1.504e-6), (1.504e-6, 1.5e-6)])
+def test_stop_wait_takes_the_later_of_clk_and_enq(t_clk, t_enq):
+    t, clk, enq, en = stop_wave(1.0e-6, t_clk, t_enq, 4.0e-6)
+    assert stop_wait(t, clk, enq, en, VDD, 2e-6) == pytest.approx(0.252, abs=1e-4)
+
+
+def test_stop_wait_raises_without_a_stop():
+    t, clk, enq, en = stop_wave(1.0e-6, 1.5e-6, 1.504e-6, 3.0e-6)       # quiet 1.5 us, less than a period
+    with pytest.raises(MeasureError):
+        stop_wait(t, clk, enq, en, VDD, 2e-6)
+    t, clk, enq, en = stop_wave(1.0e-6, 1.5e-6, 1.504e-6, 4.0e-6)
+    with pytest.raises(MeasureError):
+        stop_wait(t, clk, enq, VDD - en, VDD, 2e-6)                      # EN ends high
+    with pytest.raises(MeasureError):
+        stop_wait(t, VDD - clk, enq, en, VDD, 2e-6)                      # CLK ends high
+    with pytest.raises(MeasureError):
+        stop_wait(t, clk, VDD - enq, en, VDD, 2e-6)                      # ENQ ends high
+
+
+def test_mean_ua_sign_window_and_range():
+    t, i = sampled(10e-6, mc.pwl([(0, -100e-6), (5e-6, -100e-6), (5.1e-6, -2e-6), (10e-6, -2e-6)]))
+    assert mean_ua(t, i, 6e-6, 10e-6) == pytest.approx(2.0, abs=1e-9)
+    assert mean_ua(t, i, 0, 5e-6) == pytest.approx(100.0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        mean_ua(t, i, 9e-6, 11e-6)
+
+
+def test_post_stop_count_must_match(tmp_path):
+    d = case_dir("stop", tmp_path)
+    (d / "run.log").write_text("stop_runs 3\n")
+    rc, figs, out = run_cli("post_stop.py", str(d), "--vdd", "3.3")
+    assert rc != 0 and not figs
+    (d / "run.log").write_text("stop_runs 2\n")
+    (d / "stop_2early.dat").unlink()
+    rc, figs, out = run_cli("post_stop.py", str(d), "--vdd", "3.3")
+    assert rc != 0 and not figs
+
+
+def test_post_stop_worst_wait_in_either_file_order(tmp_path):
+    d = case_dir("stop", tmp_path)
+    (d / "stop_1late.dat").rename(d / "stop_9late.dat")                 # the longer wait read last
+    rc, figs, out = run_cli("post_stop.py", str(d), "--vdd", "3.3")
+    assert rc == 0, out
+    assert figs["stop_wait"] == pytest.approx(0.952, abs=1e-3)
+
+
+def test_post_stop_run_without_a_stop_fails(tmp_path):
+    d = case_dir("stop", tmp_path)
+    shutil.copy(d / "find.dat", d / "stop_2early.dat")                  # EN never falls
+    rc, figs, out = run_cli("post_stop.py", str(d), "--vdd", "3.3")
+    assert rc != 0 and not figs and "error" in out
+
+
 # ---- trim --------------------------------------------------------------------------------------------
 
-def test_trim_solve_rising_and_falling_f():
-    assert trim_solve(8, 480e3, 23, 560e3, 500e3) == (12, False)    # 11.97
-    assert trim_solve(8, 560e3, 23, 480e3, 500e3) == (19, False)    # 19.03
-    assert trim_solve(23, 560e3, 8, 480e3, 500e3) == (12, False)    # order of the two runs
-
-
-def test_trim_solve_clamps_and_rounds_half_up():
-    assert trim_solve(8, 400e3, 23, 420e3, 500e3) == (31, True)
-    assert trim_solve(8, 600e3, 23, 620e3, 500e3) == (0, True)
-    assert trim_solve(0, 1.0, 1, math.exp(2), math.exp(1)) == (1, False)   # 0.5 goes up
-    with pytest.raises(MeasureError):
-        trim_solve(8, 500e3, 23, 500e3, 500e3)
-
-
-def test_pick_best_least_error_ties_low_both_orders():
-    runs = [(11, 497e3), (12, 501e3), (13, 505e3)]
-    assert pick_best(runs, 500e3) == (12, pytest.approx(0.2))
-    assert pick_best(runs[::-1], 500e3) == (12, pytest.approx(0.2))
-    assert pick_best([(12, 505e3), (11, 495e3)], 500e3) == (11, pytest.approx(-1.0))
-    assert pick_best([(11, 495e3), (12, 505e3)], 500e3) == (11, pytest.approx(-1.0))
-    with pytest.raises(MeasureError):
-        pick_best([], 500e3)
-
-
-def test_trim_deck_codes_and_range():
-    sys.path.insert(0, PY)
-    import trim
-    d8 = trim.deck(500, 8, "H", "N")
-    assert ".param rng=1 tb4=0 tb3=1 tb2=0 tb1=0 tb0=0" in d8
-    assert ".param rng=0 tb4=1 tb3=0 tb2=1 tb1=1 tb0=1" in trim.deck(250, 23, "H", "N")
-    assert ".include H\n.include N\n" in d8 and "spice/aldtri.spice" in d8 and "top_drive.inc" in d8
-
-
-def trim_root(tmp_path):
-    """A project root holding the stand-in top of tests/cases/trim_fake and the real top_drive.inc."""
+def run_trim(tmp_path, edit=lambda text: text):
+    """benches/trim.sp, with its .ctl files, on the stand-in clock of tests/cases/trim_fake (after `edit`),
+    as signoff would run it: header, cells, then the deck, with $ROOT at a copy of the files it names."""
     root = tmp_path / "root"
-    shutil.copytree(os.path.join(CASES, "trim_fake", "spice"), root / "spice")
     (root / "benches").mkdir(parents=True)
-    shutil.copy(os.path.join(ROOT, "benches", "top_drive.inc"), root / "benches")
-    (root / "run").mkdir()
-    return root
+    (root / "spice").mkdir()
+    for name in ["top_drive.inc", "trim.sp", "trimsearch.ctl", "segment.ctl", "neighbours.ctl"]:
+        with open(os.path.join(ROOT, "benches", name)) as f:
+            (root / "benches" / name).write_text(f.read().replace("$ROOT", str(root)))
+    with open(os.path.join(CASES, "trim_fake", "spice", "aldtri.spice")) as f:
+        (root / "spice" / "aldtri.spice").write_text(edit(f.read()))
+    head = (open(os.path.join(CASES, "trim_fake", "header.spice")).read()
+            + f".include {os.path.join(CASES, 'trim_fake', 'cells.spice')}\n")
+    (root / "run.sp").write_text(head + (root / "benches" / "trim.sp").read_text())
+    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=root, capture_output=True, text=True, timeout=120)
+    out = p.stdout + p.stderr
+    figs = dict((m.group(1), float(m.group(2))) for m in
+                re.finditer(r"^(\w+) = (\S+)$", out, re.M) if re.match(r"(f\d+_err|code|clamped|pick)", m.group(1)))
+    return figs, out
 
 
-def run_trim(root, netlist):
-    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    env.update(SIGNOFF_DIR=str(root / "run"), SIGNOFF_VDD="3.3",
-               SIGNOFF_HEADER=os.path.join(CASES, "trim_fake", "header.spice"), SIGNOFF_NETLIST=netlist)
-    p = subprocess.run([sys.executable, os.path.join(PY, "trim.py")], cwd=root, env=env,
-                       capture_output=True, text=True)
-    figs = dict((ln.split(" = ")[0], float(ln.split(" = ")[1])) for ln in p.stdout.splitlines() if " = " in ln)
-    return p.returncode, figs, p.stdout + p.stderr
+@pytest.mark.parametrize("solve, code", [(19.3, 19), (19.7, 20)])
+def test_trim_search_picks_the_nearer_code_both_sides(tmp_path, solve, code):
+    figs, out = run_trim(tmp_path, lambda s: s.replace("pow(1.0142, 19.3)", f"pow(1.0142, {solve})"))
+    assert figs["code500"] == code and figs["clamped"] == 0, out
+    # T(c) = fa r^-c + fb: the stand-in's error at the picked code, within the 4-period measure
+    want = 100 * (2e-6 / (1.92e-6 * 1.0142 ** (solve - code) + 80e-9) - 1)
+    assert figs["f500_err_pct"] == pytest.approx(want, abs=0.02)
+    assert figs["pick500_margin_pct"] > 0.1
 
 
-def test_trim_search_on_a_stand_in_clock(tmp_path):
-    rc, figs, out = run_trim(trim_root(tmp_path), os.path.join(CASES, "trim_fake", "cells.spice"))
-    assert rc == 0, out
-    assert figs["code500"] == 19 and figs["code250"] == 13 and figs["clamped"] == 0
-    assert figs["f500_err_pct"] == pytest.approx(-0.198, abs=0.02)
-    assert figs["f250_err_pct"] == pytest.approx(-0.570, abs=0.02)
+def test_trim_search_both_ranges_with_the_delay_term(tmp_path):
+    figs, out = run_trim(tmp_path)
+    assert figs["code500"] == 19 and figs["code250"] == 21 and figs["clamped"] == 0, out
+    assert figs["f500_err_pct"] == pytest.approx(-0.405, abs=0.02)
+    assert figs["f250_err_pct"] == pytest.approx(-0.654, abs=0.02)
+    # 21 against 22 at 250 kHz: 0.653% against 0.699%
+    assert figs["pick250_margin_pct"] == pytest.approx(0.046, abs=0.02)
 
 
-def test_trim_failed_run_exits_nonzero(tmp_path):
-    rc, figs, out = run_trim(trim_root(tmp_path), str(tmp_path / "missing.spice"))
-    assert rc != 0 and "error" in out and not figs
+def test_trim_search_clamps_at_31(tmp_path):
+    figs, out = run_trim(tmp_path, lambda s: s.replace("fb=80n", "fb=400n"))   # solve at 32.2
+    assert figs["code500"] == 31 and figs["clamped"] >= 1, out
+
+
+def test_trim_search_without_a_clock_prints_no_figure(tmp_path):
+    figs, out = run_trim(tmp_path, lambda s: s.replace("1.65*(1 + tanh(", "0*(1 + tanh("))
+    assert "trimsearch: error" in out and not figs
+
+
+# ---- probes named by nets (run_probed.py) -----------------------------------------------------------
+
+def probed_case(name):
+    with open(os.path.join(CASES, "probed", name)) as f:
+        return f.read()
+
+
+@pytest.mark.parametrize("case, up, casc", [("schematic.spice", "xmpu", "xmpuc"), ("extracted.spice", "x1", "x7")])
+def test_probe_tokens_name_the_device_by_its_nets(case, up, casc):
+    import run_probed
+    devices = run_probed.core_devices(probed_case(case))
+    deck = "@n.xdut.xcore.%px1:pg:vdd%.n[vds] @n.xdut.xcore.%NP:VCP:PX1%.n[vdss]"
+    assert run_probed.resolve(deck, devices) == f"@n.xdut.xcore.{up}.n[vds] @n.xdut.xcore.{casc}.n[vdss]"
+
+
+def test_probe_token_with_no_such_device_or_no_core_raises():
+    import run_probed
+    devices = run_probed.core_devices(probed_case("schematic.spice"))
+    with pytest.raises(MeasureError):
+        run_probed.resolve("%nq:vcp:px1%", devices)       # only in another subcircuit
+    with pytest.raises(MeasureError):
+        run_probed.resolve("%px1:vdd:pg%", devices)       # gate and source swapped
+    with pytest.raises(MeasureError):
+        run_probed.core_devices(probed_case("run_ok.log"))
+
+
+def test_probed_run_figures_and_failed_measure():
+    import run_probed
+    figs = dict(run_probed.figures(probed_case("run_ok.log")))
+    assert figs["casc500_margin_mv"] == pytest.approx(31.25) and figs["code500"] == 16
+    with pytest.raises(MeasureError):
+        run_probed.figures(probed_case("run_failed.log"))
+    with pytest.raises(MeasureError):
+        run_probed.figures("Circuit: * spike\n")
 
 
 # ---- post scripts ------------------------------------------------------------------------------------
@@ -348,7 +480,9 @@ KNOWN = {
                             "ratio_err_pct": 0.1996}),
     "post_spike.py": ("spike", {"top500_mv": 28, "bottom500_mv": 3, "top250_mv": 6, "bottom250_mv": 12}),
     "post_startup.py": ("startup", {"t500_us": 11.925, "t250_us": 19.53}),
-    "post_mode.py": ("mode", {"runts": 1, "step_range_mv": 20, "step_trim_mv": 4}),
+    "post_mode.py": ("mode", {"runts": 1, "step_range_mv": 20, "step_trim_mv": 4, "half_us": 1.0}),
+    "post_stop.py": ("stop", {"runts": 1, "enq_mid": 8, "stop_wait": 0.952, "idd_stop_ua": 0.5, "ramp_high": 5,
+                              "idd_ramp_ua": 0.03, "half_us": 1.0}),
 }
 
 
