@@ -3,17 +3,20 @@
 import os
 import pya
 
-# mirrors' stack: finger w, fingers (ng) and l, as in core.sch. Each finger is drawn as a unit with its
-# cascode finger (same w, CASC_L) above it, so that the devices interleave; LVS adds the units up.
-P_MIR = {"MPN": (6.0, 6), "MPM": (6.0, 6), "MPU": (6.0, 6), "MPB2": (6.0, 3), "MPB1": (6.0, 2)}
+# mirrors' stack, as in core.sch: finger w, then mirror and cascode fingers a unit, and units (MPM
+# 108/2 ng=18 with MPMC 144/0.5 ng=24 is 6 units of 3 and 4 fingers). A unit is drawn with its cascode
+# above it, so that the devices interleave; LVS adds the parallel units back up.
+P_MIR = {"MPN": (6.0, 3, 4, 6), "MPM": (6.0, 3, 4, 6), "MPU": (6.0, 3, 4, 6), "MPB2": (6.0, 3, 4, 3),
+         "MPB1": (6.0, 3, 4, 2)}
 P_L, P_CASC_L = 2.0, 0.5
-N_MIR = {"MNM": (7.0, 2), "MND": (7.0, 2), "MNB1": (4.2, 1), "MNB2": (7.0, 1)}
+N_MIR = {"MNM": (7.0, 5, 10, 2), "MND": (7.0, 5, 10, 2), "MNB1": (7.0, 3, 6, 1), "MNB2": (7.0, 5, 10, 1)}
 N_L, N_CASC_L = 2.0, 0.5
-MPCB = (3.0, 2.0)                            # VCP diode, w and l
-MNCB = (0.8, 2.0)                            # VCN diode
+MPCB = (1.0, 0.5)                            # VCP diode, w and l
+MNCB = (0.5, 0.5)                            # VCN diode
+MCC = (20.0, 20.0, 2)                        # MPCC, MNCC: the cascode biases' bypass, w, l, ng
 RC = (0.5, [120.0] * 10)                     # RCP and RCN: w, pieces of l (1200 um)
-RD = (2.0, [107.55] * 5 + [107.54])          # RDP and RDN: w, pieces of l (645.29 um)
-P_DUMMIES, N_DUMMIES = 2, 1                  # dummy units at each end of a mirror row
+RD = (2.0, [104.56] * 5 + [104.55])          # RDP and RDN: w, pieces of l (627.35 um)
+P_DUMMIES, N_DUMMIES = 1, 1                  # dummy units at each end of a mirror row
 
 # mirror outputs: mid node (mirror drain, cascode source) and cascode drain
 P_NETS = {"MPM": ("PX0", "PG"), "MPU": ("PX1", "NP"), "MPN": ("PX2", "NG"), "MPB1": ("PX3", "IBFN"),
@@ -25,6 +28,7 @@ N_NETS = {"MNM": ("NX0", "NG"), "MND": ("NX1", "NN"), "MNB1": ("NX3", "IBFP"), "
 # N switches' common source, leaves upward with TRI, away from the PH and PHB tracks.
 P_SINGLES = [
     ("MPCB", MPCB[0], MPCB[1], 1, "VDD", "VCP", "VCP", "t"),
+    ("MPCC", MCC[0], MCC[1], MCC[2], "VDD", "VDD", "VCP", "t"),
     ("MENN", 2.0, 0.45, 1, "VDD", "RB2", "ENB", "b"),
     ("MEIp", 2.0, 0.45, 1, "VDD", "ENB", "EN", "b"),
     ("MRQIp", 2.0, 0.45, 1, "VDD", "RQB", "RANGE_Q", "b"),
@@ -41,6 +45,7 @@ P_SINGLES = [
 ]
 N_SINGLES = [
     ("MNCB", MNCB[0], MNCB[1], 1, "VSS", "VCN", "VCN", "t"),
+    ("MNCC", MCC[0], MCC[1], MCC[2], "VSS", "VSS", "VCN", "t"),
     ("MNF", 40.0, 1.0, 4, "FB", "PG", "GATE", "b"),
     ("MENP", 2.0, 0.45, 1, "VSS", "RB1", "EN", "b"),
     ("MEIn", 1.0, 0.45, 1, "VSS", "ENB", "EN", "b"),
@@ -218,10 +223,10 @@ YA_SW = YB_SW + 10.0 + 0.8                   # MSA's active, its X bar on MSB's
 YA_TIE = YA_SW + 10.0 + 1.6                  # tie row above the switches
 YR = 38.5                                    # bottom of every resistor body
 X_R5 = 64.0
-RF_L = 129.44
-RS_L = [22.22, 21.91, 21.60, 21.29, 20.99, 20.69, 20.40, 20.11, 19.82, 19.54, 19.26, 18.99, 18.72,
-        18.46, 18.19, 17.94, 17.68, 17.43, 17.18, 16.94, 16.70, 16.46, 16.22, 15.99, 15.77, 15.54,
-        15.32, 15.10, 14.89, 14.67, 14.46]  # RS0 .. RS30
+RF_L = 125.84
+RS_L = [21.60, 21.30, 21.00, 20.70, 20.41, 20.11, 19.83, 19.55, 19.27, 19.00, 18.72, 18.46, 18.20,
+        17.95, 17.68, 17.44, 17.19, 16.95, 16.70, 16.47, 16.24, 16.00, 15.77, 15.55, 15.33, 15.11,
+        14.89, 14.68, 14.48, 14.26, 14.06]  # RS0 .. RS30
 run = [("dummy", RF_L)] + [(f"RF{i}", RF_L) for i in range(8)] + \
       [(f"RS{k}", RS_L[k]) for k in range(30, -1, -1)] + [("dummy", RS_L[0])]
 nodes = ["FB"] + [f"RF{i}" for i in range(7)] + [f"T{k}" for k in range(31, -1, -1)]
@@ -317,22 +322,23 @@ string(X_RD + len(RD[1]) * PITCH_R, PITCH_R, RD[0], RD[1], "VDD", "DN")
 def centroid_row(units, dummies):
     """Unit names in a mirror-symmetric row: each device's units split between the halves and dealt
     in turn (so that devices interleave), an odd unit in the middle, dummies at both ends."""
-    half, left = [], {k: n // 2 for k, (_, n) in units.items()}
+    half, left = [], {k: u[3] // 2 for k, u in units.items()}
     while any(left.values()):
         for k in units:
             if left[k]:
                 half.append(k)
                 left[k] -= 1
-    middle = [k for k, (_, n) in units.items() if n % 2]
+    middle = [k for k, u in units.items() if u[3] % 2]
     return ["dummy"] * dummies + half + middle + half[::-1] + ["dummy"] * dummies
 
 
-def stack(kind, x, y, w, lm, lc, src, gate, mid, drain, cgate, chb, cht):
-    """Mirror finger (l = lm) with its cascode finger (l = lc) above, on one mid-node bar."""
-    aw = max(act_width(lm, 1), 2.6)
-    mos(kind, w, lm, 1, x, y, src, mid, gate, "b", {"b": 0.15, "g": 1.35}, {"b": chb, "g": chb})
-    mos(kind, w, lc, 1, x, y + w + 0.8, mid, drain, cgate, "t", {"b": 2.45, "t": lc + 0.53, "g": lc + 1.25},
-        {"b": cht, "t": cht, "g": cht})
+def stack(kind, x, y, w, ngm, ngc, lm, lc, src, gate, mid, drain, cgate, chb, cht):
+    """Mirror unit (ngm fingers of w, l = lm) with its cascode unit (ngc fingers, l = lc) above it, on
+    one mid-node bar."""
+    aw = max(act_width(lm, ngm), act_width(lc, ngc), 2.6)
+    mos(kind, w * ngm, lm, ngm, x, y, src, mid, gate, "b", {"b": 0.15, "g": 1.35}, {"b": chb, "g": chb})
+    mos(kind, w * ngc, lc, ngc, x, y + w + 0.8, mid, drain, cgate, "t",
+        {"b": 2.45, "t": lc + 0.53, "g": lc + 1.25}, {"b": cht, "t": cht, "g": cht})
     box("Metal1", x, y + w + 0.25, x + aw, y + w + 0.55)
     return aw
 
@@ -347,16 +353,17 @@ def single(kind, x, y, w, l, ng, bot, top_net, gate, gside, chb, cht):
 def mirror_row(kind, x, y, units, nets, l, lc, dummies, rail, chb, cht):
     for name in centroid_row(units, dummies):
         if name == "dummy":
-            w, g, cg, mid, drain = units[next(iter(units))][0], rail, rail, rail, rail
+            (w, ngm, ngc, _), g, cg, mid, drain = units[next(iter(units))], rail, rail, rail, rail
         else:
-            w, g, cg = units[name][0], ("PG" if kind == "p" else "NG"), ("VCP" if kind == "p" else "VCN")
+            (w, ngm, ngc, _), g = units[name], ("PG" if kind == "p" else "NG")
+            cg = "VCP" if kind == "p" else "VCN"
             mid, drain = nets[name]
-        x += stack(kind, x, y, w, l, lc, rail, g, mid, drain, cg, chb, cht) + 0.9
+        x += stack(kind, x, y, w, ngm, ngc, l, lc, rail, g, mid, drain, cg, chb, cht) + 0.9
     return x
 
 
 def height(units, singles):
-    return max([2 * w + 0.8 for w, _ in units.values()] + [w / ng for _, w, _, ng, *_ in singles])
+    return max([2 * u[0] + 0.8 for u in units.values()] + [w / ng for _, w, _, ng, *_ in singles])
 
 
 X_ROW = X_R5 + 9 * PITCH_R + 4.0
