@@ -43,10 +43,10 @@ P_SINGLES = [
     ("MPS", 2.0, 0.45, 1, "TRI", "NP", "PHB", "t"),
     ("MPA", 2.0, 0.45, 1, "DP", "NP", "PH", "t"),
 ]
+MNF = ("MNF", 40.0, 1.0, 4, "FB", "PG", "GATE", "b")      # first in its row: FB and PG stay short
 N_SINGLES = [
     ("MNCB", MNCB[0], MNCB[1], 1, "VSS", "VCN", "VCN", "t"),
     ("MNCC", MCC[0], MCC[1], MCC[2], "VSS", "VSS", "VCN", "t"),
-    ("MNF", 40.0, 1.0, 4, "FB", "PG", "GATE", "b"),
     ("MENP", 2.0, 0.45, 1, "VSS", "RB1", "EN", "b"),
     ("MEIn", 1.0, 0.45, 1, "VSS", "ENB", "EN", "b"),
     ("MRQIn", 1.0, 0.45, 1, "VSS", "RQB", "RANGE_Q", "b"),
@@ -130,7 +130,7 @@ class Channel:
         return sorted((self.y0, self.y(self.nets[-1])))
 
     def draw(self):
-        for net in self.nets:
+        for net in filter(None, self.nets):
             xs = [x for n, x, _ in self.stubs if n == net] + self.extra.get(net, [])
             yt = self.y(net)
             box("Metal3", min(xs) - 0.3, yt - 0.15, max(xs) + 0.3, yt + 0.15)
@@ -363,20 +363,21 @@ def mirror_row(kind, x, y, units, nets, l, lc, dummies, rail, chb, cht):
 
 
 def height(units, singles):
-    return max([2 * u[0] + 0.8 for u in units.values()] + [w / ng for _, w, _, ng, *_ in singles])
+    return max([2 * u[0] + 0.8 for u in units.values()] + [w / ng for _, w, _, ng, *_ in singles + [MNF]])
 
 
 X_ROW = X_R5 + 9 * PITCH_R + 4.0
 Y_N = 74.5
 H_N = height(N_MIR, N_SINGLES)
-# PH and PHB take the tracks next to their rows, with a rail between them and the rest
+# PH and PHB take the tracks next to their rows, with a rail between them and the rest; the switches'
+# sources NP and NN lie between a rail and its bypassed cascode bias, an empty track (None) each side
 CNB = Channel("CN_bot", Y_N - 3.5, -0.6, ["PH", "PHB", "VSS"])
-CNT = Channel("CN_top", Y_N + H_N + 2.2, 0.6)
+CNT = Channel("CN_top", Y_N + H_N + 2.2, 0.6, ["VSS", None, "NN", None, "VCN", "NX0", "NX1", "NX3", "NX4"])
 Y_P = CNT.y0 + 0.6 * 24 + 3.1 + 0.6 * 16    # room for 24 and 16 tracks; the check below holds it
 H_P = height(P_MIR, P_SINGLES)
 CPB = Channel("CP_bot", Y_P - 2.1, -0.6)
 Y_NTAP = Y_P + H_P + 1.9
-CPT = Channel("CP_top", Y_NTAP + 2.4, 0.6, ["PH", "PHB", "VDD"])
+CPT = Channel("CP_top", Y_NTAP + 2.4, 0.6, ["PH", "PHB", "VDD", None, "NP", None, "VCP", "PX0", "PX1"])
 
 x = mirror_row("p", X_ROW, Y_P, P_MIR, P_NETS, P_L, P_CASC_L, P_DUMMIES, "VDD", CPB, CPT) + 1.0
 for name, w, l, ng, b, t, g, gs in P_SINGLES:
@@ -390,7 +391,8 @@ via(X_ROW - 1.0, Y_NTAP + 0.5, "Metal1", "Metal2")
 CPT.add("VDD", X_ROW - 1.0, Y_NTAP + 0.5)
 
 # the NMOS row's singles end under the PMOS row's, so that TRI's tracks stay short
-x = mirror_row("n", X_ROW, Y_N, N_MIR, N_NETS, N_L, N_CASC_L, N_DUMMIES, "VSS", CNB, CNT) + 1.0
+x = X_ROW + single("n", X_ROW, Y_N, *MNF[1:], CNB, CNT) + 1.4
+x = mirror_row("n", x, Y_N, N_MIR, N_NETS, N_L, N_CASC_L, N_DUMMIES, "VSS", CNB, CNT) + 1.0
 x = max(x, x_end - sum(act_width(l, ng) + 1.4 for _, _, l, ng, *_ in N_SINGLES))
 for name, w, l, ng, b, t, g, gs in N_SINGLES:
     x += single("n", x, Y_N, w, l, ng, b, t, g, gs, CNB, CNT) + 1.4
@@ -500,7 +502,7 @@ trunk("CBT", X_CAP - 19.0, CNB, CNT, CPT)
 trunk("PH", X_CAP - 15.5, CNB, CPT)
 trunk("PHB", X_CAP - 14.5, CNB, CPT)
 x_field = X_ROW - 2.5
-for net in sorted({n for ch in channels for n in ch.nets} - {"TRI", "CBT", "PH", "PHB"}):
+for net in sorted({n for ch in channels for n in ch.nets} - {None, "TRI", "CBT", "PH", "PHB"}):
     held = [ch for ch in channels if net in ch.nets]
     if len(held) > 1:
         trunk(net, x_field, *held)
