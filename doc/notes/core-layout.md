@@ -26,11 +26,16 @@ the whole row, over the top plates of both nets.
    beside only the ring's dummy plates and one row.
 
 **Fix.** Attempt 2: TRI to CBT 21 fF, TRI to VSS 107 fF (about 87 fF of it the units' own fringe, 2.3 fF
-a unit from an extraction of one 10 x 10 um cmim), TRI 139 fF in all; CBT 160 fF in all. The same
+a unit from an extraction of one 10 x 10 um cmim), TRI 138 fF in all; CBT 160 fF in all. The same
 whole-circuit run at tt: 486.5 kHz and 244.6 kHz at code 16 (2.4% and 1.9% under the schematic core),
 the corner's codes 18 and 18 (16 and 16 with the schematic core), ratio_err_pct -0.57. What is left
-is mostly the units' fringe; the trim headroom that it costs (architecture, section 5) is the
-schematic's to restore, by re-centring R5.
+is mostly the units' fringe.
+
+After R5 was re-centred for the extracted core and the mirrors widened (the schematic merged from
+main, drawn at the same array), the same kind of run at tt gave 495.9 kHz and 250.5 kHz at code 16,
+codes 17 and 16, ratio_err_pct -1.00 (the range_ratio stretch row missed: the bank's own 160 fF joins
+TRI only at 250 kHz); the trim bench at slow_cold chose codes 30 and 29 (f500_err_pct 0.69,
+f250_err_pct 0.17, not clamped).
 
 ## PH and PHB beside the N switches' source
 
@@ -40,7 +45,10 @@ PHB 54 fF, PH 81 fF and PHB 101 fF in all.
 
 **Fix.** PH and PHB got their own trunks beside the steered pairs and the tracks next to their rows,
 with a rail track between them and the rest; NN leaves MNS and MNA upward with TRI. PHB to NN is now
-0.1 fF, PH 13 fF and PHB 15 fF in all.
+0.1 fF, PH 13 fF and PHB 16 fF in all. With the wider mirrors of the merged schematic the rows grew,
+and NP and NN ran beside the mirrors' mid nodes PX1 and NX1 (31 and 13 fF); their tracks now lie
+between a rail and the bypassed cascode bias with an empty track on each side: NP 53 fF and NN 43 fF
+in all, 9 and 8 fF of it to PX1 and NX1.
 
 ## RANGE_Q shorted to TRI
 
