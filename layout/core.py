@@ -487,6 +487,15 @@ via(X_CAP - 13.0, y_run, "Metal4", "TopMetal2", 2)
 box("Metal4", X_CAP - 13.15, y_cbt, X_CAP - 12.85, y_run)
 via(X_CAP - 13.0, y_cbt, "Metal3", "Metal4")
 CPT.touch("CBT", X_CAP - 13.0)
+# CK (7 x 7 um, CBT over CHD): beside the array under CBT's line above it; its bottom plate down on
+# Metal5 to CHD's track under the PMOS row
+xk, yk = X_CAP - 10.0, y_run - 3.5
+place(pcell("cmim", w="7u", l="7u"), xk, yk)
+via(xk + 3.5, y_run, "TopMetal1", "TopMetal2")
+y_chd = CPB.y("CHD")
+box("Metal5", xk + 2.0, y_chd - 0.5, xk + 3.0, yk)
+via(xk + 2.5, y_chd, "Metal3", "Metal5", 2)
+CPB.touch("CHD", xk + 2.5)
 # bottom plates: a Metal5 tab on the west down to VSS's track under the NMOS row
 y_vss = CNB.y("VSS")
 y5 = row_y[3] + 4.0
