@@ -380,6 +380,7 @@ Y_NTAP = Y_P + H_P + 1.9
 CPT = Channel("CP_top", Y_NTAP + 2.4, 0.6, ["PH", "PHB", "VDD", None, "NP", None, "VCP", "PX0", "PX1"])
 
 x = mirror_row("p", X_ROW, Y_P, P_MIR, P_NETS, P_L, P_CASC_L, P_DUMMIES, "VDD", CPB, CPT) + 1.0
+x_east = x
 for name, w, l, ng, b, t, g, gs in P_SINGLES:
     x += single("p", x, Y_P, w, l, ng, b, t, g, gs, CPB, CPT) + 1.4
 x_end = x
@@ -394,6 +395,7 @@ CPT.add("VDD", X_ROW - 1.0, Y_NTAP + 0.5)
 x = X_ROW + single("n", X_ROW, Y_N, *MNF[1:], CNB, CNT) + 1.4
 x = mirror_row("n", x, Y_N, N_MIR, N_NETS, N_L, N_CASC_L, N_DUMMIES, "VSS", CNB, CNT) + 1.0
 x = max(x, x_end - sum(act_width(l, ng) + 1.4 for _, _, l, ng, *_ in N_SINGLES))
+x_east = min(x, x_east)
 for name, w, l, ng, b, t, g, gs in N_SINGLES:
     x += single("n", x, Y_N, w, l, ng, b, t, g, gs, CNB, CNT) + 1.4
 x_end = max(x, x_end)
@@ -505,15 +507,20 @@ via(X_CAP - 9.0, y_vss, "Metal3", "Metal5", 2)
 CNB.touch("VSS", X_CAP - 9.0)
 
 # trunks: CBT, PH and PHB beside their devices (TRI joins its tracks on the spine); every other net
-# with tracks in more than one channel in a field over the long R5 pieces
+# with tracks in more than one channel on a trunk over the logic when all its pins are there (short
+# tracks for the bank's gate nets), else in a field over the long R5 pieces
 channels = [C1, C2, CNB, CNT, CPB, CPT]
 trunk("CBT", X_CAP - 19.0, CNB, CNT, CPT)
 trunk("PH", X_CAP - 15.5, CNB, CPT)
 trunk("PHB", X_CAP - 14.5, CNB, CPT)
-x_field = X_ROW - 2.5
+x_field, x_local = X_ROW - 2.5, x_east + 0.35
 for net in sorted({n for ch in channels for n in ch.nets} - {None, "TRI", "CBT", "PH", "PHB"}):
     held = [ch for ch in channels if net in ch.nets]
-    if len(held) > 1:
+    xs = [x for ch in held for n, x, _ in ch.stubs if n == net] + [x for ch in held for x in ch.extra.get(net, [])]
+    if len(held) > 1 and min(xs) > x_east:
+        trunk(net, x_local, *held)
+        x_local += 0.7
+    elif len(held) > 1:
         trunk(net, x_field, *held)
         x_field -= 0.7
 
