@@ -50,6 +50,18 @@ and NP and NN ran beside the mirrors' mid nodes PX1 and NX1 (31 and 13 fF); thei
 between a rail and the bypassed cascode bias with an empty track on each side: NP 53 fF and NN 43 fF
 in all, 9 and 8 fF of it to PX1 and NX1.
 
+## CHD loaded by 359 fF
+
+**What failed.** After CK (CBT over CHD, the kick that lowers the held bank as CHD falls) was drawn, CHD
+carried 359 fF of wiring, 81 fF of it to CONB and 80 fF to RQB, nets that switch with it.
+
+**Cause.** Every net with tracks in more than one channel had its trunk in the field west of the rows,
+so the bank logic's nets, whose devices all sit at the east end of the rows, ran 280 um back and forth
+in four channels side by side.
+
+**Fix.** A net whose pins all lie east of the mirrors gets its trunk over the logic: CHD 102 fF, CON
+94 fF, CONB 71 fF, and the core's wiring 3418 fF in all (4446 fF before).
+
 ## RANGE_Q shorted to TRI
 
 **What failed.** LVS: "the ports RANGE_Q and TRI are shorted".
