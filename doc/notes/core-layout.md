@@ -35,7 +35,10 @@ After R5 was re-centred for the extracted core and the mirrors widened (the sche
 main, drawn at the same array), the same kind of run at tt gave 495.9 kHz and 250.5 kHz at code 16,
 codes 17 and 16, ratio_err_pct -1.00 (the range_ratio stretch row missed: the bank's own 160 fF joins
 TRI only at 250 kHz); the trim bench at slow_cold chose codes 30 and 29 (f500_err_pct 0.69,
-f250_err_pct 0.17, not clamped).
+f250_err_pct 0.17, not clamped), and at fast_hot codes 2 and 2 (-0.56 and 0.61, not clamped). With
+CK added and the logic's trunks moved (commit "the bank logic's nets on trunks over the logic"), the
+osc run at tt gave 495.9 kHz and 249.0 kHz at code 16, codes 17 and 16, ratio_err_pct -0.41; the mode
+run at tt gave runts 0, step_range_mv 6.04 and step_trim_mv 1.46 (core extracted, the rest schematic).
 
 ## PH and PHB beside the N switches' source
 
