@@ -1,7 +1,7 @@
 * osc: the whole circuit, both ranges: mid-scale code 16 for the function rows, then the shipped code
 * Drive and loads from benches/top_drive.inc: pins through 1 kOhm with 5 ns edges, TRI 0.2 pF, CLK and
 * CLKB each an hv inverter and 50 fF. EN rises at 100 ns; runs start from rest (uic) and settle.
-* Per range: code 16 gives f (oscNNN.dat, 6 periods after 8 us at 500 kHz or 10 us at 250 kHz; the
+* Per range: code 16 gives f (oscNNN.dat, its last 4 periods, 5.2 periods after 8 us at 500 kHz or 11 us at 250 kHz; the
 * function rows and ratio_err_pct); the trim search at 3.3 V and 27 C gives the code this part ships with
 * (benches/trimsearch.ctl); the shipped code at the corner's own supply and temperature gives duty,
 * peak-to-peak and swing over the last 4 periods of oscNNNt.dat, and at 500 kHz the supply current and
@@ -29,10 +29,10 @@ end
 set fnom = 500e3
 set trimcode = 16
 if $here
-  stop when time > 20u
+  stop when time > 18.4u
   tran 2n 80u 0 10n uic
 else
-  tran 2n 20u 0 10n uic
+  tran 2n 18.4u 0 10n uic
 end
 wrdata osc500.dat v(tri) v(clk) v(clkb) v(xdut.phb)
 set running = $here
@@ -53,7 +53,7 @@ else
   alterparam vdd = $vgs
   reset
   option temp = $tg
-  tran 2n 20u 0 10n uic
+  tran 2n 19.2u 0 10n uic
   set ts = 8e-6
 end
 let vmid = 0.5*v(vdd)[0]
@@ -83,10 +83,10 @@ reset
 set fnom = 250e3
 set trimcode = 16
 if $here
-  stop when time > 34u
+  stop when time > 31.8u
   tran 2n 160u 0 10n uic
 else
-  tran 2n 34u 0 10n uic
+  tran 2n 31.8u 0 10n uic
 end
 wrdata osc250.dat v(tri) v(clk) v(clkb) v(xdut.phb)
 set running = $here

@@ -1,3 +1,5 @@
-* Test input of tests/test_meas.py: the header signoff would write at 3.3 V and 27 C, without the kit
+* Test input of tests/test_meas.py: the header signoff would write at 3.3 V and 27 C, without the kit, and
+* a tight reltol, so that the stand-in's phase integrates to well under the tests' 0.02% in one period
 .temp 27
 .param vdd=3.3
+.option reltol=1e-6
