@@ -1,5 +1,6 @@
 # aldtri: build everything from source, and run the project's tests.
-#   make          xschem netlists of every leaf cell into build/netlist/, and the drawn core's GDS
+#   make          xschem netlists of every leaf cell into build/netlist/, the drawn core's GDS, and its
+#                 extracted netlist as the whole-circuit benches simulate it
 #   make test     the README's test command: build, own tests, then signoff run on every configuration
 #   make osc      the main job: the whole circuit at the typical corner, printing its figures
 #   make blocks   the block benches at every corner and crossing (outside CI)
@@ -13,10 +14,11 @@ NPROC   := $(shell nproc)
 
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 GDS      := build/gds/core.gds
+SIMNET   := build/extracted/core_sim.spice
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all netlist gds test unit signoff osc blocks crossings clean
-all: netlist gds
+all: netlist gds $(SIMNET)
 netlist: $(NETLISTS)
 gds: $(GDS)
 
@@ -24,6 +26,12 @@ gds: $(GDS)
 $(GDS): layout/core.py
 	@mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t -r layout/core.py
+
+# Magic's extraction of the drawn core (signoff extract), then its parallel fingers as one device and its
+# dummies left out: the same circuit, simulated about 2.7 times faster (layout/sim_netlist.py)
+$(SIMNET): $(GDS) $(NETDIR)/core.spice layout/sim_netlist.py
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/sim_netlist.py build/extracted/core.spice $@
 
 # xschem needs a writable ~/.xschem; undo in memory lets parallel runs start together.
 $(NETDIR)/%.spice: xschem/%.sch
@@ -36,7 +44,7 @@ $(NETDIR)/%.spice: xschem/%.sch
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: netlist gds
+signoff: netlist gds $(SIMNET)
 	@for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run -j $(NPROC) $$c || exit 1; \
