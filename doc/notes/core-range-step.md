@@ -32,5 +32,8 @@ joined capacitors share that difference: TRI jumps by about half of it, plus the
       One device, and static in either range, so no turn of a steady range moves. Scratch figures: 6.4 mV (fast_hot), 6.4 mV
       (tt), 5.2 mV (slow_cold).
 
-**Fix.** Attempt 3b. What is left (5-6 mV) is the bank gate's charge and TRI's full slope for the 2.3 ns
-between the turn and the join.
+**Fix.** Attempt 3b. Mode bench (`signoff sim signoff/aldtri.toml mode --corner C`, schematic, this bench as
+it stands): step_range_mv 6.40 (fast_hot), 6.41 (tt), 5.28 (slow_cold), row met; at the four crossings of
+`make crossings` where the mode bench ran, 5.2 to 7.0 mV (doc/crossings.md). What is left is the bank gate's
+charge and TRI's full slope for the 2.3 ns between the turn and the join. The same runs still count one runt
+(the EN stop, doc/notes/mode-en-runt.md).
