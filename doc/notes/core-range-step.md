@@ -29,8 +29,8 @@ joined capacitors share that difference: TRI jumps by about half of it, plus the
       rest of CHD's fall moves the bank by a nearly constant amount: 38 mV at fast_hot with the hold's own
       charge, against the 17 to 22.5 mV by which TRI turns below VL over the corners and at 2.7 V and
       105 C (scratch runs of the spike deck); the excess offsets the bank gate's charge, which lifts TRI.
-      One device, and static in either range, so no turn of a steady range moves. Scratch figures: 6.4 mV (fast_hot), 6.4 mV
-      (tt), 5.2 mV (slow_cold).
+      One device, and static in either range, so no turn of a steady range moves. Scratch figures:
+      6.4 mV (fast_hot), 6.4 mV (tt), 5.2 mV (slow_cold).
 
 **Fix.** Attempt 3b. Mode bench (`signoff sim signoff/aldtri.toml mode --corner C`, schematic, this bench as
 it stands): step_range_mv 6.40 (fast_hot), 6.41 (tt), 5.28 (slow_cold), row met; at the four crossings of
