@@ -49,5 +49,5 @@ codes the trim search ships at 3.3 V and 27 C (2 and 29).
 Other figures the change moved (osc bench, schematic): supply current at tt 119.0 to 120.7 uA (row 200 uA);
 duty 50.02 / 49.98% at tt and 50.03 / 49.99% at fast_hot; range_ratio (stretch) at tt from -0.09% to -0.33%
 (the osc deck at code 16 once more in a scratch copy with the old core), +0.05% at fast_hot: the larger NP and
-NN swing more charge into TRI at each turn, a fixed time added to each half period, which lengthens the 500 kHz period
-more. At the crossings every cascode and spike row is met (doc/crossings.md).
+NN swing more charge into TRI at each turn, a fixed time added to each half period, which lengthens the 500
+kHz period more. At the crossings every cascode and spike row is met (doc/crossings.md).
