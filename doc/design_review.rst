@@ -58,8 +58,12 @@ check does not see the part as shipped; *low*, a margin or a bench's cost.
      - A range change landed late and stepped the triangle (10-35 mV).
      - high
      - The latch takes RANGE into RANGE_Q at each rising PH (start of the charge phase); the bank switches
-       break-before-make there.
-     - project rows mode_runts, mode_step_range and mode_step_trim of the mode bench.
+       break-before-make there. The bank, held at VL while off, joined a TRI that turns below VL by the
+       overrun (17.1 mV at fast_hot, two attempts recorded); the third attempt, taken: a 75 fF cmim from the
+       hold's gate CHD to the bank lowers it to TRI's bottom level as the hold opens
+       (doc/notes/core-range-step.md).
+     - project rows mode_step_range and mode_step_trim of the mode bench (the range step 5.3-6.4 mV on the
+       schematic core, mode runs of the crossings helper), mode_runts.
    * - F6
      - The logic's only clock was the oscillator it controls, so the IP woke at a wrong code.
      - high

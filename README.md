@@ -7,37 +7,54 @@ audio chip on IHP SG13G2. It is a current-mode relaxation oscillator: a triangle
 switch pair: every mirror current is steered, never cut, so the cascodes stay in saturation and the turning
 points stay clean.
 
-Status: every block is a first cut on transistors (xschem schematics of sg13_hv MOS, rppd and cap_cmim),
-wired in `spice/aldtri.spice`. The drawn core, the model, the control logic, the level shifters and the flow
-are not built yet; `signoff/pending` lists them with every unmet row.
+The leaves are xschem schematics of sg13_hv MOS, rppd and cap_cmim, wired in `spice/aldtri.spice`. The core
+is drawn: `layout/core.py` (one KLayout script, the kit's PCells) writes its GDS, which is clean in the kit's
+DRC and matches its schematic in LVS (`signoff/core.toml`), and every whole-circuit bench simulates it
+extracted, its wiring and coupling from the layout, with the other leaves as schematics with estimated wire
+loads. The model, the control logic, the level shifters and the flow are the next step; `signoff/pending`
+lists them with every unmet figure.
 
 ## Block diagram
 
-    VDD ─[ladder: rppd string, EN switch, window per RANGE_Q]─ VH0 ≈ 3/4 VDD ─[follower_n]─ VH ─┐
-                                                             VM  = 1/2 VDD ─[ota_miller]─ GATE │
-                                                             VL0 ≈ 1/4 VDD ─[follower_p]─ VL ──┼┐
-      ┌──────────────────────────── core ────────────────────────────────────────────┐         ││
-      │ MNF follower: GATE → FB; R5 string FB → VSS, 32 taps, geometric 1.42% steps      │         ││
-      │ Iref = VM/R5 = VDD/(2 R5) → LV-cascode mirrors → I_up, I_dn, bias currents       │         ││
-      │ steered pairs: P main/aux, N main/aux (PHB, PH); dumps DP, DN (rppd, R5/2)        │         ││
-      │ timing capacitor C0 (38 units) + range bank CB (39 units), bank held at VL       │         ││
-      └─────────── TRI ───────────────────────────────────────────────────────────────────┘         ││
-                    ├──[comp_n: TRI > VH]── S ──┐                                                  ││
-                    └──[comp_p: TRI < VL]── R ──┴─[latch: RS, range flop, drivers]─ CLK CLKB PH PHB RANGE_Q
+    VDD ─[ladder: rppd string, ENQ switch, window per RANGE_Q]─ VH0 ≈ 3/4 VDD ─[follower_n]─ VH ─┐
+                                                              VM  = 1/2 VDD ─[ota_miller]─ GATE │
+                                                              VL0 ≈ 1/4 VDD ─[follower_p]─ VL ──┼┐
+    TRIM4..0 ─[trim_dec]─ A0..A3, B0..B7 (one-hot)                                              ││
+      ┌──────────────────────────── core (drawn) ──────────────────────────────────────┐       ││
+      │ MNF follower: GATE → FB; R5 string FB → VSS, 32 taps, geometric 1.42% steps      │       ││
+      │ Iref = VM/R5 = VDD/(2 R5) → LV-cascode mirrors → I_up, I_dn, bias currents       │       ││
+      │ steered pairs: P main/aux, N main/aux (PHB, PH); dumps DP, DN (rppd, R5/2)        │       ││
+      │ timing capacitor C0 (38 units) + range bank CB (39 units), bank held at VL,       │       ││
+      │ lowered to TRI's bottom level by CK as the hold opens                            │       ││
+      └─────────── TRI ───────────────────────────────────────────────────────────────────┘       ││
+                    ├──[comp_n: TRI > VH, ENQ]── S ──┐                                           ││
+                    └──[comp_p: TRI < VL]─────── R ──┴─[latch: RS, ENQ and range flops, drivers]─ CLK CLKB PH PHB RANGE_Q ENQ
 
 f = 1/(2 R5 C): VM/R5 sets the ramp current and VH - VL = VDD/2 the swing, so f does not depend on VDD while
 the triangle scales with it. The dumps are rppd resistors matched to R5 (R5(mid)/2), so each sits at the
-level where its current next enters TRI: DP = VDD/4, DN = 3 VDD/4 (design review F1).
+level where its current next enters TRI: DP = VDD/4, DN = 3 VDD/4 (design review F1). EN enters only the
+latch: it is taken into ENQ at the start of each charge phase (EN rising sets ENQ at once), and ENQ stops
+the ladder, the OTA, the core and comp_n, so a stop always comes at a bottom turn with CLK low (F8-F11).
 
 | cell | file | what it is |
 |---|---|---|
-| ladder | xschem/ladder.sch | 330 kOhm rppd string, EN switch, taps per range (overrun pre-compensation, F3) |
+| ladder | xschem/ladder.sch | 330 kOhm rppd string, ENQ switch, taps per range (overrun pre-compensation, F3) |
 | follower_n, follower_p | xschem/follower_n.sch, follower_p.sch | 5-transistor OTA followers for VH and VL |
 | ota_miller | xschem/ota_miller.sch | two-stage Miller OTA of the V-to-I, own rppd bias |
-| core | xschem/core.sch | MNF, R5 trim, mirrors, steered pairs, dumps, C0, range bank |
-| comp_n, comp_p | xschem/comp_n.sch, comp_p.sch | two-stage continuous-time comparators |
-| latch | xschem/latch.sch | RS latch, range flop, clock and phase drivers |
+| trim_dec | xschem/trim_dec.sch | the trim predecode: TRIM4:3 to A0..A3, TRIM2:0 to B0..B7 (schematic only) |
+| core | xschem/core.sch, layout/core.py | MNF, R5 trim, mirrors, steered pairs, dumps, C0, range bank; drawn |
+| comp_n, comp_p | xschem/comp_n.sch, comp_p.sch | two-stage continuous-time comparators; comp_n held at its rails by ENQ |
+| latch | xschem/latch.sch | RS latch, ENQ and range flops, clock and phase drivers |
 | aldtri | spice/aldtri.spice | the analog top: VDD VSS EN RANGE TRIM4..0 CLK CLKB TRI |
+
+The drawn core, 602 x 164 um (98,953 um2): the R5 string in one run with dummy ends and its tap switches
+below, the LV-cascode mirrors in common-centroid rows with dummies (the 1:1 ramp pairs interleaved), the
+steered pairs side by side with TRI leaving each row away from PH and PHB, and C0 and the bank as one cmim
+array in point-symmetric blocks inside a ring of dummy units (doc/notes/core-layout.md).
+
+![the drawn core](doc/plots/core_layout.png)
+
+(Drawn by doc/plots/plot_layout.py from the GDS that `make` builds.)
 
 ## Results
 
@@ -117,23 +134,32 @@ The tests (the build, the project's own tests, then `signoff run` on every confi
 
     make test
 
-`make` alone builds the xschem netlists of every leaf into build/netlist/. `.ci/run` installs what the tests
-use and runs `make test`.
+`make` alone builds the xschem netlists of every leaf into build/netlist/, the core's GDS into build/gds/
+and its extracted netlist into build/extracted/ (Magic's, by `signoff extract`, and the one the benches
+simulate: its parallel fingers as one device and its dummies left out, layout/sim_netlist.py; signoff
+checks it against the schematic and against Magic's capacitance). `.ci/run` installs what the tests use and
+runs `make test`. Outside CI: `make blocks` (block benches at seven corners) and `make crossings` (every
+whole-circuit bench at six supply, temperature and passive crossings, doc/crossings.md).
 
 ## Sign-off
 
-The project needs `signoff` (the sign-off command on this machine, read `signoff help`), ngspice, xschem and
-the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/aldtri.toml` runs every bench at the corners of
-the locked limits (signoff/aldtri.limits.toml, an equal copy of the specification's) and judges every row.
-Its last line is the verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that
-failed is on the pending list, `signoff/pending`, which `.ci/run` prints.
+The project needs `signoff` (the sign-off command on this machine, read `signoff help`), ngspice, xschem,
+KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/aldtri.toml` runs
+every bench at the corners of the locked limits (signoff/aldtri.limits.toml, an equal copy of the
+specification's) and judges every row; `signoff run signoff/core.toml` judges the drawn core alone (DRC,
+LVS, the row ramp_ratio on its extracted netlist, signoff/core.limits.toml). The last line is the verdict,
+and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is on the pending list,
+`signoff/pending`, which `.ci/run` prints.
 
 ## Layout of the project
 
-- `xschem/`: leaf cells; `spice/`: the analog top; `benches/`: ngspice decks (`benches/blocks/` for block
-  benches run while designing); `benches/meas/`: the measurement code, the post scripts and the trim search.
-- `signoff/`: the configuration, the locked limits, the pending list; `tests/`: tests of the measurement code
-  (`tests/cases/`: inputs the project writes), planted faults (`tests/faults/`).
-- `doc/datasheet.md`: pins, conditions, trim procedure and the main curves (`doc/plots/`).
-- `doc/review.md`: the design review's findings F1-F7 and what shows each; `doc/design_review.rst`: the
-  cases of the second review; `doc/notes/`: each design failure met, with its cause and fix.
+- `xschem/`: leaf cells; `spice/`: the analog top; `layout/`: the core's KLayout script and the simulated
+  netlist's reduction; `benches/`: ngspice decks and the trim search they share (`trimsearch.ctl`,
+  `segment.ctl`; `benches/blocks/` for block benches run while designing); `benches/meas/`: the measurement
+  code and the post scripts.
+- `signoff/`: the configurations, the locked limits, the pending list; `tests/`: tests of the measurement
+  code and the netlist reduction (`tests/cases/`: inputs the project writes), planted faults
+  (`tests/faults/`).
+- `doc/datasheet.md`: pins, conditions, trim procedure and the main curves (`doc/plots/`);
+  `doc/design_review.rst`: every case of the design review and what shows it; `doc/crossings.md`: the
+  crossings run; `doc/notes/`: each design failure met, with its cause and fix.

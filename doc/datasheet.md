@@ -1,19 +1,20 @@
-# aldtri datasheet (first cut, schematic)
+# aldtri datasheet
 
 Clock and triangle-carrier generator for a filterless class-D driver, IHP SG13G2, sg13_hv devices only.
-Every figure of this IP is in the README's table, with the run that made it; all are from the schematic
-(xschem netlists with the kit's junction areas and 20 fF of estimated wire on every net), none yet from an
-extracted layout.
+Every figure of this IP is in the README's table, with the run that made it: the whole circuit with the
+core extracted from its layout and the other leaves as xschem schematics (the kit's junction areas and 20 fF
+of estimated wire on every net between leaves).
 
 Main curves: doc/plots/osc_tt.png (TRI and CLK in both ranges) and doc/plots/spike_tt.png (the turning
-points), from the osc and spike benches at tt (schematic), drawn by doc/plots/plot_osc.py.
+points), from the osc and spike benches at tt on the schematic core before it was drawn, drawn by
+doc/plots/plot_osc.py; doc/plots/core_layout.png, the drawn core (doc/plots/plot_layout.py).
 
 ## Pins (spice/aldtri.spice)
 
 | pin | dir | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 2.7-3.6 V | the analog supply; the ramp current and the triangle scale with it |
-| EN | in | VDD CMOS | high: run; low: ladder, OTA and biases off, GATE and TRI held at VSS, latch in the charge phase with CLK low |
+| EN | in | VDD CMOS | high: run (at once); low: stop at the next start of a charge phase, so the last CLK pulse is whole and CLK stays low; then ladder, OTA, biases and comp_n off, GATE and TRI held at VSS, supply at leakage (0.08 uA at tt, 0.14 uA at fast_hot, schematic stop_p runs) |
 | RANGE | in | VDD CMOS | 1: 500 kHz, 0: 250 kHz; taken by the latch at the start of the next charge phase (TRI at VL) |
 | TRIM4..TRIM0 | in | VDD CMOS | R5 code, 0 (lowest f) to 31 (highest f), geometric steps of 1.42%; may change at any time (it only changes the slope) |
 | CLK, CLKB | out | VDD CMOS | the clock: CLK high in the discharge phase (TRI falling); each drives an hv inverter and 50 fF |
@@ -26,9 +27,10 @@ fast_hot (ff, 3.6 V, 105 C, rppd and cmim low); inputs through 1 kOhm with 5 ns 
 
 ## Trim
 
-Per range, at 3.3 V and 27 C: measure f at codes 8 and 23, solve log-linearly for the nominal frequency,
-then measure the solved code and both neighbours and keep the one nearest (benches/meas/trim.py). A search
-that falls outside 0..31 is reported as clamped. The codes of the two ranges are found separately.
+Per range, at 3.3 V and 27 C: measure the period at codes 8 and 23, fit T(c) = A r^-c + B (r = 1.0142, the
+R5 string's step; B the delay that does not scale with R5), take whichever integer beside the solve has the
+least modelled error, and measure it (benches/trimsearch.ctl; the trim bench also measures both neighbours).
+A solve that falls outside 0..31 is reported as clamped. The codes of the two ranges are found separately.
 
 ## How it works
 
