@@ -19,7 +19,7 @@ set c500 = "$code"
 set pref500 = $pcode
 * ---- 500 kHz: the grid point at that code
 tran 2n 19.2u 0 10n uic
-let vmid = 0.5*v(vdd)[0]
+let vmid = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran ta when v(clk)=$&vmid td=8u rise=1
 meas tran tb when v(clk)=$&vmid td=8u rise=5
 let drift500_pct = 100*abs($pref500/((tb-ta)/4) - 1)
@@ -34,7 +34,7 @@ set c250 = "$code"
 set pref250 = $pcode
 * ---- 250 kHz: the grid point at that code
 tran 2n 33.4u 0 10n uic
-let vmid = 0.5*v(vdd)[0]
+let vmid = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran ta when v(clk)=$&vmid td=11u rise=1
 meas tran tb when v(clk)=$&vmid td=11u rise=5
 let drift250_pct = 100*abs($pref250/((tb-ta)/4) - 1)

@@ -7,7 +7,8 @@
 * EN's fall and the stop are the stop decks' (stop_a ... stop_p).
 .include $ROOT/spice/aldtri.spice
 XDUT vdd 0 en range trim4 trim3 trim2 trim1 trim0 clk clkb tri aldtri
-VDD vdd 0 {vdd}
+* VDD from 0 over 10 ns, as in benches/top_drive.inc
+VDD vdd 0 DC {vdd} PWL(0 0 10n {vdd})
 VEN en_s 0 PWL(0 0 100n 0 105n {vdd})
 REN en_s en 1k
 VRANGE range_s 0 PWL(0 {vdd} 10.5u {vdd} 10.505u 0 24.7u 0 24.705u {vdd})

@@ -56,7 +56,7 @@ else
   tran 2n 19.2u 0 10n uic
   set ts = 8e-6
 end
-let vmid = 0.5*v(vdd)[0]
+let vmid = 0.5*v(vdd)[length(v(vdd))-1]
 wrdata osc500t.dat v(tri) v(clk) v(clkb) v(xdut.phb)
 let dh = v(tri)-v(xdut.vh)
 let dl = v(tri)-v(xdut.vl)

@@ -29,7 +29,7 @@ set fnom = 500e3
 set c500 = "$code"
 * ---- 500 kHz range at that code, kept from 8 us on (settled)
 tran 1n 18u 8u 2n uic
-let vmid = 0.5*v(vdd)[0]
+let vmid = 0.5*v(vdd)[length(v(vdd))-1]
 wrdata spike500.dat v(tri) v(xdut.phb)
 let mpc = abs(@n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vdss])
 let mpm = abs(@n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vdss])
@@ -58,7 +58,7 @@ set fnom = 250e3
 set c250 = "$code"
 * ---- 250 kHz range at that code, kept from 10 us on (settled)
 tran 1n 28u 10u 2n uic
-let vmid = 0.5*v(vdd)[0]
+let vmid = 0.5*v(vdd)[length(v(vdd))-1]
 wrdata spike250.dat v(tri) v(xdut.phb)
 let mpc = abs(@n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vdss])
 let mpm = abs(@n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vdss])

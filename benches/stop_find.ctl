@@ -9,7 +9,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 tran 2n 6u 0 5n uic
-let vmid = 0.5*v(vdd)[0]
+let vmid = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran ttop when v(tri)=v(xdut.vh) td=0.5u rise=1
 meas tran tpf when v(xdut.phb)=vmid td=$&ttop fall=1
 meas tran tr1 when v(clk)=vmid rise=1

@@ -2,7 +2,9 @@
 * The deck that includes this file gives .param vdd (signoff's header), and rng, code and en_on
 * (EN's rising edge, s). Save and analysis are the deck's.
 XDUT vdd 0 en range trim4 trim3 trim2 trim1 trim0 clk clkb tri aldtri
-VDD vdd 0 {vdd}
+* VDD rises over 10 ns from 0 at the start of each run from rest (uic), a consistent first state: a step
+* at t = 0 stopped the first step of a run with the extracted core at slow_cold
+VDD vdd 0 DC {vdd} PWL(0 0 10n {vdd})
 * inputs: each from a bench source through 1 kOhm (a real source impedance); EN rises with a 5 ns
 * edge at en_on, RANGE and TRIM stand at their levels from the start
 VEN en_s 0 PWL(0 0 {en_on} 0 {en_on+5n} {vdd})

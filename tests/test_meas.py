@@ -458,6 +458,7 @@ def test_probe_token_with_no_such_device_or_no_core_raises():
         run_probed.resolve("%nq:vcp:px1%", devices)       # only in another subcircuit
     with pytest.raises(MeasureError):
         run_probed.resolve("%px1:vdd:pg%", devices)       # gate and source swapped
+    assert run_probed.resolve("%vdd:pg:px1%", devices) == "xmpu"   # drain and source swapped: the same device
     with pytest.raises(MeasureError):
         run_probed.core_devices(probed_case("run_ok.log"))
 

@@ -5,7 +5,8 @@ finger), then its post script.
     python3 benches/meas/run_probed.py DECK POST      (signoff's command, from the project root)
 
 A token %D:G:S% in DECK (the core's drain, gate and source nets) becomes the instance name, lower case,
-of the first device of the core with those nets in $SIGNOFF_NETLIST. The deck runs in $SIGNOFF_DIR after
+of the first device of the core with that gate and those drain and source nets, in either order (a
+layout's device may be turned round; the probes take |Vds|), in $SIGNOFF_NETLIST. The deck runs in $SIGNOFF_DIR after
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with $ROOT at the project root (in its text, and in the environment
 for the files it includes), as signoff runs a deck; the figures
 it prints ("name = number") are printed, then POST's (its figures(dir, vdd, None)). Exit 1, printing why,
@@ -52,7 +53,7 @@ def resolve(deck, devices):
     def name(m):
         d, g, s = (x.lower() for x in m.groups())
         for n, dd, gg, ss in devices:
-            if (dd, gg, ss) == (d, g, s):
+            if gg == g and {dd, ss} == {d, s}:
                 return n
         raise MeasureError(f"no device of the core with drain {d}, gate {g}, source {s}")
     return TOKEN.sub(name, deck)

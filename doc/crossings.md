@@ -23,8 +23,8 @@ ss_hot_lo ss_hot_hi"` and `make crossings CROSSINGS="ss_rbcs ff_rwcs ff_cold_lo"
 5a51b9b (mirrors re-sized for 2.7 V and 105 C, and the range bank's hold lowered as it opens). The osc, spike,
 startup, stab and drift runs of ff_hot_lo started before that commit's one added capacitor (CK, from CHD to
 the held bank) was in the netlist; CK only acts when RANGE_Q changes, which none of those benches does.
-Each bench prints its code: osc, spike and startup take it from a code-16 run at the crossing's own supply
-and temperature (benches/pretrim.ctl), drift at 3.3 V and 27 C, mode runs at code 16; the function rows and
+Each bench prints its code: at the time of this run osc, spike and startup took it from a code-16 run at the
+crossing's own supply and temperature (benches/pretrim.ctl, since replaced by benches/trimsearch.ctl), drift at 3.3 V and 27 C, mode runs at code 16; the function rows and
 ratio_err_pct are at code 16. The table is printed from the runs' logs by doc/crossings_table.py.
 
 | bench | figure | ss_hot_hi | ff_cold_lo | ff_hot_lo | ss_hot_lo | ss_rbcs | ff_rwcs |

@@ -42,9 +42,10 @@ the master cascode MNMC to its edge at 105 C.
 | slow_cold (2.7 V, -40 C) | +6.3 / +6.5 mV (README) | +44 / +45 mV |
 | fast_hot (3.6 V, 105 C) | | +138 / +140 mV |
 
-The spike rows stay at 1.3-3.3 mV at all these points. The spike bench picks its code from a code-16 run at the
+The spike rows stay at 1.3-3.3 mV at all these points. At the time of these runs the spike bench picked its code from a code-16 run at the
 point it runs (benches/pretrim.ctl), so at 2.7 V and 105 C it measured codes 4 (ff) and 31 (ss), not the
-codes the trim search ships at 3.3 V and 27 C (2 and 29).
+codes the trim search ships at 3.3 V and 27 C (2 and 29); it now takes the search's code
+(benches/trimsearch.ctl).
 
 Other figures the change moved (osc bench, schematic): supply current at tt 119.0 to 120.7 uA (row 200 uA);
 duty 50.02 / 49.98% at tt and 50.03 / 49.99% at fast_hot; range_ratio (stretch) at tt from -0.09% to -0.33%
