@@ -460,15 +460,15 @@ def test_probe_token_with_no_such_device_or_no_core_raises():
         run_probed.resolve("%px1:vdd:pg%", devices)       # gate and source swapped
     assert run_probed.resolve("%vdd:pg:px1%", devices) == "xmpu"   # drain and source swapped: the same device
     with pytest.raises(MeasureError):
-        run_probed.core_devices(probed_case("run_ok.log"))
+        run_probed.core_devices(probed_case("run_ok.txt"))
 
 
 def test_probed_run_figures_and_failed_measure():
     import run_probed
-    figs = dict(run_probed.figures(probed_case("run_ok.log")))
+    figs = dict(run_probed.figures(probed_case("run_ok.txt")))
     assert figs["casc500_margin_mv"] == pytest.approx(31.25) and figs["code500"] == 16
     with pytest.raises(MeasureError):
-        run_probed.figures(probed_case("run_failed.log"))
+        run_probed.figures(probed_case("run_failed.txt"))
     with pytest.raises(MeasureError):
         run_probed.figures("Circuit: * spike\n")
 
