@@ -25,7 +25,9 @@ gds: $(GDS)
 # the drawn core, from its KLayout script and the kit's PCells
 $(GDS): layout/core.py
 	@mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t -r layout/core.py
+	@# the kit's PCell library preprocesses its code into fixed names under TMPDIR: a TMPDIR of its own keeps
+	@# two builds at once (signoff's faults) from removing each other's files
+	t=$$(mktemp -d) && TMPDIR=$$t KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t -r layout/core.py; s=$$?; rm -rf $$t; exit $$s
 
 # Magic's extraction of the drawn core (signoff extract), then its parallel fingers as one device and its
 # dummies left out: the same circuit, simulated about 2.7 times faster (layout/sim_netlist.py)
