@@ -62,8 +62,8 @@ check does not see the part as shipped; *low*, a margin or a bench's cost.
        overrun (17.1 mV at fast_hot, two attempts recorded); the third attempt, taken: a 75 fF cmim from the
        hold's gate CHD to the bank lowers it to TRI's bottom level as the hold opens
        (doc/notes/core-range-step.md).
-     - project rows mode_step_range and mode_step_trim of the mode bench (the range step 5.3-6.4 mV on the
-       schematic core, mode runs of the crossings helper), mode_runts.
+     - project rows mode_step_range and mode_step_trim of the mode bench (the range step 6.0-7.1 mV, CI run
+       of eeb58af, core extracted), mode_runts.
    * - F6
      - The logic's only clock was the oscillator it controls, so the IP woke at a wrong code.
      - high
@@ -121,8 +121,8 @@ check does not see the part as shipped; *low*, a margin or a bench's cost.
      - medium
      - One search, benches/trimsearch.ctl, run by the trim bench and by osc, spike, startup and drift, at
        3.3 V and 27 C of the corner's process and passives (doc/notes/benches-trim-code.md).
-     - every bench prints code500 and code250; the README shows them equal to the trim bench's at every
-       corner; project rows trim_pick_500 and trim_pick_250 (the chosen code no worse than either
+     - every bench prints code500 and code250: in the CI run of eeb58af trim, osc, spike, startup and drift
+       printed 17/16 at tt, 30/29 at slow_cold and 2/2 at fast_hot; project rows trim_pick_500 and trim_pick_250 (the chosen code no worse than either
        neighbour).
    * - F14
      - The cascodes left saturation at hot and low supply: -11 mV at ff, 2.7 V, 105 C, about -29 mV on

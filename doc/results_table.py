@@ -7,6 +7,7 @@ extracted), a row a line named by its `about`, joined to the row names of the co
 Prints the table in Markdown; exits 1, printing why, when a file, a row or a column is missing.
 """
 import os
+import re
 import sys
 import tomllib
 
@@ -25,6 +26,11 @@ def rows_by_about():
     return out, specs
 
 
+def cells(line):
+    """The cells of a Markdown table line; an escaped bar (as in |Vds|) stays in its cell."""
+    return [c.strip().replace("\\|", "|") for c in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
+
+
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff", "aldtri")
     try:
@@ -33,7 +39,7 @@ def main():
             lines = [ln.rstrip("\n") for ln in f if ln.startswith("|")]
     except (OSError, KeyError) as e:
         sys.exit(f"results_table.py: error: {e}")
-    head = [c.strip() for c in lines[0].strip("|").split("|")]
+    head = cells(lines[0])
     want = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
     if head != want:
         sys.exit(f"results_table.py: error: table.md columns {head}, expected {want}")
@@ -41,7 +47,7 @@ def main():
     print("|---|---|---|---|---|---|")
     seen = set()
     for ln in lines[2:]:
-        c = dict(zip(want, (x.strip() for x in ln.strip("|").split("|"))))
+        c = dict(zip(want, cells(ln)))
         name = names.get(c["Row"])
         if name is None:
             sys.exit(f"results_table.py: error: no row of the configuration reads {c['Row']!r}")
