@@ -33,7 +33,7 @@ def value(text):
 def reduce(lines):
     """Lines of the reduced netlist; the dummies and fingers it took out are counted in the result's
     first line, a comment."""
-    out, mos, order, dropped, merged = [], {}, [], 0, 0
+    out, mos, dropped, merged = [], {}, 0, 0
     for ln in lines:
         w = ln.split()
         if not w or not w[0][:1].upper() == "X":
@@ -58,7 +58,6 @@ def reduce(lines):
             mos[key] = {"name": w[0], "nets": nets, "model": model, "p": dict(params), "n": 1}
             for k in SUMMED:
                 mos[key]["p"][k] = value(params[k])
-            order.append(key)
             out.append(key)
             continue
         first = mos[key]

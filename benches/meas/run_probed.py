@@ -6,11 +6,11 @@ finger), then its post script.
 
 A token %D:G:S% in DECK (the core's drain, gate and source nets) becomes the instance name, lower case,
 of the first device of the core with that gate and those drain and source nets, in either order (a
-layout's device may be turned round; the probes take |Vds|), in $SIGNOFF_NETLIST. The deck runs in $SIGNOFF_DIR after
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST, with $ROOT at the project root (in its text, and in the environment
-for the files it includes), as signoff runs a deck; the figures
-it prints ("name = number") are printed, then POST's (its figures(dir, vdd, None)). Exit 1, printing why,
-when a device, the run, a measure or a figure fails.
+layout's device may be turned round; the probes take |Vds|), in $SIGNOFF_NETLIST. The deck runs in
+$SIGNOFF_DIR after $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with $ROOT at the project root (in its text, and
+in the environment for the files it includes), as signoff runs a deck; the figures it prints
+("name = number") are printed, then POST's (its figures(dir, vdd, None)). Exit 1, printing why, when a
+device, the run, a measure or a figure fails.
 """
 import importlib.util
 import os
