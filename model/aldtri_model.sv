@@ -26,8 +26,10 @@ module aldtri_model #(
   parameter real TDH250 = 12.0,
   parameter real TDL250 = 12.0,
   // TRI's step at each turn, V, signed (up is positive)
-  parameter real DVTOP = 0.0,
-  parameter real DVBOT = 0.0,
+  parameter real DVTOP500 = 0.0,
+  parameter real DVBOT500 = 0.0,
+  parameter real DVTOP250 = 0.0,
+  parameter real DVBOT250 = 0.0,
   // ENQ rising to the first ramp: the ladder, OTA and biases settle, ns
   parameter real TSTART = 2000.0
 ) (
@@ -104,9 +106,9 @@ module aldtri_model #(
     vbot = vl;
     for (int k = 0; k < 8; k++) begin
       tup = reach(pu, qu, vbot, vh) + th;
-      vtop = level(pu, qu, vbot, tup) + DVTOP;
+      vtop = level(pu, qu, vbot, tup) + (r ? DVTOP500 : DVTOP250);
       tdn = reach(pd, qd, vtop, vl) + tl;
-      vbot = level(pd, qd, vtop, tdn) + DVBOT;
+      vbot = level(pd, qd, vtop, tdn) + (r ? DVBOT500 : DVBOT250);
     end
     period_ns = tup + tdn;
   endfunction
@@ -158,7 +160,7 @@ module aldtri_model #(
       end
       // the turn
       crossed = 1'b0;
-      v0 = v0 + (charge ? DVTOP : DVBOT);
+      v0 = v0 + (charge ? (rq ? DVTOP500 : DVTOP250) : (rq ? DVBOT500 : DVBOT250));
       charge = !charge;
       clk = !charge;
       clkb = charge;
@@ -172,7 +174,7 @@ module aldtri_model #(
     clkb = 1'b1;
   end
 
-  // TRI for waveforms and the PWM stage, updated every 10 ns
-  always #10 vtri = tri_at($realtime);
+  // TRI for waveforms, every 50 ns (the PWM stage reads tri_at)
+  always #50 vtri = tri_at($realtime);
 
 endmodule

@@ -71,6 +71,22 @@ def figures(log_text):
     return out
 
 
+def run_deck(deck, d, header, netlist, root):
+    """Run a deck's text in folder d as signoff runs a deck (its title, then header and netlist, then the
+    rest), as run.sp with its output in run.log; the figures it printed, as figures() reads them."""
+    title, rest = deck.split("\n", 1)
+    with open(os.path.join(d, "run.sp"), "w") as f:
+        f.write(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
+    with open(os.path.join(d, "run.log"), "w") as log:
+        rc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT,
+                            env=dict(os.environ, ROOT=root)).returncode
+    with open(os.path.join(d, "run.log")) as f:
+        out = figures(f.read())
+    if rc != 0:
+        raise MeasureError(f"ngspice exit {rc}")
+    return out
+
+
 def main():
     try:
         if len(sys.argv) != 3:
@@ -84,16 +100,7 @@ def main():
             devices = core_devices(f.read())
         with open(sys.argv[1]) as f:
             deck = resolve(f.read(), devices).replace("$ROOT", root)
-        title, rest = deck.split("\n", 1)
-        with open(os.path.join(d, "run.sp"), "w") as f:
-            f.write(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
-        with open(os.path.join(d, "run.log"), "w") as log:
-            rc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, ROOT=root)).returncode
-        with open(os.path.join(d, "run.log")) as f:
-            out = figures(f.read())
-        if rc != 0:
-            raise MeasureError(f"ngspice exit {rc}")
+        out = run_deck(deck, d, header, netlist, root)
         spec = importlib.util.spec_from_file_location("post", sys.argv[2])
         post = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(post)

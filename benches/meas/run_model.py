@@ -1,0 +1,208 @@
+"""model's command bench: the block runs at the corner, the real-number model with their figures, the
+whole circuit at the same corner and code, and the model's PWM spectrum.
+
+    python3 benches/meas/run_model.py      (signoff's command, from the project root)
+
+In $SIGNOFF_DIR: a/ holds the open-loop run of benches/model/blocks.sp with TRI in holds and ramps
+(currents, thresholds, capacitance), b/ the same deck with TRI ramping through each threshold at the
+slope that the first run's figures give (delays and turning-point steps), w/ the whole circuit
+(benches/model/whole.sp), and the model's own folder m/ (params.svh, Icarus, the PWM edges). Prints the
+model's frequency error against the whole circuit in each range, the THD of a naturally sampled PWM
+stage driven by the model (a 1 kHz tone at half scale, 20 ms), and the parameters it used. Exit 1,
+printing why, when a run, a file or a figure fails.
+"""
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from aldtri_meas import MeasureError, clock, read_whole  # noqa: E402
+from model_blocks import current_at, delay_figures, pwl, pwl_text, ramp_figures  # noqa: E402
+from pwm_spectrum import harmonics, read_edges, thd_db  # noqa: E402
+from run_probed import run_deck  # noqa: E402
+
+CODE = 16
+SETTLE = 2.5e-6
+HOLD = 0.3e-6
+PASS = 0.2e-6
+TONE_HZ = 1000.0
+COLUMNS = ["v(tri)", "i(vtri)", "v(vh)", "v(vl)", "v(phb)", "v(range_q)"]
+
+
+def schedule_a(vdd, fnom=500e3):
+    """Holds and ramps in each phase of each range, TRI starting at 0.2 VDD (the charge phase)."""
+    s0 = vdd * fnom
+    f = [x * vdd for x in (0.15, 0.32, 0.50, 0.68, 0.85)]
+    low, a1, a2, a3, high = f
+    steps = [("hold", None, SETTLE, None)]
+    for r, s in ((500, s0), (250, s0 / 2)):
+        p = f"a{r}_"
+        steps += [("move", a1, 0, None), ("hold", None, HOLD, p + "up1"),
+                  ("ramp", a2, s, None), ("hold", None, HOLD, p + "up2"),
+                  ("ramp", a3, s, p + "cup"), ("hold", None, HOLD, p + "up3"),
+                  ("move", high, 0, None), ("hold", None, PASS, None),
+                  ("move", a3, 0, None), ("hold", None, HOLD, p + "dn1"),
+                  ("ramp", a2, s, None), ("hold", None, HOLD, p + "dn2"),
+                  ("ramp", a1, s, p + "cdn"), ("hold", None, HOLD, p + "dn3"),
+                  # through VL: the charge phase, where RANGE_Q takes RANGE
+                  ("move", low, 0, p + "next"), ("hold", None, PASS, None)]
+    return steps
+
+
+def schedule_b(vdd, figs):
+    """TRI through VH and then VL at each range's own slopes there."""
+    steps = [("hold", None, SETTLE, None)]
+    for r in (500, 250):
+        g = figs[r]
+        up = current_at(g["iup"], g["vh"]) / g["c"]
+        down = current_at(g["idn"], g["vl"]) / g["c"]
+        # 250 ns of ramp before each crossing and 160 ns after it, for the record about the turn
+        steps += [("move", g["vh"] - 250e-9 * up, 0, None), ("hold", None, 0.1e-6, None),
+                  ("ramp", g["vh"] + 160e-9 * up, up, f"b{r}_tdh"),
+                  ("move", g["vl"] + 250e-9 * down, 0, None), ("hold", None, 0.1e-6, None),
+                  ("ramp", g["vl"] - 160e-9 * down, down, f"b{r}_tdl"),
+                  # above VH and back through VL: RANGE_Q takes RANGE
+                  ("move", 0.85 * vdd, 0, None), ("hold", None, PASS, None),
+                  ("move", 0.15 * vdd, 0, f"b{r}_next"), ("hold", None, PASS, None)]
+    return steps
+
+
+def write_sources(d, vdd, steps, next_tag):
+    """tri.inc in folder d: VTRI on the schedule, VRANGE high until 100 ns before window `next_tag`."""
+    points, w = pwl(0.2 * vdd, steps)
+    t_fall = w[next_tag].t0 - 100e-9
+    with open(os.path.join(d, "tri.inc"), "w") as f:
+        f.write(f"VTRI tri 0 PWL({pwl_text(points)})\n")
+        f.write(f"VRANGE range_s 0 PWL(0 {vdd} {t_fall:.12g} {vdd} {t_fall + 5e-9:.12g} 0)\n")
+        f.write(f".csparam tend={points[-1][0] + 50e-9:.12g}\n")
+    return w
+
+
+def check_range(t, rq, vdd, w, r):
+    """RANGE_Q as each range's windows need it: high for 500 kHz, low for 250 kHz."""
+    for x in w.values():
+        if x.tag[1:4] == str(r) and not x.tag.endswith("next"):
+            m = (t >= x.t0) & (t <= x.t1)
+            if m.any() and ((rq[m] > vdd / 2) != (r == 500)).any():
+                raise MeasureError(f"RANGE_Q not {'high' if r == 500 else 'low'} in window {x.tag}")
+
+
+def block_runs(d, vdd, env):
+    """Model parameters of both ranges from the two open-loop runs."""
+    deck = open("benches/model/blocks.sp").read().replace("$ROOT", env["root"])
+    deck = deck.replace(".param code=16", f".param code={CODE}")
+    a = os.path.join(d, "a")
+    os.makedirs(a, exist_ok=True)
+    wa = write_sources(a, vdd, schedule_a(vdd), "a500_next")
+    run_deck(deck, a, env["header"], env["netlist"], env["root"])
+    t, tri, ivtri, vh, vl, phb, rq = read_whole(os.path.join(a, "blocks.dat"), ["time"] + COLUMNS)
+    isrc = -ivtri
+    figs = {}
+    for r in (500, 250):
+        check_range(t, rq, vdd, wa, r)
+        figs[r] = ramp_figures(t, tri, isrc, vh, vl, wa, f"a{r}_")
+    b = os.path.join(d, "b")
+    os.makedirs(b, exist_ok=True)
+    wb = write_sources(b, vdd, schedule_b(vdd, figs), "b500_next")
+    run_deck(deck, b, env["header"], env["netlist"], env["root"])
+    t, tri, ivtri, vh, vl, phb, rq = read_whole(os.path.join(b, "blocks.dat"), ["time"] + COLUMNS)
+    isrc = -ivtri
+    for r in (500, 250):
+        check_range(t, rq, vdd, wb, r)
+        g = figs[r]
+        g["tdh"], g["dvtop"] = delay_figures(t, tri, isrc, vh, phb, vdd, wb, f"b{r}_tdh", True, g["c"])
+        g["tdl"], g["dvbot"] = delay_figures(t, tri, isrc, vl, phb, vdd, wb, f"b{r}_tdl", False, g["c"])
+    return figs
+
+
+def whole_run(d, env, vdd):
+    """f (kHz) of the whole circuit at CODE in each range."""
+    w = os.path.join(d, "w")
+    os.makedirs(w, exist_ok=True)
+    deck = open("benches/model/whole.sp").read().replace("$ROOT", env["root"])
+    deck = deck.replace(".param rng=1 code=16", f".param rng=1 code={CODE}")
+    run_deck(deck, w, env["header"], env["netlist"], env["root"])
+    out = {}
+    for r in (500, 250):
+        t, clk = read_whole(os.path.join(w, f"whole{r}.dat"), ["time", "v(clk)"])
+        out[r] = clock(t, clk, vdd).f_khz
+    return out
+
+
+def params_svh(figs):
+    """The model's parameter overrides, from the block figures."""
+    g5, g2 = figs[500], figs[250]
+    i0, gu, vm = g5["iup"]
+    d0, gd, vmd = g5["idn"]
+    # one VMID for both fits: move the down fit's centre to the up fit's
+    d0 = d0 + gd * (vm - vmd)
+    p = [("VH500", g5["vh"]), ("VL500", g5["vl"]), ("VH250", g2["vh"]), ("VL250", g2["vl"]),
+         ("VMID", vm), ("IUP0", i0), ("GUP", gu), ("IDN0", d0), ("GDN", gd), ("CREF", CODE),
+         ("C500", g5["c"]), ("C250", g2["c"]),
+         ("TDH500", g5["tdh"] * 1e9), ("TDL500", g5["tdl"] * 1e9),
+         ("TDH250", g2["tdh"] * 1e9), ("TDL250", g2["tdl"] * 1e9),
+         ("DVTOP500", g5["dvtop"]), ("DVBOT500", g5["dvbot"]),
+         ("DVTOP250", g2["dvtop"]), ("DVBOT250", g2["dvbot"])]
+    return ",\n".join(f"  .{n}({v if isinstance(v, int) else f'{v:.12g}'})" for n, v in p) + "\n"
+
+
+FREQ = re.compile(r"^f(500|250)_khz = ([-+0-9.eE]+)$")
+
+
+def model_run(d, figs):
+    """(f in kHz per range, THD in dB per range) of the model."""
+    m = os.path.join(d, "m")
+    os.makedirs(m, exist_ok=True)
+    with open(os.path.join(m, "params.svh"), "w") as f:
+        f.write(params_svh(figs))
+    root = os.getcwd()
+    cmd = ["iverilog", "-g2012", "-I", m, "-o", os.path.join(m, "model_tb.vvp"),
+           os.path.join(root, "benches/model/model_tb.sv"), os.path.join(root, "model/aldtri_model.sv")]
+    for args in (cmd, ["vvp", "-n", "model_tb.vvp", f"+code={CODE}", f"+tone_hz={TONE_HZ}"]):
+        p = subprocess.run(args, cwd=m, capture_output=True, text=True)
+        with open(os.path.join(m, "run.log"), "a") as log:
+            log.write(" ".join(args) + "\n" + p.stdout + p.stderr)
+        if p.returncode != 0 or "error" in (p.stdout + p.stderr).lower():
+            raise MeasureError(f"{args[0]} failed: {(p.stdout + p.stderr).strip()[-300:]}")
+    f = {int(x.group(1)): float(x.group(2)) for x in map(FREQ.match, p.stdout.splitlines()) if x}
+    if set(f) != {500, 250}:
+        raise MeasureError("the model's run printed no f500_khz or f250_khz")
+    thd = {}
+    for r in (500, 250):
+        t0, t1, pulses = read_edges(os.path.join(m, f"edges{r}.txt"))
+        thd[r] = thd_db(harmonics(t0, t1, pulses, TONE_HZ))
+    return f, thd
+
+
+def main():
+    try:
+        keys = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+        vals = [os.environ.get(k) for k in keys]
+        if None in vals or "" in vals:
+            raise MeasureError(", ".join(keys) + " must be set")
+        d, header, netlist, vdd = vals
+        vdd = float(vdd)
+        env = {"header": header, "netlist": netlist, "root": os.getcwd()}
+        figs = block_runs(d, vdd, env)
+        fm, thd = model_run(d, figs)
+        fw = whole_run(d, env, vdd)
+    except (MeasureError, OSError) as e:
+        print(f"run_model.py: error: {e}")
+        sys.exit(1)
+    out = [("f500_err_pct", (fm[500] / fw[500] - 1) * 100), ("f250_err_pct", (fm[250] / fw[250] - 1) * 100),
+           ("thd_db", max(thd.values())), ("thd500_db", thd[500]), ("thd250_db", thd[250]),
+           ("f500_model_khz", fm[500]), ("f500_whole_khz", fw[500]),
+           ("f250_model_khz", fm[250]), ("f250_whole_khz", fw[250])]
+    for r in (500, 250):
+        g = figs[r]
+        out += [(f"vh{r}_v", g["vh"]), (f"vl{r}_v", g["vl"]), (f"c{r}_pf", g["c"] * 1e12),
+                (f"iup{r}_ua", g["iup"][0] * 1e6), (f"idn{r}_ua", g["idn"][0] * 1e6),
+                (f"tdh{r}_ns", g["tdh"] * 1e9), (f"tdl{r}_ns", g["tdl"] * 1e9),
+                (f"dvtop{r}_mv", g["dvtop"] * 1e3), (f"dvbot{r}_mv", g["dvbot"] * 1e3)]
+    for n, v in out:
+        print(f"{n} = {v:.6g}")
+
+
+if __name__ == "__main__":
+    main()

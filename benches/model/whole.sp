@@ -1,0 +1,21 @@
+* model: the whole circuit at the model's code, both ranges
+.include $ROOT/spice/aldtri.spice
+.param rng=1 code=16 en_on=100n
+.include $ROOT/benches/top_drive.inc
+.save v(clk) v(vdd)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=15
+* settled after 8 us at 500 kHz and 11 us at 250 kHz, then 5.2 periods, as osc measures code 16
+tran 2n 18.4u 0 10n uic
+wrdata whole500.dat v(clk)
+let vdd_v = v(vdd)[length(v(vdd))-1]
+print vdd_v
+alterparam rng = 0
+reset
+tran 2n 31.8u 0 10n uic
+wrdata whole250.dat v(clk)
+.endc
+.end
