@@ -5,6 +5,8 @@
 #   make osc      the main job: the whole circuit at the typical corner, printing its figures
 #   make blocks   the block benches at every corner and crossing (outside CI)
 #   make crossings  every whole-circuit bench at the crossings (outside CI)
+#   make ctrl     the control logic's bench around the model and its reset test, in Icarus
+#   make flow     the kit's stock OpenROAD flow on the control logic, into build/flow/, and its figures
 
 CELLS   := ladder follower_n follower_p ota_miller trim_dec core comp_n comp_p latch
 NETDIR  := build/netlist
@@ -17,7 +19,7 @@ GDS      := build/gds/core.gds
 SIMNET   := build/extracted/core_sim.spice
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlist gds test unit signoff osc blocks crossings clean
+.PHONY: all netlist gds test unit signoff osc ctrl flow blocks crossings clean
 all: netlist gds $(SIMNET)
 netlist: $(NETLISTS)
 gds: $(GDS)
@@ -56,6 +58,13 @@ test: netlist unit signoff
 
 osc: netlist
 	signoff sim signoff/aldtri.toml osc --corner tt --samples 0
+
+# the control logic (rtl/aldtri_ctrl.sv): its benches, with their rows
+ctrl:
+	signoff sim signoff/aldtri.toml ctrl
+
+flow:
+	signoff sim signoff/aldtri.toml flow
 
 # block benches at every corner of benches/blocks/blocks.toml, crossings included (outside CI)
 BLOCK_BENCHES := ladder follower v2i comp latch

@@ -14,3 +14,9 @@ Inputs the project writes for its own tests (tests/test_meas.py).
   finger), and two ngspice logs (as .txt), for the probe tokens and the log reading of benches/meas/run_probed.py.
 - `netlist/`: a small core netlist in the form Magic's extraction writes, for tests/test_netlist.py (the
   parallel fingers and dummies of layout/sim_netlist.py).
+- `ctrl/`: the output of the logic's two Icarus benches (benches/ctrl_tb.sv, benches/ctrl_reset_tb.sv) from
+  runs on copies of the RTL with a slip in each (the range pick swapped, 10 failed checks; rdata without its
+  reset, 18 unknown outputs), for the counts of benches/meas/run_ctrl.py (tests/test_logic.py).
+- `flow/`: the flow's route metrics (`route.json`, and the router's violation lines of its log) and the two
+  timing logs of flow/sta.tcl (`sta_slow.txt`, `sta_fast.txt`) from a run of flow/run.sh, for
+  benches/meas/run_flow.py; the tests make their variants (signs, orders, warnings) from these.
