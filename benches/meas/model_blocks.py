@@ -61,8 +61,9 @@ def mean_in(t, y, t0, t1):
 
 
 def settled(w, share=0.5):
-    """The last `share` of a window: where a hold has settled, or the middle of a ramp."""
-    return w.t1 - share * (w.t1 - w.t0), w.t1
+    """The last `share` of a window less its last 10 ns (the next step's corner): where a hold has
+    settled, or the later middle of a ramp."""
+    return w.t1 - share * (w.t1 - w.t0), w.t1 - 10e-9
 
 
 def line_fit(v, i):

@@ -175,6 +175,22 @@ def model_run(d, figs):
     return f, thd
 
 
+def figures(fm, fw, thd, figs):
+    """[(name, value)]: the model's f against the whole circuit's in each range (%), the worse THD of the
+    two ranges and each, then both f and the parameters for the record."""
+    out = [("f500_err_pct", (fm[500] / fw[500] - 1) * 100), ("f250_err_pct", (fm[250] / fw[250] - 1) * 100),
+           ("thd_db", max(thd[500], thd[250])), ("thd500_db", thd[500]), ("thd250_db", thd[250]),
+           ("f500_model_khz", fm[500]), ("f500_whole_khz", fw[500]),
+           ("f250_model_khz", fm[250]), ("f250_whole_khz", fw[250])]
+    for r in (500, 250):
+        g = figs[r]
+        out += [(f"vh{r}_v", g["vh"]), (f"vl{r}_v", g["vl"]), (f"c{r}_pf", g["c"] * 1e12),
+                (f"iup{r}_ua", g["iup"][0] * 1e6), (f"idn{r}_ua", g["idn"][0] * 1e6),
+                (f"tdh{r}_ns", g["tdh"] * 1e9), (f"tdl{r}_ns", g["tdl"] * 1e9),
+                (f"dvtop{r}_mv", g["dvtop"] * 1e3), (f"dvbot{r}_mv", g["dvbot"] * 1e3)]
+    return out
+
+
 def main():
     try:
         keys = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
@@ -190,17 +206,7 @@ def main():
     except (MeasureError, OSError) as e:
         print(f"run_model.py: error: {e}")
         sys.exit(1)
-    out = [("f500_err_pct", (fm[500] / fw[500] - 1) * 100), ("f250_err_pct", (fm[250] / fw[250] - 1) * 100),
-           ("thd_db", max(thd.values())), ("thd500_db", thd[500]), ("thd250_db", thd[250]),
-           ("f500_model_khz", fm[500]), ("f500_whole_khz", fw[500]),
-           ("f250_model_khz", fm[250]), ("f250_whole_khz", fw[250])]
-    for r in (500, 250):
-        g = figs[r]
-        out += [(f"vh{r}_v", g["vh"]), (f"vl{r}_v", g["vl"]), (f"c{r}_pf", g["c"] * 1e12),
-                (f"iup{r}_ua", g["iup"][0] * 1e6), (f"idn{r}_ua", g["idn"][0] * 1e6),
-                (f"tdh{r}_ns", g["tdh"] * 1e9), (f"tdl{r}_ns", g["tdl"] * 1e9),
-                (f"dvtop{r}_mv", g["dvtop"] * 1e3), (f"dvbot{r}_mv", g["dvbot"] * 1e3)]
-    for n, v in out:
+    for n, v in figures(fm, fw, thd, figs):
         print(f"{n} = {v:.6g}")
 
 
