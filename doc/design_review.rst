@@ -67,9 +67,13 @@ check does not see the part as shipped; *low*, a margin or a bench's cost.
    * - F6
      - The logic's only clock was the oscillator it controls, so the IP woke at a wrong code.
      - high
-     - The register block runs on the host's clock with a power-on reset and picks the code by range
-       combinationally (third step).
-     - not built yet: signoff/pending (control-logic, level-shifters, the logic and flow rows).
+     - rtl/aldtri_ctrl.sv: the register block runs on the host's clock (pclk) with a power-on reset,
+       holds en, range, trim500 and trim250, and picks the code by range combinationally, so the right
+       code stands while the oscillator is stopped; its outputs reach the analog top through ls_up.
+     - row logic_bench (benches/ctrl_tb.sv around the model: both codes written at 0 and 31 while
+       stopped, then enabled, the model's period checked against the code and range written; range and
+       code changed while running); logic_reset; the planted fault ctrl_range_pick (the pick swapped)
+       fails logic_bench; the startup bench runs through the level shifters from the 1.2 V side.
    * - F7
      - The benches implied about 150 whole-circuit transients, over 30 minutes.
      - low
