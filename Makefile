@@ -6,7 +6,7 @@
 #   make blocks   the block benches at every corner and crossing (outside CI)
 #   make crossings  every whole-circuit bench at the crossings (outside CI)
 
-CELLS   := ladder follower_n follower_p ota_miller trim_dec core comp_n comp_p latch
+CELLS   := ladder follower_n follower_p ota_miller trim_dec core comp_n comp_p latch ls_up ls_down
 NETDIR  := build/netlist
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON  ?= python3

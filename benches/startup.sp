@@ -1,11 +1,15 @@
 * startup: EN step to the end of the first cycle within 1% of the settled period, both ranges, at the
-* shipped code (the trim search at 3.3 V and 27 C, benches/trimsearch.ctl). VDD stands from the start;
-* EN rises at 2 us through 1 kOhm with a 5 ns edge, so the off state has settled. post_startup.py reads
-* startup500.dat and startup250.dat (time v(en) v(clk)): t0 = EN through VDD/2, settled period = mean of
-* the record's last 4 periods.
+* shipped code (the trim search at 3.3 V and 27 C, benches/trimsearch.ctl), through the level shifters:
+* aldtri_ip driven from the 1.2 V side (benches/ip_drive.inc, vddl the corner's). VDD and VDDL stand from the
+* start; EN_L rises at 2 us through 1 kOhm with a 5 ns edge, so the off state has settled. post_startup.py
+* reads startup500.dat and startup250.dat (time v(en) v(clk)): t0 = EN through VDD/2, settled period = mean
+* of the record's last 4 periods.
 .include $ROOT/spice/aldtri.spice
+.include $ROOT/spice/aldtri_ip.spice
 .param rng=1 code=16 en_on=2u
-.include $ROOT/benches/top_drive.inc
+.include $ROOT/benches/ip_drive.inc
+* EN_L on the VDD scale for post_startup.py, so that its t0 is EN_L through VDDL/2: a probe that drives nothing
+EENP en 0 en_l 0 {vdd/vddl}
 .save v(en) v(clk) v(vdd)
 .control
 set num_threads=1

@@ -150,4 +150,7 @@ check does not see the part as shipped; *low*, a margin or a bench's cost.
      - high
      - The rule: a transistor bench of ls_up and ls_down with project rows for both output states and the
        delay, at vddl 1.08 V with VDD 3.6 V and 1.32 V with 2.7 V, slow-cold and fast-hot.
-     - not built yet: signoff/pending (level-shifters), third step.
+     - the ls bench (benches/ls.sp), each shifter loaded by its next stage, both supply pairs in the deck
+       at every corner: project rows ls_up36_*, ls_up27_*, ls_down36_* and ls_down27_* (both output
+       levels, the delay both ways, the static current in each state); the startup bench drives
+       aldtri_ip through the shifters from the 1.2 V side.
