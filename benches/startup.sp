@@ -2,15 +2,13 @@
 * shipped code (the trim search at 3.3 V and 27 C, benches/trimsearch.ctl), through the level shifters:
 * aldtri_ip driven from the 1.2 V side (benches/ip_drive.inc, vddl the corner's). VDD and VDDL stand from the
 * start; EN_L rises at 2 us through 1 kOhm with a 5 ns edge, so the off state has settled. post_startup.py
-* reads startup500.dat and startup250.dat (time v(en) v(clk)): t0 = EN through VDD/2, settled period = mean
-* of the record's last 4 periods.
+* reads startup500.dat and startup250.dat (time v(en_l) v(vddl) v(clk)): t0 = EN_L through VDDL/2, settled
+* period = mean of the record's last 4 periods.
 .include $ROOT/spice/aldtri.spice
 .include $ROOT/spice/aldtri_ip.spice
 .param rng=1 code=16 en_on=2u
 .include $ROOT/benches/ip_drive.inc
-* EN_L on the VDD scale for post_startup.py, so that its t0 is EN_L through VDDL/2: a probe that drives nothing
-EENP en 0 en_l 0 {vdd/vddl}
-.save v(en) v(clk) v(vdd)
+.save v(en_l) v(vddl) v(clk) v(vdd)
 .control
 set num_threads=1
 set wr_singlescale
@@ -26,7 +24,7 @@ alterparam en_on = 2u
 reset
 * ---- 500 kHz range: EN step at that code
 tran 2n 32u 0 10n uic
-wrdata startup500.dat v(en) v(clk)
+wrdata startup500.dat v(en_l) v(vddl) v(clk)
 * ---- 250 kHz range: the shipped code
 alterparam rng = 0
 set fnom = 250e3
@@ -38,7 +36,7 @@ alterparam en_on = 2u
 reset
 * ---- 250 kHz range: EN step at that code
 tran 2n 46u 0 10n uic
-wrdata startup250.dat v(en) v(clk)
+wrdata startup250.dat v(en_l) v(vddl) v(clk)
 echo "code500 = $c500"
 echo "code250 = $c250"
 .endc

@@ -231,6 +231,25 @@ def test_startup_no_enable_too_few_or_unsettled_raises():
         startup_us(t, np.where(t > 1e-6, VDD, 0.0), clk, VDD)
 
 
+def test_startup_from_the_low_side_takes_en_through_half_its_own_level(tmp_path):
+    t, clk = clock_wave([2e-6] * 8, 0.5, t_first=1.5e-6)
+    # EN_L ramps 0 to 1.2 V from 1.0 to 1.1 us: through 0.6 V at 1.05 us
+    en = np.interp(t, [0, 1.0e-6, 1.1e-6, 1], [0, 0, 1.2, 1.2])
+    assert startup_us(t, en, clk, VDD, en_level=1.2) == pytest.approx(3.5 - 1.05, abs=0.001)
+    with pytest.raises(MeasureError):
+        startup_us(t, en, clk, VDD)
+    # the post script reads EN_L and VDDL where the file has them
+    for khz in (500, 250):
+        with open(tmp_path / f"startup{khz}.dat", "w") as f:
+            f.write("time v(en_l) time v(vddl) time v(clk)\n")
+            for a, b, c in zip(t, en, clk):
+                f.write(f"{a:.15e} {b:.15e} {a:.15e} 1.2 {a:.15e} {c:.15e}\n")
+    out = subprocess.run([sys.executable, os.path.join(PY, "post_startup.py"), str(tmp_path), "--vdd", str(VDD)],
+                         capture_output=True, text=True)
+    assert out.returncode == 0, out.stdout
+    assert "t500_us = 2.45" in out.stdout
+
+
 def test_runts_counts_short_high_and_low_pulses():
     pts = [(0, VDD), (0.1e-6, VDD), (0.102e-6, 0),          # partial high before the first edge: not counted
            (1.0e-6, 0), (1.002e-6, VDD), (1.15e-6, VDD), (1.152e-6, 0),   # 150 ns high

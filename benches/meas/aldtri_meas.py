@@ -168,13 +168,15 @@ def spike(t, tri, phb, vdd, turn):
     return 1e3 * max(_turn_dev(t, tri, c, k) for k in ks)
 
 
-def startup_us(t, en, clk, vdd, settle_tol=0.01):
-    """Time (us) from EN rising through vdd/2 to the end of the first clk period (rising edge to rising
-    edge) within 1% of the settled period, the mean of the record's last 4 periods, which must
-    themselves lie within settle_tol of their mean."""
-    e = crossings(t, en, vdd / 2, "rise")
+def startup_us(t, en, clk, vdd, settle_tol=0.01, en_level=None):
+    """Time (us) from EN rising through half its high level (en_level, default vdd: EN_L of the 1.2 V
+    side gives its own supply) to the end of the first clk period (rising edge to rising edge) within 1%
+    of the settled period, the mean of the record's last 4 periods, which must themselves lie within
+    settle_tol of their mean."""
+    level = vdd if en_level is None else en_level
+    e = crossings(t, en, level / 2, "rise")
     if len(e) == 0:
-        raise MeasureError("startup: EN never rises through vdd/2")
+        raise MeasureError(f"startup: EN never rises through {level / 2:.4g} V")
     t0 = e[0]
     r = crossings(t, clk, vdd / 2, "rise")
     r = r[r > t0]
