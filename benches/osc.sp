@@ -76,6 +76,19 @@ meas tran tc2 when v(clk)=$&vmid td=$ts rise=5
 meas tran iavg avg i(vdd) from=tc1 to=tc2
 let idd500_ua = -iavg*1e6
 print td_h_ns td_l_ns idd500_ua
+* CLK and CLKB edges into their load, 10% to 90% of VDD, each timed from the TRI crossing that starts it
+* (th1 at VH, tl1 at VL, some 10 ns before it), so that both of its crossings follow
+let v10 = 0.2*vmid
+let v90 = 1.8*vmid
+meas tran ckr trig v(clk) val=$&v10 td=$&th1 rise=1 targ v(clk) val=$&v90 td=$&th1 rise=1
+meas tran ckf trig v(clk) val=$&v90 td=$&tl1 fall=1 targ v(clk) val=$&v10 td=$&tl1 fall=1
+meas tran cbr trig v(clkb) val=$&v10 td=$&tl1 rise=1 targ v(clkb) val=$&v90 td=$&tl1 rise=1
+meas tran cbf trig v(clkb) val=$&v90 td=$&th1 fall=1 targ v(clkb) val=$&v10 td=$&th1 fall=1
+let clk_rise_ns = ckr*1e9
+let clk_fall_ns = ckf*1e9
+let clkb_rise_ns = cbr*1e9
+let clkb_fall_ns = cbf*1e9
+print clk_rise_ns clk_fall_ns clkb_rise_ns clkb_fall_ns
 * ---- 250 kHz range, code 16
 alterparam rng = 0
 alterparam code = 16

@@ -25,10 +25,10 @@ class MeasureError(Exception):
     """A measurement that cannot be made from the waveform it was given."""
 
 
-def read_wave(path, names):
+def read_wave(path, names, scale="time"):
     """Columns `names` of a wrdata file, as float arrays in the order asked; a name matches case-
     insensitively the first column so called, and "a|b" takes the first of a, b present. The file
-    must have a "time" column, strictly increasing."""
+    must have a `scale` column ("time", or "frequency" for a noise or AC run), strictly increasing."""
     try:
         with open(path) as f:
             lines = [ln.split() for ln in f if ln.strip()]
@@ -38,7 +38,7 @@ def read_wave(path, names):
         raise MeasureError(f"{path}: empty file")
     head = [h.lower() for h in lines[0]]
     want = []
-    for n in list(names) + ["time"]:
+    for n in list(names) + [scale]:
         alts = [a for a in n.lower().split("|") if a in head]
         if not alts:
             raise MeasureError(f"{path}: no column {n!r} (has {' '.join(lines[0])})")
@@ -56,13 +56,13 @@ def read_wave(path, names):
         raise MeasureError(f"{path}: non-numeric value ({e})")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: nan or inf in the data")
-    t = data[:, head.index("time")]
+    t = data[:, head.index(scale)]
     if np.any(np.diff(t) <= 0):
-        raise MeasureError(f"{path}: time not strictly increasing")
+        raise MeasureError(f"{path}: {scale} not strictly increasing")
     return tuple(data[:, head.index(n)] for n in want)
 
 
-def read_whole(path, names):
+def read_whole(path, names, scale="time"):
     """read_wave(), for a file that must also end with a newline: wrdata ends every row with one, so a
     run killed while writing, cut inside the last number, still fails."""
     try:
@@ -76,7 +76,7 @@ def read_whole(path, names):
         raise MeasureError(f"{path}: cannot read ({e.strerror})")
     if last != b"\n":
         raise MeasureError(f"{path}: the last row is cut short (no newline at the end)")
-    return read_wave(path, names)
+    return read_wave(path, names, scale)
 
 
 def crossings(t, v, level, edge):
@@ -175,12 +175,17 @@ def startup_us(t, en, clk, vdd, settle_tol=0.01):
     e = crossings(t, en, vdd / 2, "rise")
     if len(e) == 0:
         raise MeasureError("startup: EN never rises through vdd/2")
-    t0 = e[0]
+    return settled_after_us(t, e[0], clk, vdd, settle_tol)
+
+
+def settled_after_us(t, t0, clk, vdd, settle_tol=0.01):
+    """Time (us) from t0 to the end of the first clk period after t0 within 1% of the settled period,
+    as startup_us() from its EN edge."""
     r = crossings(t, clk, vdd / 2, "rise")
     r = r[r > t0]
     p = np.diff(r)
     if len(p) < 5:
-        raise MeasureError(f"startup: {len(p)} whole periods after EN, need 5")
+        raise MeasureError(f"startup: {len(p)} whole periods after {t0:.6g} s, need 5")
     ps = p[-4:].mean()
     if np.any(np.abs(p[-4:] / ps - 1) > settle_tol):
         raise MeasureError("startup: the last 4 periods are not settled")

@@ -1,0 +1,31 @@
+* power_on: VDD ramps from 0 to the corner's supply with EN already high, both ranges, code 16
+* VDD and EN's source rise together from 0 over 10 us, the soft start of a typical on-chip regulator: a
+* faster ramp nears the EN step that the startup bench times, a slower one lets the circuit start before
+* VDD reaches 90%. Code 16, not the shipped code: the trim search (benches/shipcode.ctl) would be a longer
+* run than the ramp and start-up together; the shipped code moves Iref by at most a fifth, and the
+* startup bench times the shipped code. post_power_on.py reads power_on500.dat and power_on250.dat (time
+* v(vdd) v(clk)): t0 = VDD through 90% of the supply, settled period = mean of the record's last 4 periods.
+.include $ROOT/spice/aldtri.spice
+.param rng=1 code=16 en_on=100n
+.include $ROOT/benches/top_drive.inc
+.save v(en) v(clk) v(vdd)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=15
+let vs = @vdd[dc]
+* ---- 500 kHz range
+alter vdd pwl = [ 0 0 10e-6 $&vs ]
+alter ven pwl = [ 0 0 10e-6 $&vs ]
+tran 2n 25u 0 10n uic
+wrdata power_on500.dat v(vdd) v(clk)
+* ---- 250 kHz range
+alterparam rng = 0
+reset
+alter vdd pwl = [ 0 0 10e-6 $&vs ]
+alter ven pwl = [ 0 0 10e-6 $&vs ]
+tran 2n 37u 0 10n uic
+wrdata power_on250.dat v(vdd) v(clk)
+.endc
+.end
