@@ -15,15 +15,16 @@
 VHOLD tri 0 DC {vdd/2} AC 1 PWL(0 {vdd/2} 1 {vdd/2})
 HSENSE isense 0 VHOLD 1
 * the latch held in one phase (qset 0: charge, PH high), its range flop at the range: each node through
-* 1 kOhm to its rail, noiseless; they carry no current once there (hold_i, checked by post_jitter.py),
-* except at a trip point, where the comparator's output half sets the latch against them
-RSETQ xdut.xlat.q qset 1k noisy=0
+* 100 Ohm to its rail, noiseless (1 kOhm left the fast_hot latch in the other phase); they carry no
+* current once there (hold_i, checked by post_jitter.py), except at a trip point, where the
+* comparator's output half sets the latch against them
+RSETQ xdut.xlat.q qset 100 noisy=0
 VSETQ qset 0 DC 0
-RSETQB xdut.xlat.qb qbset 1k noisy=0
+RSETQB xdut.xlat.qb qbset 100 noisy=0
 VSETQB qbset 0 DC {vdd}
-RSETR xdut.xlat.q1 q1set 1k noisy=0
+RSETR xdut.xlat.q1 q1set 100 noisy=0
 VSETR q1set 0 DC {rng*vdd}
-RSETS xdut.xlat.ss ssset 1k noisy=0
+RSETS xdut.xlat.ss ssset 100 noisy=0
 VSETS ssset 0 DC {(1-rng)*vdd}
 .control
 set num_threads=1

@@ -18,14 +18,21 @@ on signoff's run.sp and cells of the tt corner):
   spectrum's plot name (noise1, noise3, ...) grows with each run.
 
 **Fix.** `option sparse` after every `reset`, and the log's "Using SPARSE" lines checked; q, qb and the
-range flop's q1 and ss each held through a noiseless 1 kOhm (noisy=0) to the rail of the phase asked,
+range flop's q1 and ss each held through a noiseless resistor (noisy=0) to the rail of the phase asked,
 which carries no current once the latch is there: the deck echoes the hold current after each ramp's
-operating point and post_jitter.py fails above 0.1 uA (read: 3e-11 A). At a trip point the comparator's
+operating point and post_jitter.py fails above 0.1 uA (tt: 3e-11 A). With 1 kOhm that check failed at
+fast_hot (236 uA: the fast latch stayed in the discharge phase at the first operating point), so the
+holds are 100 Ohm. At a trip point the comparator's
 output half sets the latch against the hold (127 uA at comp_p's), which only loads the comparator as the
 latch does; those points are not checked. VDD and EN take `alter ... pwl` at their levels from t = 0.
 `setplot previous` after each `noise` reaches the spectra.
 
-**Checked.** With klu the deck now stops at the first `noise` (no figure, a failed run); with sparse the
+**Checked.** With klu the deck stops at the first `noise` (no figure, a failed run); with sparse the
 spectra are finite and positive at every point (post_jitter.py fails on a zero, negative or nan density).
-The kit's negative thermal noise of fully-on switches and the rppd's own noise: see the jitter entry of
-the datasheet figures (doc/notes/jitter-estimate.md).
+Each generator's integrated share, from a scratch copy of the deck at tt with a noise summary
+(pts_per_summary 1, sqrnoise) and the integrated plots written out: none of the six runs has a
+negative generator (the kit's negative thermal noise of a fully-on switch does not appear at these
+operating points; the bank's fully-on switches give 97% of the 250 kHz ramps' noise over the sweep, all
+positive), and the rppd bodies make noise: the ladder's top resistor is 19% of comp_n's output noise and
+the rppd bodies 27% in all. ngspice 45 names each OSDI device's own total with the next device's value;
+the generators (flicker, idid, body, ...) sum to the run's total.
