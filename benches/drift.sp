@@ -1,9 +1,9 @@
 * drift: |f/f(3.3 V, 27 C) - 1| at one point of the row's supply and temperature grid, both ranges, at the
-* shipped code. signoff sets the grid point's {vdd} and temperature; the trim search runs at 3.3 V, 27 C of
-* the same process and passives in this deck and gives the reference, the period at the code
-* (benches/shipcode.ctl: 'alterparam vdd', then 'reset', then 'option temp', since reset restores the
-* netlist's temperature). f at the grid point: 4 whole CLK periods after settling (8 us at 500 kHz, 11 us
-* at 250 kHz), by meas.
+* shipped code, and its sign (shiftNNN_pct, for the datasheet's curve). signoff sets the grid point's {vdd}
+* and temperature; the trim search runs at 3.3 V, 27 C of the same process and passives in this deck and
+* gives the reference, the period at the code (benches/shipcode.ctl: 'alterparam vdd', then 'reset', then
+* 'option temp', since reset restores the netlist's temperature). f at the grid point: 4 whole CLK periods
+* after settling (8 us at 500 kHz, 11 us at 250 kHz), by meas.
 .include $ROOT/spice/aldtri.spice
 .param rng=1 code=16 en_on=100n
 .include $ROOT/benches/top_drive.inc
@@ -22,8 +22,9 @@ tran 2n 19.2u 0 10n uic
 let vmid = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran ta when v(clk)=$&vmid td=8u rise=1
 meas tran tb when v(clk)=$&vmid td=8u rise=5
-let drift500_pct = 100*abs($pref500/((tb-ta)/4) - 1)
-print drift500_pct
+let shift500_pct = 100*($pref500/((tb-ta)/4) - 1)
+let drift500_pct = abs(shift500_pct)
+print drift500_pct shift500_pct
 * ---- 250 kHz: the shipped code
 alterparam rng = 0
 set fnom = 250e3
@@ -37,8 +38,9 @@ tran 2n 33.4u 0 10n uic
 let vmid = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran ta when v(clk)=$&vmid td=11u rise=1
 meas tran tb when v(clk)=$&vmid td=11u rise=5
-let drift250_pct = 100*abs($pref250/((tb-ta)/4) - 1)
-print drift250_pct
+let shift250_pct = 100*($pref250/((tb-ta)/4) - 1)
+let drift250_pct = abs(shift250_pct)
+print drift250_pct shift250_pct
 echo "code500 = $c500"
 echo "code250 = $c250"
 .endc

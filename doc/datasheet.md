@@ -1,43 +1,120 @@
-# aldtri datasheet
+# aldtri: clock and triangle-carrier generator, IHP SG13G2
 
-Clock and triangle-carrier generator for a filterless class-D driver, IHP SG13G2, sg13_hv devices only.
-Every figure of this IP is in the README's table, with the run that made it: the whole circuit with the
-core extracted from its layout and the other leaves as xschem schematics (the kit's junction areas and 20 fF
-of estimated wire on every net between leaves).
+aldtri is a hard IP for the filterless class-D receiver driver of a hearable audio chip. It makes a
+triangle carrier TRI from 1/4 to 3/4 of its supply (the modulator's supply feed-forward) and a 50% clock
+CLK/CLKB at 250 kHz or 500 kHz, trimmed by a 5-bit code to within 1%, from 2.7 V to 3.6 V and -40 C to
+105 C. It is a current-mode relaxation oscillator of sg13_hv MOS, rppd resistors and cmim capacitors:
+f = 1/(2 R5 C) does not depend on VDD, while the triangle scales with it. Every mirror current is steered
+by complementary auxiliary switch pairs, never cut, so the cascodes stay in saturation and the turning
+points stay clean.
 
-Main curves: doc/plots/osc_tt.png (TRI and CLK in both ranges) and doc/plots/spike_tt.png (the turning
-points), from the osc and spike benches at tt on the schematic core before it was drawn, drawn by
-doc/plots/plot_osc.py; doc/plots/core_layout.png, the drawn core (doc/plots/plot_layout.py).
+A 1.2 V register block on the host's clock holds the enable, the range and a code for each range, and
+reaches the analog part through level shifters; CLK comes back through a down-shifter for status.
 
-## Pins (spice/aldtri.spice)
+## Views
 
-| pin | dir | level | function |
+| view | file | made by |
+|---|---|---|
+| leaf schematics | xschem/*.sch | hand-drawn in xschem; `make` netlists them into build/netlist/ |
+| analog top | spice/aldtri.spice | hand-written SPICE: pins VDD VSS EN RANGE TRIM4..0 CLK CLKB TRI |
+| IP top | spice/aldtri_ip.spice | hand-written SPICE: the analog top behind ls_up and ls_down |
+| core layout | build/gds/core.gds | `make`, from layout/core.py (KLayout, the kit's PCells); not committed |
+| extracted core | build/extracted/core.spice, core_sim.spice | `make`: Magic's extraction, then layout/sim_netlist.py |
+| model | model/aldtri_model.sv | timed real-number SystemVerilog (Icarus) |
+| register block | rtl/aldtri_ctrl.sv | synthesisable SystemVerilog; flow/run.sh places and routes it (build/flow/) |
+
+## Pins of aldtri_ip
+
+| pin | direction | level | function |
 |---|---|---|---|
-| VDD, VSS | supply | 2.7-3.6 V | the analog supply; the ramp current and the triangle scale with it |
-| EN | in | VDD CMOS | high: run (at once); low: stop at the next start of a charge phase, so the last CLK pulse is whole and CLK stays low; then ladder, OTA, biases and comp_n off, GATE and TRI held at VSS, supply at leakage (0.08 uA at tt, 0.14 uA at fast_hot, schematic stop_p runs) |
-| RANGE | in | VDD CMOS | 1: 500 kHz, 0: 250 kHz; taken by the latch at the start of the next charge phase (TRI at VL) |
-| TRIM4..TRIM0 | in | VDD CMOS | R5 code, 0 (lowest f) to 31 (highest f), geometric steps of 1.42%; may change at any time (it only changes the slope) |
-| CLK, CLKB | out | VDD CMOS | the clock: CLK high in the discharge phase (TRI falling); each drives an hv inverter and 50 fF |
-| TRI | out | VDD/4 to 3 VDD/4 | the triangle carrier; load 0.2 pF (the modulator's PWM comparator inputs) |
+| VDD | supply | 2.7 to 3.6 V | the analog supply; the ramp current and the triangle scale with it |
+| VDDL | supply | 1.08 to 1.32 V | the logic supply of the shifters' low side |
+| VSS | supply | 0 V | |
+| EN_L | in | VDDL CMOS | high: run; low: stop at the next start of a charge phase (CLK low, the last pulse whole), then the supply falls to leakage |
+| RANGE_L | in | VDDL CMOS | 1: 500 kHz, 0: 250 kHz; taken at the start of the next charge phase (TRI at VL) |
+| TRIM_L4..0 | in | VDDL CMOS | R5 code, 0 (lowest f) to 31 (highest), geometric steps of 1.42%; acts at once on the slope |
+| CLK, CLKB | out | VDD CMOS | the clock, CLK high while TRI falls; each is rated for an hv inverter and 50 fF |
+| TRI | out | VDD/4 to 3 VDD/4 | the triangle carrier, for a 0.2 pF load (the modulator's PWM comparators) |
+| CLK_L | out | VDDL CMOS | CLK brought down to the logic's supply, for status |
 
-## Conditions of every figure
+The analog top `aldtri` has the same pins at VDD levels (EN, RANGE, TRIM4..0) and no VDDL or CLK_L.
 
-VDD 2.7 to 3.6 V, -40 to 105 C, corners tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, rppd and cmim high) and
-fast_hot (ff, 3.6 V, 105 C, rppd and cmim low); inputs through 1 kOhm with 5 ns edges.
+## Registers of aldtri_ctrl
+
+The host's port: pclk (50 MHz), rst_n (the chip's power-on reset, asynchronous assert, released after two
+pclk edges), sel, wr, addr[1:0], wdata[7:0], rdata[7:0] (loaded on a read, held until the next). The
+outputs en, range and trim[4:0] are static levels; trim is trim500 while range is 1 and trim250 while it is
+0, picked without a clock, so the right code stands while the oscillator is stopped.
+
+| addr | register | bits | reset | access |
+|---|---|---|---|---|
+| 0 | ctrl | [0] en, [1] range (1: 500 kHz) | 0x02 | read, write |
+| 1 | trim500 | [4:0] the code of the 500 kHz range | 16 | read, write |
+| 2 | trim250 | [4:0] the code of the 250 kHz range | 16 | read, write |
+| 3 | status | [0] CLK, through two pclk flops | 0 | read |
 
 ## Trim
 
-Per range, at 3.3 V and 27 C: measure the period at codes 8 and 23, fit T(c) = A r^-c + B (r = 1.0142, the
-R5 string's step; B the delay that does not scale with R5), take whichever integer beside the solve has the
-least modelled error, and measure it (benches/trimsearch.ctl; the trim bench also measures both neighbours).
-A solve that falls outside 0..31 is reported as clamped. The codes of the two ranges are found separately.
+Per range, at 3.3 V and 27 C: write a code, enable, measure the period at codes 8 and 23, fit
+T(c) = A r^-c + B (r = 1.0142, the R5 string's step; B the delay that does not scale with R5), take
+whichever integer beside the solve has the smaller modelled error, and measure it; write the chosen codes
+to trim500 and trim250. A solve outside 0..31 means the part is out of the trim's reach. The trim bench
+(benches/trim.sp with benches/trimsearch.ctl) runs exactly this, and also measures both neighbours of the
+chosen code.
 
-## How it works
+@TRIM@
 
-f = 1/(2 R5 C): the OTA holds the follower's source FB at VM = VDD/2, so Iref = VDD/(2 R5), mirrored 1:1
-to the charge (I_up) and discharge (I_dn) currents; TRI swings VH - VL = VDD/2, so f does not depend on VDD.
-The currents flow all the time: in each phase the complementary auxiliary switch of each pair steers the
-idle current into a dump held where it next enters TRI (DP = VDD/4, DN = 3 VDD/4, by rppd resistors
-matched to R5), so the cascodes stay in saturation and the turning points carry only the channel charge of
-2/0.45 um switches. The comparator-to-switch delay (about 11 ns) is pre-compensated by the ladder's window
-per range.
+## Characteristics
+
+Over the corners tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, rppd and cmim high) and fast_hot (ff,
+3.6 V, 105 C, rppd and cmim low), the drift rows over 2.7 and 3.6 V at -40, 27 and 105 C of each corner,
+duty also over 20 fixed-seed mismatch samples at tt. Inputs through 1 kOhm with 5 ns edges; loads: TRI
+0.2 pF, CLK and CLKB each an hv inverter and 50 fF. "Whole circuit, core extracted": the drawn core from
+Magic's extraction of its layout, the other leaves as xschem schematics with 20 fF of estimated wire on
+every net between leaves. Typical is tt at 3.3 V and 27 C; a dash where the row was not run there.
+
+@TABLE@
+
+Not covered by a row: the jitter figures are estimates from `.noise` (ngspice has no periodic noise
+analysis, and its devices are silent in transient): each comparator's input noise over its bandwidth,
+averaged over its decision time, and the ramp current's noise over a half period, taken to the period
+through the slope (benches/jitter.sp). power_on runs at code 16, not the shipped code.
+
+@STRETCH@
+
+## Start-up and stop
+
+EN rising sets the latch's ENQ at once: the ladder, the V-to-I converter and the biases start, TRI rises
+from VSS, and the first cycle within 1% of the settled period ends within the start-up rows above. EN
+falling is taken at the start of the next charge phase (TRI at its bottom turn), so a stop waits up to one
+period and always ends with CLK low and a whole last pulse; then the ladder, the OTA, the core's biases and
+comp_n are off, GATE and TRI are held at VSS, and the supply falls to leakage (stop_supply). A VDD ramp
+with EN low leaves CLK low and the supply at leakage (power_up_low, power_up_supply); a VDD ramp with EN
+already high starts the oscillator as the supply comes up (power_on).
+
+## Curves
+
+![TRI and CLK](plots/tri_clk.png)
+
+![the turning points](plots/turns.png)
+
+@CURVES@
+
+![the model's PWM spectrum](plots/pwm_spectrum.png)
+
+![the drawn core](plots/core_layout.png)
+
+tri_clk.png, turns.png and pwm_spectrum.png are drawn by doc/plots/plot_sheet.py from the run folders
+named under each; core_layout.png by doc/plots/plot_layout.py from the GDS that `make` builds.
+
+## The model
+
+model/aldtri_model.sv is timed and real-valued: TRI ramps at I_up(V)/C and I_dn(V)/C, with each current a
+line I0 + G (V - VMID) over TRI's span, so each ramp is an exponential with an exact crossing time; it
+turns td_H after crossing VH and td_L after crossing VL, with a step at each turn; CLK follows the phases;
+RANGE_Q (taken at each charge start) picks the thresholds, C and the delays of its range, and the code
+scales both currents by 1.0142^(code - CREF). Its defaults are the tt block figures; the model bench
+(benches/meas/run_model.py) measures them at each corner from open-loop runs of the blocks (TRI held by a
+source in holds and ramps, the blocks wired as the plan has them), runs the model in Icarus and the whole
+circuit at the same corner and code, and drives a naturally sampled PWM stage (a 1 kHz tone at half scale,
+20 ms) whose harmonics are summed exactly from its pulse edges under a Blackman-Harris window.
