@@ -1,11 +1,12 @@
 * osc: the whole circuit, both ranges: mid-scale code 16 for the function rows, then the shipped code
 * Drive and loads from benches/top_drive.inc: pins through 1 kOhm with 5 ns edges, TRI 0.2 pF, CLK and
 * CLKB each an hv inverter and 50 fF. EN rises at 100 ns; runs start from rest (uic) and settle.
-* Per range: code 16 gives f (oscNNN.dat, its last 4 periods, 5.2 periods after 8 us at 500 kHz or 11 us at 250 kHz; the
+* Per range: code 16 gives f (oscNNN.dat, its last 2 periods, 3.2 periods after 5 us at 500 kHz or 7 us at 250 kHz; the
 * function rows and ratio_err_pct); the trim search at 3.3 V and 27 C gives the code this part ships with
 * (benches/trimsearch.ctl); the shipped code at the corner's own supply and temperature gives duty,
-* peak-to-peak and swing over the last 4 periods of oscNNNt.dat, and at 500 kHz the supply current and
-* the delays td_h_ns, td_l_ns (TRI crossing VH or VL to the next PHB crossing of VDD/2, mean of two turns).
+* peak-to-peak and swing over the last 2 periods of oscNNNt.dat, and at 500 kHz the supply current (over
+* 2 periods) and the delays td_h_ns, td_l_ns (TRI crossing VH or VL to the next PHB crossing of VDD/2,
+* mean of two turns).
 * Where the corner is itself 3.3 V and 27 C (tt and its mismatch samples) the three are one run: code 16
 * from rest, stopped, the search's codes, then the shipped code held on (oscNNNt.dat is the whole run).
 * post_osc.py reads the four files.
@@ -29,10 +30,10 @@ end
 set fnom = 500e3
 set trimcode = 16
 if $here
-  stop when time > 18.4u
+  stop when time > 11.4u
   tran 2n 80u 0 10n uic
 else
-  tran 2n 18.4u 0 10n uic
+  tran 2n 11.4u 0 10n uic
 end
 wrdata osc500.dat v(tri) v(clk) v(clkb) v(xdut.phb)
 set running = $here
@@ -43,7 +44,7 @@ set c500 = "$code"
 * ---- 500 kHz range, the shipped code, settled from ts
 if $here
   delete all
-  let tx = $tm + 5.6*$tp
+  let tx = $tm + 3.6*$tp
   set tx = "$&tx"
   stop when time > $tx
   resume
@@ -53,8 +54,8 @@ else
   alterparam vdd = $vgs
   reset
   option temp = $tg
-  tran 2n 19.2u 0 10n uic
-  set ts = 8e-6
+  tran 2n 12.2u 0 10n uic
+  set ts = 5e-6
 end
 let vmid = 0.5*v(vdd)[length(v(vdd))-1]
 wrdata osc500t.dat v(tri) v(clk) v(clkb) v(xdut.phb)
@@ -72,7 +73,7 @@ meas tran tl4 when v(xdut.phb)=$&vmid td=$&tl3 fall=1
 let td_h_ns = (th2-th1+th4-th3)/2*1e9
 let td_l_ns = (tl2-tl1+tl4-tl3)/2*1e9
 meas tran tc1 when v(clk)=$&vmid td=$ts rise=1
-meas tran tc2 when v(clk)=$&vmid td=$ts rise=5
+meas tran tc2 when v(clk)=$&vmid td=$ts rise=3
 meas tran iavg avg i(vdd) from=tc1 to=tc2
 let idd500_ua = -iavg*1e6
 print td_h_ns td_l_ns idd500_ua
@@ -83,10 +84,10 @@ reset
 set fnom = 250e3
 set trimcode = 16
 if $here
-  stop when time > 31.8u
+  stop when time > 19.8u
   tran 2n 160u 0 10n uic
 else
-  tran 2n 31.8u 0 10n uic
+  tran 2n 19.8u 0 10n uic
 end
 wrdata osc250.dat v(tri) v(clk) v(clkb) v(xdut.phb)
 set running = $here
@@ -97,7 +98,7 @@ set c250 = "$code"
 * ---- 250 kHz range, the shipped code
 if $here
   delete all
-  let tx = $tm + 5.2*$tp
+  let tx = $tm + 3.2*$tp
   set tx = "$&tx"
   stop when time > $tx
   resume
@@ -106,7 +107,7 @@ else
   alterparam vdd = $vgs
   reset
   option temp = $tg
-  tran 2n 28u 0 10n uic
+  tran 2n 16u 0 10n uic
 end
 wrdata osc250t.dat v(tri) v(clk) v(clkb) v(xdut.phb)
 echo "code500 = $c500"

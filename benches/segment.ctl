@@ -2,8 +2,8 @@
 * in: variables segon (0 does nothing), next (the code), trimcode (the code now), tvdd (the supply now, V),
 * tp (the nominal period, s) and segw (nominal periods for two rising edges after the settling); the
 * transient stopped at its last point
-* out: variables per (one CLK period, s) and tm (where the settled part starts, s); the run stopped again,
-* with trimcode = next, and segw back at 2.4
+* out: variables per (one CLK period, s) and tm (where the settled part starts, s); the run stopped again
+* just past the second edge (benches/twoedges.ctl), with trimcode = next, and segw back at 2.4
 * The pins move with a 5 ns edge (sources VT4..VT0 of benches/top_drive.inc); the code is given one
 * nominal period to settle (the V-to-I loop follows a code in well under one; the periods after it agree
 * to 1e-5), and two rising edges must fall within the next segw, which holds for a clock down to 2/segw
@@ -20,22 +20,16 @@ if $segon
   end
   set trimcode = $next
   let tm = tnow + $tp
-  let tstop = tm + $segw*$tp
+  let tlast = tm + $segw*$tp
   set tm = "$&tm"
-  set tstop = "$&tstop"
-  let vth = $tvdd/2
-  stop when time > $tstop
-  resume
-  let s1 = -1
-  let s2 = -1
-  meas tran s1 when v(clk)=$&vth td=$tm rise=1
-  meas tran s2 when v(clk)=$&vth td=$tm rise=2
-  if s1 < 0 | s2 < 0
-    echo "segment: error: code $next: fewer than two CLK edges in its window"
-    quit
-  end
-  let per = s2 - s1
-  set per = "$&per"
+  set tlast = "$&tlast"
+end
+set edgeon = $segon
+set edgewho = segment
+.endc
+.include $ROOT/benches/twoedges.ctl
+.control
+if $segon
   set segw = 2.4
 end
 .endc

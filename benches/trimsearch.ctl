@@ -6,9 +6,9 @@
 * out: variables code, clamped (1 where the solve fell outside 0..31), pcode (the period at the code, s)
 * and tm (where the code's settled part starts, s); the run stopped after the code's segment, at 3.3 V
 * and 27 C; running unset
-* One run: code 8 from rest (a settled start, 8 us at 500 kHz or 11 us at 250 kHz, two rising CLK edges
-* within 3.0 nominal periods, down to 0.67 of nominal) or as a segment of the deck's run, then code 23,
-* then the chosen code (benches/segment.ctl). The periods at codes 8 and 23 fix the two terms of
+* One run: code 8 from rest (a settled start, 5 us at 500 kHz or 7 us at 250 kHz, two rising CLK edges
+* within 3.0 nominal periods, down to 0.67 of nominal; benches/twoedges.ctl) or as a segment of the deck's
+* run, then code 23, then the chosen code (benches/segment.ctl). The periods at codes 8 and 23 fix the two terms of
 * T(c) = A r^-c + B (r = 1.0142, the R5 string's step; B the delay term that does not scale with R5); the
 * code is the integer on either side of the solve whose modelled frequency error is least (ties low).
 .control
@@ -22,10 +22,11 @@ set tvdd = 3.3
 set segw = 2.4
 let tp = 1/$fnom
 set tp = "$&tp"
+set edgeon = 0
 if $running = 0
-  let tset = 8e-6
+  let tset = 5e-6
   if $fnom < 400e3
-    let tset = 11e-6
+    let tset = 7e-6
   end
   let t8 = tset + 3.0*tp
   let tend = tset + 40*tp
@@ -37,19 +38,16 @@ if $running = 0
   reset
   option temp = 27
   set trimcode = 8
-  stop when time > $t8
+  stop when time > $tset
   tran 2n $&tend 0 10n uic
-  let s1 = -1
-  let s2 = -1
-  meas tran s1 when v(clk)=1.65 td=$tset rise=1
-  meas tran s2 when v(clk)=1.65 td=$tset rise=2
-  if s1 < 0 | s2 < 0
-    echo "trimsearch: error: code 8: fewer than two CLK edges in its window"
-    quit
-  end
-  let per = s2 - s1
-  set per = "$&per"
+  set tm = $tset
+  set tlast = $t8
+  set edgeon = 1
 end
+set edgewho = trimsearch
+.endc
+.include $ROOT/benches/twoedges.ctl
+.control
 * code 8 as a segment of the deck's run
 set segon = $running
 set segw = 3.0

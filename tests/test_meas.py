@@ -392,7 +392,7 @@ def run_trim(tmp_path, edit=lambda text: text):
     root = tmp_path / "root"
     (root / "benches").mkdir(parents=True)
     (root / "spice").mkdir()
-    for name in ["top_drive.inc", "trim.sp", "trimsearch.ctl", "segment.ctl", "neighbours.ctl"]:
+    for name in ["top_drive.inc", "trim.sp", "trimsearch.ctl", "segment.ctl", "twoedges.ctl", "neighbours.ctl"]:
         with open(os.path.join(ROOT, "benches", name)) as f:
             (root / "benches" / name).write_text(f.read().replace("$ROOT", str(root)))
     with open(os.path.join(CASES, "trim_fake", "spice", "aldtri.spice")) as f:

@@ -5,7 +5,7 @@ with columns time v(tri) v(clk) v(clkb), and any more, in the run folder.
 
     python3 benches/meas/post_osc.py [DIR] [--vdd V]     (defaults: $SIGNOFF_DIR, $SIGNOFF_VDD)
 
-Each range: the last 4 whole clock periods (rising edge to rising edge at VDD/2) give f and duty;
+Each range: the last 2 whole clock periods (rising edge to rising edge at VDD/2) give f and duty;
 over those periods the triangle's peak-to-peak against VDD/2 gives pp_err_pct, and CLK's and CLKB's
 max - min against VDD the swing. clk_swing_pct is the least of the four swings; ratio_err_pct is
 f500/f250/2 - 1 in %. Exit 1, printing why, when a file, a column or an edge is missing.
@@ -16,10 +16,13 @@ import numpy as np
 
 from aldtri_meas import clock, pp_err_pct, read_wave, run_post
 
+# the runs repeat each period to 1e-6 once settled (doc/notes/ci-time.md)
+PERIODS = 2
+
 
 def _range(d, vdd, name):
     t, tri, clk, clkb = read_wave(os.path.join(d, f"{name}.dat"), ["time", "v(tri)", "v(clk)", "v(clkb)"])
-    c = clock(t, clk, vdd)
+    c = clock(t, clk, vdd, periods=PERIODS)
     w = (t >= c.t0) & (t <= c.t1)
     swing = min(np.ptp(clk[w]), np.ptp(clkb[w])) / vdd * 100
     return c, pp_err_pct(t, tri, vdd, c.t0, c.t1), swing

@@ -195,8 +195,8 @@ and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that fai
 
 - `xschem/`: leaf cells; `spice/`: the analog top; `layout/`: the core's KLayout script and the simulated
   netlist's reduction; `benches/`: ngspice decks and the trim search they share (`trimsearch.ctl`,
-  `segment.ctl`; `benches/blocks/` for block benches run while designing); `benches/meas/`: the measurement
-  code and the post scripts.
+  `segment.ctl`, `twoedges.ctl`; `benches/blocks/` for block benches run while designing); `benches/meas/`:
+  the measurement code and the post scripts.
 - `signoff/`: the configurations, the locked limits, the pending list; `tests/`: tests of the measurement
   code and the netlist reduction (`tests/cases/`: inputs the project writes), planted faults
   (`tests/faults/`).

@@ -8,8 +8,8 @@ Inputs the project writes for its own tests (tests/test_meas.py).
 - `wrdata_format.sp`: a small deck the tests run through ngspice, to parse wrdata's real output.
 - `trim_fake/`: a stand-in for the whole circuit (a clock whose period follows the code on the TRIM pins by
   the search's own law, T = k (fa r^-c + fb)) and a stand-in header and cell file, so that the trim bench
-  benches/trim.sp and its search (benches/trimsearch.ctl, twocodes.ctl, neighbours.ctl) run end to end in
-  ngspice with a known answer. It is a test input, not a circuit of the IP.
+  benches/trim.sp and its search (benches/trimsearch.ctl, segment.ctl, twoedges.ctl, neighbours.ctl) run
+  end to end in ngspice with a known answer. It is a test input, not a circuit of the IP.
 - `probed/`: a core netlist as xschem writes it and as an extraction writes it (renumbered, a device a
   finger), and two ngspice logs (as .txt), for the probe tokens and the log reading of benches/meas/run_probed.py.
 - `netlist/`: a small core netlist in the form Magic's extraction writes, for tests/test_netlist.py (the
