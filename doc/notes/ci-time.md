@@ -50,11 +50,20 @@ current -0.001 uA (tt), -0.004 uA (slow_cold); delay_top_500 +0.005 ns (tt), del
 18,800, so `signoff run signoff/aldtri.toml` about 560 s shorter on 8 cores, CI about 2090 s before the
 benches added since.
 
-**Solver options, each alone** (the harness ran the decks signoff wrote, options edited; osc at tt on the
-decks before this change, the rest on the decks after it): reltol=1e-4 made osc tt 10 to 18% faster and
-osc, trim, drift and spike 16 to 22% faster, every code the same, f +15 to +20 ppm, delays -5 to -15 ps,
-spike within 0.008 mV, dumps within 0.16 mV, but trim_pick_500 at slow_cold 0.0333 to 0.0298 %, a tenth of
-that row's margin; and reltol=1e-4 is the setting under which 'timestep too small' at th0 first appeared
-(doc/notes/benches-timestep.md). A 20 ns largest step: osc tt 8% faster on the old decks, but on the new
-ones osc tt stopped with 'timestep too small' at xdut.xlad.th0 (16.8 us); 50 ns stopped so on the old.
-trtol=10: osc tt 5% faster, f +8 ppm. maxord=3: no change. None is taken.
+**Solver options, each alone.** Each deck signoff wrote was run again with one option edited (osc at tt
+also on the decks before this change); one thread, s, the new decks:
+
+| setting | osc tt | osc slow_cold | trim tt | trim slow_cold | drift slow_cold | spike tt |
+|---|---|---|---|---|---|---|
+| as now (klu reltol=5e-5 gear rshunt, 10 ns) | 173 | 206 | 176 | 168 | 164 | 268 |
+| reltol=1e-4 | 142 | 181 | 149 | 139 | 138 | 238 |
+| trtol=10 | 166 | stopped | 187 | 159 | 152 | 245 |
+| largest step 20 ns | stopped | not run | not run | not run | not run | not run |
+
+reltol=1e-4: every code the same, f +15 to +20 ppm, delays -5 to -15 ps, peak-to-peak -0.002 %, spike
+within 0.008 mV, dumps within 0.16 mV, drift within 0.0003 %, but trim_pick_500 at slow_cold 0.0333 to
+0.0298 %, a tenth of that row's margin; and it is the setting under which 'timestep too small' at th0 first
+appeared (doc/notes/benches-timestep.md). trtol=10: osc at slow_cold stopped with 'timestep too small' at
+xdut.xlad.th0 (4.4 us). A 20 ns largest step: osc tt stopped so at th0 (16.8 us; 8% faster on the old
+decks, where it ran through); 50 ns stopped so on the old decks. maxord=3: osc tt 1% faster, the same
+figures. None is taken.
