@@ -126,7 +126,8 @@ def whole_run(d, env, vdd):
     out = {}
     for r in (500, 250):
         t, clk = read_whole(os.path.join(w, f"whole{r}.dat"), ["time", "v(clk)"])
-        out[r] = clock(t, clk, vdd).f_khz
+        # the last 2 periods, as osc (doc/notes/ci-time.md)
+        out[r] = clock(t, clk, vdd, periods=2).f_khz
     return out
 
 

@@ -8,14 +8,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-* settled after 8 us at 500 kHz and 11 us at 250 kHz, then 5.2 periods, as osc measures code 16
-tran 2n 18.4u 0 10n uic
+* settled after 5 us at 500 kHz and 7 us at 250 kHz, then 3.2 periods, as osc measures code 16
+tran 2n 11.4u 0 10n uic
 wrdata whole500.dat v(clk)
 let vdd_v = v(vdd)[length(v(vdd))-1]
 print vdd_v
 alterparam rng = 0
 reset
-tran 2n 31.8u 0 10n uic
+tran 2n 19.8u 0 10n uic
 wrdata whole250.dat v(clk)
 .endc
 .end
