@@ -11,8 +11,22 @@ The leaves are xschem schematics of sg13_hv MOS, rppd and cap_cmim, wired in `sp
 is drawn: `layout/core.py` (one KLayout script, the kit's PCells) writes its GDS, which is clean in the kit's
 DRC and matches its schematic in LVS (`signoff/core.toml`), and every whole-circuit bench simulates it
 extracted, its wiring and coupling from the layout, with the other leaves as schematics with estimated wire
-loads. The model, the control logic, the level shifters and the flow are the next step; `signoff/pending`
-lists them with every unmet figure.
+loads. A 1.2 V register block (`rtl/aldtri_ctrl.sv`) on the host's clock holds the enable, the range and a
+code for each range, and reaches the analog top through level shifters (`spice/aldtri_ip.spice`); a timed
+real-number model (`model/aldtri_model.sv`) takes its parameters from block runs at each corner and agrees
+with the transistors on frequency. The datasheet is `doc/datasheet.md`.
+
+## Views
+
+| view | file | made by |
+|---|---|---|
+| leaf schematics | xschem/*.sch | xschem; `make` netlists them into build/netlist/ |
+| analog top, IP top | spice/aldtri.spice, spice/aldtri_ip.spice | hand-written SPICE |
+| core layout | build/gds/core.gds | `make`, from layout/core.py (not committed) |
+| extracted core | build/extracted/core.spice, core_sim.spice | `make`: Magic's extraction by `signoff extract`, then layout/sim_netlist.py |
+| model | model/aldtri_model.sv | timed real-number SystemVerilog, run in Icarus by the model bench |
+| register block | rtl/aldtri_ctrl.sv | synthesisable SystemVerilog; `make flow` places and routes it with the kit's stock OpenROAD flow (build/flow/, not committed) |
+| datasheet | doc/datasheet.md | pins, registers, trim, characteristics, curves |
 
 ## Block diagram
 
@@ -62,37 +76,36 @@ array in point-symmetric blocks inside a ring of dummy units (doc/notes/core-lay
 ## Results
 
 From `signoff run signoff/aldtri.toml` and `signoff run signoff/core.toml` as `.ci/run` ran them on a clean
-clone of commit eeb58af (CI=true, an empty HOME; 2645 s of wall time on 8 cores). Every figure of
-aldtri.toml is from the whole circuit with the **core extracted** from its layout (Magic's netlist with its
-parallel fingers merged and its dummies left out, layout/sim_netlist.py) and the other leaves as
-**schematics** with estimated wire loads; signoff's status column says "on the schematic" for all of them,
-since the other leaves are. Worst over the corners tt, slow_cold and fast_hot (duty also over 20 fixed-seed
-mismatch samples at tt; drift over its supply and temperature grid; the *_hot cascode rows at 2.7 V and
-105 C of each corner). A row 'not measured' or 'missed' is on signoff/pending with its reason; stretch rows
-gate nothing. The trim search (benches/trimsearch.ctl, at 3.3 V and 27 C) chose codes 17 and 16 (500 and 250 kHz) at tt, 30 and 29 at slow_cold and 2 and 2 at fast_hot, and every bench
-that runs at the shipped code printed the same codes at the same corner (code500, code250 in each run's
-log). The drawn core alone (signoff/core.toml): DRC clean, LVS matched, ramp_ratio +0.14 to +0.20% (extracted,
-Magic's own netlist); SIGNOFF PASS.
+clone of commit 08fa3a4 (CI=true, an empty HOME; exit 0 in 2182 s of wall time on 8 cores, against the 30
+minutes the specification aims at: signoff/pending, ci-time). Both verdicts SIGNOFF PASS; all four planted
+faults caught; 156 unit tests passed. Every whole-circuit figure is from the circuit with the **core
+extracted** from its layout and the other leaves as **schematics** with estimated wire loads (signoff's
+status says "on the schematic" since the other leaves are); the model rows compare the model with that
+circuit; logic_* are the RTL in Icarus around the model; flow_* the routed register block, timed one corner
+at a time with a 5% derate; ls_* the level shifters' schematics. Worst over tt, slow_cold and fast_hot (duty
+also over 20 fixed-seed mismatch samples at tt; drift over its grid). The trim search chose codes 17 and 16
+(500 and 250 kHz) at tt, 30 and 29 at slow_cold, 2 and 2 at fast_hot. Stretch rows gate nothing: drift_500,
+range_ratio and thd are missed. The drawn core alone: DRC clean, LVS matched, ramp_ratio and core_area met.
 
 | row | limit | worst | where | least .. greatest | status |
 |---|---|---|---|---|---|
-| trim_500 | at least -1, at most 1 | 0.6806 % | slow_cold temp=27 vdd=3.3 | -0.56875 .. 0.6806 | met on the schematic |
-| trim_250 | at least -1, at most 1 | -0.43411 % | slow_cold temp=27 vdd=3.3 | -0.43411 .. 0.0032501 | met on the schematic |
-| drift_500 | at most 4 | 2.4036 % | slow_cold temp=105 vdd=2.7 | 0.1311 .. 2.4036 | met on the schematic |
-| drift_250 | at most 4 | 1.9538 % | slow_cold temp=105 vdd=2.7 | 0.043212 .. 1.9538 | met on the schematic |
+| trim_500 | at least -1, at most 1 | 0.6806 % | slow_cold temp=27 vdd=3.3 | -0.56924 .. 0.6806 | met on the schematic |
+| trim_250 | at least -1, at most 1 | -0.43411 % | slow_cold temp=27 vdd=3.3 | -0.43411 .. 0.00225 | met on the schematic |
+| drift_500 | at most 4 | 2.4037 % | slow_cold temp=105 vdd=2.7 | 0.13152 .. 2.4037 | met on the schematic |
+| drift_250 | at most 4 | 1.9538 % | slow_cold temp=105 vdd=2.7 | 0.04315 .. 1.9538 | met on the schematic |
 | duty_500 | at least 48, at most 52 | 50.084 % | fast_hot | 50.063 .. 50.084 | met on the schematic |
 | duty_250 | at least 48, at most 52 | 50.011 % | fast_hot | 49.998 .. 50.011 | met on the schematic |
 | duty_500_mismatch | at least 48, at most 52 | 50.749 % | tt sample 20 | 49.678 .. 50.749 | met on the schematic |
 | duty_250_mismatch | at least 48, at most 52 | 50.68 % | tt sample 20 | 49.608 .. 50.68 | met on the schematic |
-| triangle_500 | at least -3, at most 3 | 0.50659 % | fast_hot | 0.30304 .. 0.50659 | met on the schematic |
+| triangle_500 | at least -3, at most 3 | 0.50658 % | fast_hot | 0.3029 .. 0.50658 | met on the schematic |
 | triangle_250 | at least -3, at most 3 | 0.42414 % | fast_hot | 0.17794 .. 0.42414 | met on the schematic |
 | spike_500_top | at most 15 | 3.6464 mV | slow_cold | 2.4418 .. 3.6464 | met on the schematic |
 | spike_500_bottom | at most 15 | 2.7192 mV | slow_cold | 2.0074 .. 2.7192 | met on the schematic |
 | spike_250_top | at most 15 | 2.827 mV | slow_cold | 1.1175 .. 2.827 | met on the schematic |
 | spike_250_bottom | at most 15 | 1.9453 mV | fast_hot | 0.36092 .. 1.9453 | met on the schematic |
 | supply_current | at most 200 | 123.14 uA | tt | 123.14 .. 123.14 | met on the schematic |
-| startup_500 | at most 20 | 4.0928 us | slow_cold | 3.813 .. 4.0928 | met on the schematic |
-| startup_250 | at most 20 | 7.6067 us | slow_cold | 7.3482 .. 7.6067 | met on the schematic |
+| startup_500 | at most 20 | 4.0946 us | slow_cold | 3.8137 .. 4.0946 | met on the schematic |
+| startup_250 | at most 20 | 7.6085 us | slow_cold | 7.3488 .. 7.6085 | met on the schematic |
 | pm_v2i | at least 60 | 69.348 deg | fast_hot | 69.348 .. 74.407 | met on the schematic |
 | pm_follower_n | at least 60 | 78.578 deg | fast_hot | 78.578 .. 81.359 | met on the schematic |
 | pm_follower_p | at least 60 | 86.506 deg | fast_hot | 86.506 .. 87.073 | met on the schematic |
@@ -100,25 +113,25 @@ Magic's own netlist); SIGNOFF PASS.
 | function_250_tt | at least 200, at most 300 | 248.96 kHz | tt | 248.96 .. 248.96 | met on the schematic |
 | function_500 | at least 350, at most 650 | 593.84 kHz | fast_hot | 418.23 .. 593.84 | met on the schematic |
 | function_250 | at least 175, at most 325 | 299.1 kHz | fast_hot | 209.72 .. 299.1 | met on the schematic |
-| clock_swing | at least 95 | 100.87 % | fast_hot | 100.87 .. 101.49 | met on the schematic |
-| drift_500_stretch | at most 2 | 2.4036 % | slow_cold temp=105 vdd=2.7 | 0.1311 .. 2.4036 | missed on the schematic (stretch) |
-| drift_250_stretch | at most 2 | 1.9538 % | slow_cold temp=105 vdd=2.7 | 0.043212 .. 1.9538 | met on the schematic (stretch) |
-| range_ratio | at least -0.5, at most 0.5 | -0.72828 % | fast_hot | -0.72828 .. -0.28915 | missed on the schematic (stretch) |
-| model_500 | at least -1, at most 1 |  |  |  | not measured |
-| model_250 | at least -1, at most 1 |  |  |  | not measured |
-| thd | at most -80 |  |  |  | not measured (stretch) |
-| logic_bench | at most 0 |  |  |  | not measured |
-| logic_reset | at most 0 |  |  |  | not measured |
-| flow_routed | at most 0 |  |  |  | not measured |
-| flow_setup_slow | at least 0 |  |  |  | not measured |
-| flow_hold_slow | at least 0 |  |  |  | not measured |
-| flow_setup_fast | at least 0 |  |  |  | not measured |
-| flow_hold_fast | at least 0 |  |  |  | not measured |
-| trim_pick_500 | at least 0 | 0.032773 % | slow_cold temp=27 vdd=3.3 | 0.032773 .. 0.26108 | met on the schematic |
-| trim_pick_250 | at least 0 | 0.53749 % | slow_cold temp=27 vdd=3.3 | 0.53749 .. 1.3896 | met on the schematic |
+| clock_swing | at least 95 | 100.87 % | fast_hot | 100.87 .. 101.48 | met on the schematic |
+| drift_500_stretch | at most 2 | 2.4037 % | slow_cold temp=105 vdd=2.7 | 0.13152 .. 2.4037 | missed on the schematic (stretch) |
+| drift_250_stretch | at most 2 | 1.9538 % | slow_cold temp=105 vdd=2.7 | 0.04315 .. 1.9538 | met on the schematic (stretch) |
+| range_ratio | at least -0.5, at most 0.5 | -0.72828 % | fast_hot | -0.72828 .. -0.2891 | missed on the schematic (stretch) |
+| model_500 | at least -1, at most 1 | -0.30062 % | slow_cold | -0.30062 .. -0.096289 | met on the schematic |
+| model_250 | at least -1, at most 1 | -0.22988 % | slow_cold | -0.22988 .. -0.14589 | met on the schematic |
+| thd | at most -80 | -77.71 dB | slow_cold | -80.263 .. -77.71 | missed on the schematic (stretch) |
+| logic_bench | at most 0 | 0 | tt | 0 .. 0 | met |
+| logic_reset | at most 0 | 0 | tt | 0 .. 0 | met |
+| flow_routed | at most 0 | 0 | tt | 0 .. 0 | met |
+| flow_setup_slow | at least 0 | 14.302 ns | tt | 14.302 .. 14.302 | met |
+| flow_hold_slow | at least 0 | 0.5729 ns | tt | 0.5729 .. 0.5729 | met |
+| flow_setup_fast | at least 0 | 15.159 ns | tt | 15.159 .. 15.159 | met |
+| flow_hold_fast | at least 0 | 0.0843 ns | tt | 0.0843 .. 0.0843 | met |
+| trim_pick_500 | at least 0 | 0.033266 % | slow_cold temp=27 vdd=3.3 | 0.033266 .. 0.26008 | met on the schematic |
+| trim_pick_250 | at least 0 | 0.53775 % | slow_cold temp=27 vdd=3.3 | 0.53775 .. 1.3906 | met on the schematic |
 | turn_top_16 | at most 15 | 3.5652 mV | slow_cold | 2.6519 .. 3.5652 | met on the schematic |
 | turn_bottom_16 | at most 15 | 2.5065 mV | slow_cold | 2.137 .. 2.5065 | met on the schematic |
-| delay_top_500 | at most 15 | 11.877 ns | slow_cold | 10.525 .. 11.877 | met on the schematic |
+| delay_top_500 | at most 15 | 11.877 ns | slow_cold | 10.53 .. 11.877 | met on the schematic |
 | delay_bottom_500 | at most 15 | 12.209 ns | slow_cold | 10.83 .. 12.209 | met on the schematic |
 | cascode_saturation_500 | at least 0 | 39.656 mV | slow_cold | 39.656 .. 135.03 | met on the schematic |
 | cascode_saturation_250 | at least 0 | 41.154 mV | slow_cold | 41.154 .. 136.07 | met on the schematic |
@@ -158,14 +171,46 @@ Magic's own netlist); SIGNOFF PASS.
 | power_up_supply | at most 1 | 0.062942 uA | fast_hot | 0.0071615 .. 0.062942 | met on the schematic |
 | mode_step_range | at most 15 | 7.0909 mV | fast_hot | 6.0417 .. 7.0909 | met on the schematic |
 | mode_step_trim | at most 15 | 1.4597 mV | tt | 1.1702 .. 1.4597 | met on the schematic |
+| ls_up36_low | at most 10 | 6.7027e-06 % | fast_hot | 1.0626e-09 .. 6.7027e-06 | met on the schematic |
+| ls_up36_high | at most 10 | 0 % | tt | 0 .. 0 | met on the schematic |
+| ls_up36_rise | at most 20 | 2.8209 ns | slow_cold | 2.2531 .. 2.8209 | met on the schematic |
+| ls_up36_fall | at most 20 | 6.9266 ns | slow_cold | 5.4881 .. 6.9266 | met on the schematic |
+| ls_up36_iq_low | at most 10 | 0.69242 nA | fast_hot | 0.068775 .. 0.69242 | met on the schematic |
+| ls_up36_iq_high | at most 10 | 0.64153 nA | fast_hot | 0.099104 .. 0.64153 | met on the schematic |
+| ls_up27_low | at most 10 | 8.1001e-06 % | fast_hot | 1.2481e-09 .. 8.1001e-06 | met on the schematic |
+| ls_up27_high | at most 10 | 0 % | tt | 0 .. 0 | met on the schematic |
+| ls_up27_rise | at most 20 | 1.8403 ns | slow_cold | 1.3712 .. 1.8403 | met on the schematic |
+| ls_up27_fall | at most 20 | 5.6677 ns | slow_cold | 5.552 .. 5.6677 | met on the schematic |
+| ls_up27_iq_low | at most 10 | 0.50915 nA | fast_hot | 0.05515 .. 0.50915 | met on the schematic |
+| ls_up27_iq_high | at most 10 | 0.47531 nA | fast_hot | 0.076877 .. 0.47531 | met on the schematic |
+| ls_down36_low | at most 10 | 5.3482e-05 % | fast_hot | 5.2558e-10 .. 5.3482e-05 | met on the schematic |
+| ls_down36_high | at most 10 | 0 % | tt | 0 .. 0 | met on the schematic |
+| ls_down36_rise | at most 20 | 1.2901 ns | slow_cold | 0.59993 .. 1.2901 | met on the schematic |
+| ls_down36_fall | at most 20 | 3.2305 ns | slow_cold | 1.9336 .. 3.2305 | met on the schematic |
+| ls_down36_iq_low | at most 10 | 0.13372 nA | fast_hot | 0.012962 .. 0.13372 | met on the schematic |
+| ls_down36_iq_high | at most 10 | 0.052044 nA | fast_hot | 0.012962 .. 0.052044 | met on the schematic |
+| ls_down27_low | at most 10 | 3.2409e-05 % | fast_hot | 3.2187e-10 .. 3.2409e-05 | met on the schematic |
+| ls_down27_high | at most 10 | 0 % | tt | 0 .. 0 | met on the schematic |
+| ls_down27_rise | at most 20 | 0.77057 ns | slow_cold | 0.56986 .. 0.77057 | met on the schematic |
+| ls_down27_fall | at most 20 | 1.6123 ns | slow_cold | 1.31 .. 1.6123 | met on the schematic |
+| ls_down27_iq_low | at most 10 | 0.14297 nA | fast_hot | 0.015843 .. 0.14297 | met on the schematic |
+| ls_down27_iq_high | at most 10 | 0.053244 nA | fast_hot | 0.015843 .. 0.053244 | met on the schematic |
+| power_on_500 | at most 20 | 4.0838 us | slow_cold | 2.7402 .. 4.0838 | met on the schematic |
+| power_on_250 | at most 20 | 7.0765 us | tt | 4.3724 .. 7.0765 | met on the schematic |
+| clk_rise | at most 5 | 0.34401 ns | slow_cold | 0.28702 .. 0.34401 | met on the schematic |
+| clk_fall | at most 5 | 0.28073 ns | slow_cold | 0.253 .. 0.28073 | met on the schematic |
+| clkb_rise | at most 5 | 0.3597 ns | slow_cold | 0.26682 .. 0.3597 | met on the schematic |
+| clkb_fall | at most 5 | 0.27021 ns | slow_cold | 0.24602 .. 0.27021 | met on the schematic |
+| jitter_500 | at most 1000 | 666.34 ps | slow_cold | 453.42 .. 666.34 | met on the schematic |
+| jitter_250 | at most 2000 | 1075.5 ps | slow_cold | 721.66 .. 1075.5 | met on the schematic |
 
 (Generated by doc/results_table.py from the run's spec/table.md.)
 
-![TRI and CLK at tt](doc/plots/osc_tt.png)
-![the turning points at tt](doc/plots/spike_tt.png)
+![TRI and CLK at tt](doc/plots/tri_clk.png)
+![the turning points at tt](doc/plots/turns.png)
 
-(Both plots: osc and spike benches at tt on the schematic core of the first whole circuit, drawn by
-doc/plots/plot_osc.py; not redrawn for the extracted core.)
+(Drawn by doc/plots/plot_sheet.py from the run's osc and spike folders at tt, core extracted; the
+datasheet has the other curves.)
 
 ## Commands
 
@@ -181,13 +226,16 @@ The tests (the build, the project's own tests, then `signoff run` on every confi
 and its extracted netlist into build/extracted/ (Magic's, by `signoff extract`, and the one the benches
 simulate: its parallel fingers as one device and its dummies left out, layout/sim_netlist.py; signoff
 checks it against the schematic and against Magic's capacitance). `.ci/run` installs what the tests use and
-runs `make test`. Outside CI: `make blocks` (block benches at seven corners) and `make crossings` (every
+runs `make test`. `make ctrl` runs the control logic's bench around the model and its reset test in
+Icarus; `make flow` runs the stock OpenROAD flow on it (flow/run.sh) and prints its route violations and
+slacks. Outside CI: `make blocks` (block benches at seven corners) and `make crossings` (every
 whole-circuit bench at six supply, temperature and passive crossings, doc/crossings.md).
 
 ## Sign-off
 
 The project needs `signoff` (the sign-off command on this machine, read `signoff help`), ngspice, xschem,
-KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/aldtri.toml` runs
+KLayout, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD flow under `$FLOW_HOME`,
+and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/aldtri.toml` runs
 every bench at the corners of the locked limits (signoff/aldtri.limits.toml, an equal copy of the
 specification's) and judges every row; `signoff run signoff/core.toml` judges the drawn core alone (DRC,
 LVS, the row ramp_ratio on its extracted netlist, signoff/core.limits.toml). The last line is the verdict,
@@ -196,7 +244,8 @@ and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that fai
 
 ## Layout of the project
 
-- `xschem/`: leaf cells; `spice/`: the analog top; `layout/`: the core's KLayout script and the simulated
+- `xschem/`: leaf cells; `spice/`: the analog top and the IP top; `model/`: the real-number model;
+  `rtl/`: the register block; `flow/`: the flow script and its constraints; `layout/`: the core's KLayout script and the simulated
   netlist's reduction; `benches/`: ngspice decks and the trim search they share (`trimsearch.ctl`,
   `segment.ctl`, `twoedges.ctl`; `benches/blocks/` for block benches run while designing); `benches/meas/`:
   the measurement code and the post scripts.

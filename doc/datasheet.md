@@ -62,7 +62,8 @@ to trim500 and trim250. A solve outside 0..31 means the part is out of the trim'
 (benches/trim.sp with benches/trimsearch.ctl) runs exactly this, and also measures both neighbours of the
 chosen code.
 
-@TRIM@
+In the CI run of 08fa3a4 the search chose codes 17 and 16 (500 and 250 kHz) at tt, 30 and 29 at slow_cold
+and 2 and 2 at fast_hot, none clamped.
 
 ## Characteristics
 
@@ -73,14 +74,63 @@ duty also over 20 fixed-seed mismatch samples at tt. Inputs through 1 kOhm with 
 Magic's extraction of its layout, the other leaves as xschem schematics with 20 fF of estimated wire on
 every net between leaves. Typical is tt at 3.3 V and 27 C; a dash where the row was not run there.
 
-@TABLE@
+| parameter | least | typical | greatest | unit | from (CI run of 08fa3a4) |
+|---|---|---|---|---|---|
+| f after trim, 500 kHz range, error | -0.5692 | 0.5728 | 0.6806 | % | whole circuit, core extracted, row trim_500 |
+| f after trim, 250 kHz range, error | -0.4341 | -0.4177 | 0.00225 | % | whole circuit, core extracted, row trim_250 |
+| f drift at the shipped code, 2.7-3.6 V, -40 to 105 C, 500 kHz | 0.1315 | - | 2.404 | % | whole circuit, core extracted, row drift_500 |
+| f drift at the shipped code, 2.7-3.6 V, -40 to 105 C, 250 kHz | 0.04315 | - | 1.954 | % | whole circuit, core extracted, row drift_250 |
+| f at code 16, 500 kHz range | 418.2 | 495.9 | 593.8 | kHz | whole circuit, core extracted, row function_500 |
+| f at code 16, 250 kHz range | 209.7 | 249 | 299.1 | kHz | whole circuit, core extracted, row function_250 |
+| f500 / f250 / 2 - 1 at code 16 | -0.7283 | -0.4068 | -0.2891 | % | whole circuit, core extracted, row range_ratio |
+| CLK duty, 500 kHz | 50.06 | 50.07 | 50.08 | % | whole circuit, core extracted, row duty_500 |
+| CLK duty, 250 kHz | 50 | 50 | 50.01 | % | whole circuit, core extracted, row duty_250 |
+| CLK duty, 500 kHz, 20 mismatch samples at tt | 49.68 | - | 50.75 | % | whole circuit, core extracted, row duty_500_mismatch |
+| CLK duty, 250 kHz, 20 mismatch samples at tt | 49.61 | - | 50.68 | % | whole circuit, core extracted, row duty_250_mismatch |
+| TRI peak-to-peak against VDD/2, 500 kHz | 0.3029 | 0.3029 | 0.5066 | % | whole circuit, core extracted, row triangle_500 |
+| TRI peak-to-peak against VDD/2, 250 kHz | 0.1779 | 0.2634 | 0.4241 | % | whole circuit, core extracted, row triangle_250 |
+| TRI off the straight ramp at the top turn, 500 kHz | 2.442 | 3.087 | 3.646 | mV | whole circuit, core extracted, row spike_500_top |
+| TRI off the straight ramp at the bottom turn, 500 kHz | 2.007 | 2.142 | 2.719 | mV | whole circuit, core extracted, row spike_500_bottom |
+| TRI off the straight ramp at the top turn, 250 kHz | 1.117 | 1.53 | 2.827 | mV | whole circuit, core extracted, row spike_250_top |
+| TRI off the straight ramp at the bottom turn, 250 kHz | 0.3609 | 1.574 | 1.945 | mV | whole circuit, core extracted, row spike_250_bottom |
+| TRI crossing VH to the turn, 500 kHz | 10.53 | 10.53 | 11.88 | ns | whole circuit, core extracted, row delay_top_500 |
+| TRI crossing VL to the turn, 500 kHz | 10.83 | 10.83 | 12.21 | ns | whole circuit, core extracted, row delay_bottom_500 |
+| VDD current, 500 kHz, 3.3 V | 123.1 | 123.1 | 123.1 | uA | whole circuit, core extracted, row supply_current |
+| VDD current after a stop, EN low | 0.07121 | 0.0973 | 0.144 | uA | whole circuit, core extracted, row stop_supply |
+| VDD current after power-up with EN low | 0.007162 | 0.02478 | 0.06294 | uA | whole circuit, core extracted, row power_up_supply |
+| EN rising to the first cycle within 1%, 500 kHz | 3.814 | 3.858 | 4.095 | us | whole circuit, core extracted, row startup_500 |
+| EN rising to the first cycle within 1%, 250 kHz | 7.349 | 7.407 | 7.609 | us | whole circuit, core extracted, row startup_250 |
+| VDD at 90% (10 us ramp, EN high) to the first cycle within 1%, 500 kHz, code 16 | 2.74 | 3.395 | 4.084 | us | whole circuit, core extracted, row power_on_500 |
+| VDD at 90% (10 us ramp, EN high) to the first cycle within 1%, 250 kHz, code 16 | 4.372 | 7.076 | 7.076 | us | whole circuit, core extracted, row power_on_250 |
+| CLK rise, 10-90%, into an hv inverter and 50 fF | 0.287 | 0.2923 | 0.344 | ns | whole circuit, core extracted, row clk_rise |
+| CLK fall, 90-10% | 0.253 | 0.253 | 0.2807 | ns | whole circuit, core extracted, row clk_fall |
+| CLKB rise, 10-90% | 0.2668 | 0.2891 | 0.3597 | ns | whole circuit, core extracted, row clkb_rise |
+| CLKB fall, 90-10% | 0.246 | 0.246 | 0.2702 | ns | whole circuit, core extracted, row clkb_fall |
+| cycle jitter, rms, 500 kHz (an estimate from .noise) | 453.4 | 533.7 | 666.3 | ps | whole circuit, core extracted, .noise, row jitter_500 |
+| cycle jitter, rms, 250 kHz (an estimate from .noise) | 721.7 | 851.9 | 1076 | ps | whole circuit, core extracted, .noise, row jitter_250 |
+| phase margin of the V-to-I loop | 69.35 | 72.2 | 74.41 | deg | blocks, core extracted, .ac, row pm_v2i |
+| phase margin of follower_n | 78.58 | 79.91 | 81.36 | deg | blocks, core extracted, .ac, row pm_follower_n |
+| phase margin of follower_p | 86.51 | 86.86 | 87.07 | deg | blocks, core extracted, .ac, row pm_follower_p |
+| ls_up delay, rising, 1.08 V to 3.6 V | 2.253 | 2.556 | 2.821 | ns | schematic, row ls_up36_rise |
+| ls_up delay, falling, 1.08 V to 3.6 V | 5.488 | 5.933 | 6.927 | ns | schematic, row ls_up36_fall |
+| ls_down delay, rising, 3.6 V to 1.08 V | 0.5999 | 0.8406 | 1.29 | ns | schematic, row ls_down36_rise |
+| ls_down delay, falling, 3.6 V to 1.08 V | 1.934 | 2.366 | 3.231 | ns | schematic, row ls_down36_fall |
+| model against the whole circuit, f at code 16, 500 kHz | -0.3006 | -0.191 | -0.09629 | % | model and whole circuit, core extracted, row model_500 |
+| model against the whole circuit, f at code 16, 250 kHz | -0.2299 | -0.1459 | -0.1459 | % | model and whole circuit, core extracted, row model_250 |
+| THD of a naturally sampled PWM stage, 1 kHz at half scale, harmonics 2-20 | -80.26 | -78.38 | -77.71 | dB | model, row thd |
+| area of the drawn core | 9.895e+04 | - | 9.895e+04 | um2 | layout, row core_area |
+
+(Generated by doc/datasheet_table.py from spec/values.csv of that run.)
 
 Not covered by a row: the jitter figures are estimates from `.noise` (ngspice has no periodic noise
 analysis, and its devices are silent in transient): each comparator's input noise over its bandwidth,
 averaged over its decision time, and the ramp current's noise over a half period, taken to the period
 through the slope (benches/jitter.sp). power_on runs at code 16, not the shipped code.
 
-@STRETCH@
+Stretch rows, which gate nothing, missed in that run: drift_500 (2.40% at slow_cold, 105 C, 2.7 V,
+against 2%), range_ratio (-0.73% at fast_hot, against 0.5%) and thd (-77.7 dB at slow_cold, against -80 dB:
+the second harmonic, from I_dn rising 0.4% over the span while I_up stays flat; the N mirror's output
+resistance would have to match the P side's).
 
 ## Start-up and stop
 
@@ -98,14 +148,16 @@ already high starts the oscillator as the supply comes up (power_on).
 
 ![the turning points](plots/turns.png)
 
-@CURVES@
+![f against supply and temperature](plots/f_vdd_temp.png)
+
+![f against code](plots/f_code.png)
 
 ![the model's PWM spectrum](plots/pwm_spectrum.png)
 
 ![the drawn core](plots/core_layout.png)
 
-tri_clk.png, turns.png and pwm_spectrum.png are drawn by doc/plots/plot_sheet.py from the run folders
-named under each; core_layout.png by doc/plots/plot_layout.py from the GDS that `make` builds.
+tri_clk.png, turns.png and pwm_spectrum.png are drawn by doc/plots/plot_sheet.py, f_vdd_temp.png and
+f_code.png by doc/plots/plot_curves.py, all from the run folders of the CI run of 08fa3a4; core_layout.png by doc/plots/plot_layout.py from the GDS that `make` builds.
 
 ## The model
 
