@@ -56,7 +56,8 @@ signoff: netlist gds $(SIMNET)
 
 test: netlist unit signoff
 
-osc: netlist
+# the core is simulated extracted: the GDS and its extraction come first (design review F17)
+osc: netlist $(SIMNET)
 	signoff sim signoff/aldtri.toml osc --corner tt --samples 0
 
 # the control logic (rtl/aldtri_ctrl.sv): its benches, with their rows
@@ -79,7 +80,7 @@ blocks: netlist
 # build/crossings/; every run is made, and the target fails at the end if any run failed.
 CROSS_BENCHES := osc spike startup stab drift mode
 CROSSINGS := ss_hot_hi ff_cold_lo ff_hot_lo ss_hot_lo ss_rbcs ff_rwcs
-crossings: netlist
+crossings: netlist $(SIMNET)
 	@mkdir -p build/crossings; failed=""; \
 	for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
 	  signoff sim benches/crossings.toml $$b --corner $$c -j 1 --out build/crossings/$$b.$$c \

@@ -1,7 +1,7 @@
 * aldtri_ip: the IP driven from the 1.2 V side, with the loads of benches/top_drive.inc
 * The deck that includes this file gives .param vdd and vddl (signoff's header), and rng, code and en_on
 * (EN_L's rising edge, s). Save and analysis are the deck's. Source names are top_drive.inc's, so that
-* benches/trimsearch.ctl and benches/segment.ctl drive this file as they drive that one.
+* benches/segment.ctl drives this file as it drives that one.
 XDUT vdd vddl 0 en_l range_l trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 clk clkb tri clk_l aldtri_ip
 * both supplies rise over 10 ns from 0 at the start of each run from rest (uic)
 VDD vdd 0 DC {vdd} PWL(0 0 10n {vdd})

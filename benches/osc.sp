@@ -1,63 +1,67 @@
 * osc: the whole circuit, both ranges: mid-scale code 16 for the function rows, then the shipped code
 * Drive and loads from benches/top_drive.inc: pins through 1 kOhm with 5 ns edges, TRI 0.2 pF, CLK and
-* CLKB each an hv inverter and 50 fF. EN rises at 100 ns; runs start from rest (uic) and settle.
-* Per range: code 16 gives f (oscNNN.dat, its last 2 periods, 3.2 periods after 5 us at 500 kHz or 7 us at 250 kHz; the
-* function rows and ratio_err_pct); the trim search at 3.3 V and 27 C gives the code this part ships with
-* (benches/trimsearch.ctl); the shipped code at the corner's own supply and temperature gives duty,
-* peak-to-peak and swing over the last 2 periods of oscNNNt.dat, and at 500 kHz the supply current (over
-* 2 periods) and the delays td_h_ns, td_l_ns (TRI crossing VH or VL to the next PHB crossing of VDD/2,
-* mean of two turns).
-* Where the corner is itself 3.3 V and 27 C (tt and its mismatch samples) the three are one run: code 16
-* from rest, stopped, the search's codes, then the shipped code held on (oscNNNt.dat is the whole run).
-* post_osc.py reads the four files.
+* CLKB each an hv inverter and 50 fF. EN rises at 100 ns; each range runs from rest (uic) at the corner's
+* own supply and temperature.
+* Per range, one run: code 16 until CLK's fourth rising edge (benches/edges.ctl) gives f over the 2
+* periods from the second (oscNNN.dat: the function rows and ratio_err_pct; every period from the second
+* edge on repeats the settled one to a few ppm, doc/notes/ci-time.md); then the trim pins move to the code
+* this part ships with (benches/trim_table.inc, the trim search's code at 3.3 V and 27 C of the same
+* process and passives) with a 5 ns edge, one period settles (benches/segment.ctl), and at least 3 rising
+* edges more give duty, peak-to-peak and swing over the last 2 periods of oscNNNt.dat (the whole run), and
+* at 500 kHz the supply current (over 2 periods) and the delays td_h_ns, td_l_ns (TRI crossing VH or VL to
+* the next PHB crossing of VDD/2, mean of two turns). Where the shipped code is 16 the run goes on at it,
+* settled from the second edge. post_osc.py reads the four files.
 .include $ROOT/spice/aldtri.spice
 .param rng=1 code=16 en_on=100n
 .include $ROOT/benches/top_drive.inc
+.include $ROOT/benches/trim_table.inc
 .save v(tri) v(clk) v(clkb) v(xdut.phb) v(xdut.vh) v(xdut.vl) i(vdd) v(vdd)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-* the corner at 3.3 V and 27 C: one run
-let vc = @vdd[dc]
-let tc = $temp
-set here = 0
-if abs(vc - 3.3) < 1e-6 & abs(tc - 27) < 1e-6
-  set here = 1
-end
+let vg = @vdd[dc]
+set tvdd = "$&vg"
+set segw = 2.4
+set edgewho = osc
 * ---- 500 kHz range, code 16
 set fnom = 500e3
+set tp = 2e-6
 set trimcode = 16
-if $here
-  stop when time > 11.4u
-  tran 2n 80u 0 10n uic
-else
-  tran 2n 11.4u 0 10n uic
-end
-wrdata osc500.dat v(tri) v(clk) v(clkb) v(xdut.phb)
-set running = $here
+set edgeon = 1
+set nedge = 4
+set tm = 200e-9
+set tlast = 16e-6
+stop when time > $tm
+tran 2n 80u 0 10n uic
 .endc
-.include $ROOT/benches/trimsearch.ctl
+.include $ROOT/benches/edges.ctl
+.control
+wrdata osc500.dat v(tri) v(clk) v(clkb) v(xdut.phb)
+let vmid = 0.5*v(vdd)[length(v(vdd))-1]
+meas tran tr2 when v(clk)=$&vmid td=$tm rise=2
+.endc
+.include $ROOT/benches/shipped.ctl
 .control
 set c500 = "$code"
-* ---- 500 kHz range, the shipped code, settled from ts
-if $here
-  delete all
-  let tx = $tm + 3.6*$tp
-  set tx = "$&tx"
-  stop when time > $tx
-  resume
-  set ts = $tm
-else
-  alterparam code = $code
-  alterparam vdd = $vgs
-  reset
-  option temp = $tg
-  tran 2n 12.2u 0 10n uic
-  set ts = 5e-6
+set segon = 0
+set tm = "$&tr2"
+if $code <> 16
+  set segon = 1
+  set next = $code
 end
-let vmid = 0.5*v(vdd)[length(v(vdd))-1]
+.endc
+.include $ROOT/benches/segment.ctl
+.control
+* ---- 500 kHz range, the shipped code, settled from tm: 3.1 periods hold 3 rising edges and two turns
+* each way past tm + 2 periods
+delete all
+let tx = $tm + 3.1*$tp
+set tx = "$&tx"
+stop when time > $tx
+resume
+set ts = $tm
 wrdata osc500t.dat v(tri) v(clk) v(clkb) v(xdut.phb)
 let dh = v(tri)-v(xdut.vh)
 let dl = v(tri)-v(xdut.vl)
@@ -95,33 +99,44 @@ alterparam rng = 0
 alterparam code = 16
 reset
 set fnom = 250e3
+set tp = 4e-6
 set trimcode = 16
-if $here
-  stop when time > 19.8u
-  tran 2n 160u 0 10n uic
-else
-  tran 2n 19.8u 0 10n uic
-end
-wrdata osc250.dat v(tri) v(clk) v(clkb) v(xdut.phb)
-set running = $here
+set edgeon = 1
+set nedge = 4
+set tm = 200e-9
+set tlast = 32e-6
+delete all
+stop when time > $tm
+tran 2n 160u 0 10n uic
 .endc
-.include $ROOT/benches/trimsearch.ctl
+.include $ROOT/benches/edges.ctl
+.control
+wrdata osc250.dat v(tri) v(clk) v(clkb) v(xdut.phb)
+let vmid = 0.5*v(vdd)[length(v(vdd))-1]
+meas tran tr2 when v(clk)=$&vmid td=$tm rise=2
+.endc
+.include $ROOT/benches/shipped.ctl
 .control
 set c250 = "$code"
-* ---- 250 kHz range, the shipped code
-if $here
-  delete all
-  let tx = $tm + 3.2*$tp
-  set tx = "$&tx"
-  stop when time > $tx
-  resume
-else
-  alterparam code = $code
-  alterparam vdd = $vgs
-  reset
-  option temp = $tg
-  tran 2n 16u 0 10n uic
+set segon = 0
+* at code 16 the three edges from the second are there already
+let t2e = tr2 - 0.05*$tp
+set tm = "$&t2e"
+if $code <> 16
+  set segon = 1
+  set next = $code
 end
+.endc
+.include $ROOT/benches/segment.ctl
+.control
+* ---- 250 kHz range, the shipped code: 3 rising edges from tm
+set edgeon = 1
+set nedge = 3
+let tl = $tm + 4*$tp
+set tlast = "$&tl"
+.endc
+.include $ROOT/benches/edges.ctl
+.control
 wrdata osc250t.dat v(tri) v(clk) v(clkb) v(xdut.phb)
 echo "code500 = $c500"
 echo "code250 = $c250"

@@ -1,8 +1,7 @@
 * power_on: VDD ramps from 0 to the corner's supply with EN already high, both ranges, code 16
 * VDD and EN's source rise together from 0 over 10 us, the soft start of a typical on-chip regulator: a
 * faster ramp nears the EN step that the startup bench times, a slower one lets the circuit start before
-* VDD reaches 90%. Code 16, not the shipped code: the trim search (benches/shipcode.ctl) would be a longer
-* run than the ramp and start-up together; the shipped code moves Iref by at most a fifth, and the
+* VDD reaches 90%. Code 16, as the row was set: the shipped code moves Iref by at most a fifth, and the
 * startup bench times the shipped code. post_power_on.py reads power_on500.dat and power_on250.dat (time
 * v(vdd) v(clk)): t0 = VDD through 90% of the supply, settled period = mean of the record's last 4 periods.
 .include $ROOT/spice/aldtri.spice

@@ -3,7 +3,7 @@
 * tp (the nominal period, s) and segw (nominal periods for two rising edges after the settling); the
 * transient stopped at its last point
 * out: variables per (one CLK period, s) and tm (where the settled part starts, s); the run stopped again
-* just past the second edge (benches/twoedges.ctl), with trimcode = next, and segw back at 2.4
+* just past the second edge (benches/edges.ctl), with trimcode = next, and segw back at 2.4
 * The pins move with a 5 ns edge (sources VT4..VT0 of benches/top_drive.inc); the code is given one
 * nominal period to settle (the V-to-I loop follows a code in well under one; the periods after it agree
 * to 1e-5), and two rising edges must fall within the next segw, which holds for a clock down to 2/segw
@@ -25,9 +25,10 @@ if $segon
   set tlast = "$&tlast"
 end
 set edgeon = $segon
+set nedge = 2
 set edgewho = segment
 .endc
-.include $ROOT/benches/twoedges.ctl
+.include $ROOT/benches/edges.ctl
 .control
 if $segon
   set segw = 2.4

@@ -1,5 +1,5 @@
 * spike: switch-charge deviation from the straight-line ramp at both turning points, both ranges, at the
-* shipped code (the trim search at 3.3 V and 27 C, benches/trimsearch.ctl).
+* shipped code (benches/trim_table.inc: the trim search's code at 3.3 V and 27 C).
 * post_spike.py reads spike500.dat and spike250.dat (time v(tri) v(xdut.phb)) and applies the
 * definition as the second review corrected it (aldtri_meas.spike): split at the PHB crossing, incoming line before it, outgoing slope from
 * the incoming line's value after it, worst within 5% of a half period. Run with a 2 ns largest step;
@@ -11,6 +11,7 @@
 .include $ROOT/spice/aldtri.spice
 .param rng=1 code=16 en_on=100n
 .include $ROOT/benches/top_drive.inc
+.include $ROOT/benches/trim_table.inc
 .save v(tri) v(clk) v(xdut.phb) v(xdut.vh) v(xdut.vl) v(vdd) v(xdut.xcore.dn) v(xdut.xcore.dp)
 + @n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vds] @n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vdss]
 + @n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vds] @n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vdss]
@@ -24,9 +25,11 @@ option numdgt=15
 * ---- 500 kHz range: the shipped code
 set fnom = 500e3
 .endc
-.include $ROOT/benches/shipcode.ctl
+.include $ROOT/benches/shipped.ctl
 .control
 set c500 = "$code"
+alterparam code = $code
+reset
 * ---- 500 kHz range at that code, kept from 8 us on (settled)
 tran 1n 18u 8u 2n uic
 let vmid = 0.5*v(vdd)[length(v(vdd))-1]
@@ -53,9 +56,11 @@ print casc500_margin_mv dump_dn500_mv dump_dp500_mv
 alterparam rng = 0
 set fnom = 250e3
 .endc
-.include $ROOT/benches/shipcode.ctl
+.include $ROOT/benches/shipped.ctl
 .control
 set c250 = "$code"
+alterparam code = $code
+reset
 * ---- 250 kHz range at that code, kept from 10 us on (settled)
 tran 1n 28u 10u 2n uic
 let vmid = 0.5*v(vdd)[length(v(vdd))-1]

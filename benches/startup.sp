@@ -1,5 +1,5 @@
 * startup: EN step to the end of the first cycle within 1% of the settled period, both ranges, at the
-* shipped code (the trim search at 3.3 V and 27 C, benches/trimsearch.ctl), through the level shifters:
+* shipped code (benches/trim_table.inc: the trim search's code at 3.3 V and 27 C), through the level shifters:
 * aldtri_ip driven from the 1.2 V side (benches/ip_drive.inc, vddl the corner's). VDD and VDDL stand from the
 * start; EN_L rises at 2 us through 1 kOhm with a 5 ns edge, so the off state has settled. post_startup.py
 * reads startup500.dat and startup250.dat (time v(en_l) v(vddl) v(clk)): t0 = EN_L through VDDL/2, settled
@@ -8,6 +8,7 @@
 .include $ROOT/spice/aldtri_ip.spice
 .param rng=1 code=16 en_on=2u
 .include $ROOT/benches/ip_drive.inc
+.include $ROOT/benches/trim_table.inc
 .save v(en_l) v(vddl) v(clk) v(vdd)
 .control
 set num_threads=1
@@ -17,10 +18,10 @@ option numdgt=15
 * ---- 500 kHz range: the shipped code
 set fnom = 500e3
 .endc
-.include $ROOT/benches/shipcode.ctl
+.include $ROOT/benches/shipped.ctl
 .control
 set c500 = "$code"
-alterparam en_on = 2u
+alterparam code = $code
 reset
 * ---- 500 kHz range: EN step at that code
 tran 2n 32u 0 10n uic
@@ -29,10 +30,10 @@ wrdata startup500.dat v(en_l) v(vddl) v(clk)
 alterparam rng = 0
 set fnom = 250e3
 .endc
-.include $ROOT/benches/shipcode.ctl
+.include $ROOT/benches/shipped.ctl
 .control
 set c250 = "$code"
-alterparam en_on = 2u
+alterparam code = $code
 reset
 * ---- 250 kHz range: EN step at that code
 tran 2n 46u 0 10n uic

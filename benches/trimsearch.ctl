@@ -7,7 +7,7 @@
 * and tm (where the code's settled part starts, s); the run stopped after the code's segment, at 3.3 V
 * and 27 C; running unset
 * One run: code 8 from rest (a settled start, 5 us at 500 kHz or 7 us at 250 kHz, two rising CLK edges
-* within 3.0 nominal periods, down to 0.67 of nominal; benches/twoedges.ctl) or as a segment of the deck's
+* within 3.0 nominal periods, down to 0.67 of nominal; benches/edges.ctl) or as a segment of the deck's
 * run, then code 23, then the chosen code (benches/segment.ctl). The periods at codes 8 and 23 fix the two terms of
 * T(c) = A r^-c + B (r = 1.0142, the R5 string's step; B the delay term that does not scale with R5); the
 * code is the integer on either side of the solve whose modelled frequency error is least (ties low).
@@ -44,9 +44,10 @@ if $running = 0
   set tlast = $t8
   set edgeon = 1
 end
+set nedge = 2
 set edgewho = trimsearch
 .endc
-.include $ROOT/benches/twoedges.ctl
+.include $ROOT/benches/edges.ctl
 .control
 * code 8 as a segment of the deck's run
 set segon = $running

@@ -405,25 +405,33 @@ def test_post_stop_run_without_a_stop_fails(tmp_path):
 
 # ---- trim --------------------------------------------------------------------------------------------
 
-def run_trim(tmp_path, edit=lambda text: text):
-    """benches/trim.sp, with its .ctl files, on the stand-in clock of tests/cases/trim_fake (after `edit`),
-    as signoff would run it: header, cells, then the deck, with $ROOT at a copy of the files it names."""
+def run_fake(tmp_path, deck, edit=lambda text: text, head_edit=lambda text: text):
+    """A bench deck with its .ctl files on the stand-in clock of tests/cases/trim_fake (after `edit`, and
+    `head_edit` on the header), as signoff would run it: header, cells, then the deck, with $ROOT at a copy
+    of the files it names."""
     root = tmp_path / "root"
     (root / "benches").mkdir(parents=True)
     (root / "spice").mkdir()
-    for name in ["top_drive.inc", "trim.sp", "trimsearch.ctl", "segment.ctl", "twoedges.ctl", "neighbours.ctl"]:
+    for name in ["top_drive.inc", "trim_table.inc", deck, "trimsearch.ctl", "segment.ctl", "edges.ctl",
+                 "neighbours.ctl", "shipped.ctl", "reference.ctl"]:
         with open(os.path.join(ROOT, "benches", name)) as f:
             (root / "benches" / name).write_text(f.read().replace("$ROOT", str(root)))
     with open(os.path.join(CASES, "trim_fake", "spice", "aldtri.spice")) as f:
         (root / "spice" / "aldtri.spice").write_text(edit(f.read()))
-    head = (open(os.path.join(CASES, "trim_fake", "header.spice")).read()
+    head = (head_edit(open(os.path.join(CASES, "trim_fake", "header.spice")).read())
             + f".include {os.path.join(CASES, 'trim_fake', 'cells.spice')}\n")
-    (root / "run.sp").write_text(head + (root / "benches" / "trim.sp").read_text())
+    (root / "run.sp").write_text(head + (root / "benches" / deck).read_text())
     p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=root, capture_output=True, text=True, timeout=120)
     out = p.stdout + p.stderr
     figs = dict((m.group(1), float(m.group(2))) for m in
-                re.finditer(r"^(\w+) = (\S+)$", out, re.M) if re.match(r"(f\d+_err|code|clamped|pick)", m.group(1)))
+                re.finditer(r"^(\w+) = (\S+)$", out, re.M)
+                if re.match(r"(f\d+_err|code|clamped|pick|table|drift|shift)", m.group(1)))
     return figs, out
+
+
+def run_trim(tmp_path, edit=lambda text: text, head_edit=lambda text: text):
+    """benches/trim.sp on the stand-in clock (run_fake)."""
+    return run_fake(tmp_path, "trim.sp", edit, head_edit)
 
 
 @pytest.mark.parametrize("solve, code", [(19.3, 19), (19.7, 20)])
@@ -448,6 +456,46 @@ def test_trim_search_both_ranges_with_the_delay_term(tmp_path):
 def test_trim_search_clamps_at_31(tmp_path):
     figs, out = run_trim(tmp_path, lambda s: s.replace("fb=80n", "fb=400n"))   # solve at 32.2
     assert figs["code500"] == 31 and figs["clamped"] >= 1, out
+
+
+# the kit's corner parameters of a process and passives, as the corner libraries set them
+KIT = {"tt": (1.0780, 260.0, 1.5e-15), "ss_wcs": (1.1670, 286.0, 1.65e-15), "ss_bcs": (1.1670, 234.0, 1.35e-15)}
+
+
+def corner_params(name):
+    mueo, rsh, carea = KIT[name]
+    return lambda h: re.sub(r"^\.param sg13g2_hv_nmos_mueo=.*$",
+                            f".param sg13g2_hv_nmos_mueo={mueo} rsh_rppd={rsh} cap_carea={carea}", h, flags=re.M)
+
+
+@pytest.mark.parametrize("corner, table", [("tt", (17, 16)), ("ss_wcs", (30, 29))])
+def test_trim_table_difference_is_the_search_less_the_table(tmp_path, corner, table):
+    figs, out = run_trim(tmp_path, head_edit=corner_params(corner))
+    # the stand-in picks 19 and 21 whatever the process
+    assert figs["code500"] == 19 and figs["code250"] == 21, out
+    assert figs["table500_diff"] == 19 - table[0] and figs["table250_diff"] == 21 - table[1], out
+
+
+def test_trim_table_without_a_row_never_reads_equal(tmp_path):
+    figs, out = run_trim(tmp_path, head_edit=corner_params("ss_bcs"))
+    # no row for slow devices with low passives: the table gives -1, the difference code + 1
+    assert figs["table500_diff"] == 20 and figs["table250_diff"] == 22, out
+
+
+def test_drift_reference_at_3v3_against_the_grid_point(tmp_path):
+    # the stand-in's period made to follow VDD: 10% longer per volt above 3.3 V; at 3.6 V f falls by
+    # 1 - 1/1.03 = 2.913%, so the shift is negative
+    slower = lambda s: s.replace("(v(k)*(fa*", "((1 + 0.1*(v(VDD) - 3.3))*v(k)*(fa*")
+    figs, out = run_fake(tmp_path, "drift.sp", slower, lambda h: h.replace(".param vdd=3.3", ".param vdd=3.6"))
+    assert figs["code500"] == 17 and figs["code250"] == 16, out
+    for r in (500, 250):
+        assert figs[f"shift{r}_pct"] == pytest.approx(-100 * (1 - 1 / 1.03), abs=0.02), out
+        assert figs[f"drift{r}_pct"] == pytest.approx(100 * (1 - 1 / 1.03), abs=0.02), out
+
+
+def test_shipped_code_missing_stops_the_deck(tmp_path):
+    figs, out = run_fake(tmp_path, "drift.sp", head_edit=corner_params("ss_bcs"))
+    assert "shipped: error" in out and "drift500_pct" not in figs
 
 
 def test_trim_search_without_a_clock_prints_no_figure(tmp_path):

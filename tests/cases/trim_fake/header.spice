@@ -3,3 +3,5 @@
 .temp 27
 .param vdd=3.3
 .option reltol=1e-6
+* the kit's corner parameters that the trim table reads (benches/trim_table.inc), at tt, res_typ, cap_typ
+.param sg13g2_hv_nmos_mueo=1.0780 rsh_rppd=260.0 cap_carea=1.5e-15
