@@ -20,6 +20,7 @@ if $edgeon
     end
     set tcks = "$&tck"
     delete all
+    save $saves
     stop when time > $tcks
     resume
     let hi = v(clk) gt vth

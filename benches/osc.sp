@@ -15,9 +15,12 @@
 .param rng=1 code=16 en_on=100n
 .include $ROOT/benches/top_drive.inc
 .include $ROOT/benches/trim_table.inc
-.save v(tri) v(clk) v(clkb) v(xdut.phb) v(xdut.vh) v(xdut.vl) i(vdd) v(vdd)
 .control
 set num_threads=1
+* the saves as a list: a 'delete all' (of the stops in benches/*.ctl) removes them too, and each
+* delete is followed by 'save $saves'
+set saves = ( v(tri) v(clk) v(clkb) v(xdut.phb) v(xdut.vh) v(xdut.vl) i(vdd) v(vdd) )
+save $saves
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
@@ -57,6 +60,7 @@ end
 * ---- 500 kHz range, the shipped code, settled from tm: 3.1 periods hold 3 rising edges and two turns
 * each way past tm + 2 periods
 delete all
+save $saves
 let tx = $tm + 3.1*$tp
 set tx = "$&tx"
 stop when time > $tx
@@ -106,6 +110,7 @@ set nedge = 4
 set tm = 200e-9
 set tlast = 32e-6
 delete all
+save $saves
 stop when time > $tm
 tran 2n 160u 0 10n uic
 .endc

@@ -22,6 +22,7 @@ reset
 option temp = 27
 set trimcode = $code
 delete all
+save $saves
 stop when time > $tm
 tran 2n $&tend 0 10n uic
 set edgeon = 1
@@ -32,6 +33,7 @@ set edgewho = reference
 .control
 set pcode = $per
 delete all
+save $saves
 alterparam vdd = $vgs
 reset
 option temp = $tg

@@ -11,6 +11,7 @@
 .control
 if $segon
   delete all
+  save $saves
   let tnow = time[length(time)-1]
   let tedge = tnow + 5n
   foreach k 4 3 2 1 0

@@ -2,23 +2,24 @@
 * shipped code (benches/trim_table.inc: the trim search's code at 3.3 V and 27 C).
 * post_spike.py reads spike500.dat and spike250.dat (time v(tri) v(xdut.phb)) and applies the
 * definition as the second review corrected it (aldtri_meas.spike): split at the PHB crossing, incoming line before it, outgoing slope from
-* the incoming line's value after it, worst within 5% of a half period. Run with a 2 ns largest step;
-* only the settled cycles are kept (from 8 us at 500 kHz, 10 us at 250 kHz), so start-up turns are not judged.
+* the incoming line's value after it, worst within 5% of a half period. Run with a 2 ns largest step to
+* CLK's fourth rising edge (benches/edges.ctl); only the settled cycles are judged, from the second edge
+* on, which the deck echoes as 'spike_from KHZ T' (every period from there repeats the settled one to a
+* few ppm, doc/notes/ci-time.md).
 * Also printed (deck): the least saturation margin, |Vds| - |Vdsat| with Vdsat the kit model's own (PSP's
-* vdss), of the I_up and I_dn cascodes and their mirror devices over the measured cycles; and the dumps:
+* vdss), of the I_up and I_dn cascodes and their mirror devices over the settled cycles; and the dumps:
 * DN - VH at the top turn, DP - VL at the bottom turn (F1). The devices are named by their drain, gate and
 * source nets between percent signs, since the extracted core renumbers them (benches/meas/run_probed.py).
 .include $ROOT/spice/aldtri.spice
 .param rng=1 code=16 en_on=100n
 .include $ROOT/benches/top_drive.inc
 .include $ROOT/benches/trim_table.inc
-.save v(tri) v(clk) v(xdut.phb) v(xdut.vh) v(xdut.vl) v(vdd) v(xdut.xcore.dn) v(xdut.xcore.dp)
-+ @n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vds] @n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vdss]
-+ @n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vds] @n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vdss]
-+ @n.xdut.xcore.%nn:vcn:nx1%.nsg13_hv_nmos[vds] @n.xdut.xcore.%nn:vcn:nx1%.nsg13_hv_nmos[vdss]
-+ @n.xdut.xcore.%nx1:ng:vss%.nsg13_hv_nmos[vds] @n.xdut.xcore.%nx1:ng:vss%.nsg13_hv_nmos[vdss]
 .control
 set num_threads=1
+* the saves as a list: a 'delete all' (of the stops in benches/*.ctl) removes them too, and each
+* delete is followed by 'save $saves'
+set saves = ( v(tri) v(clk) v(xdut.phb) v(xdut.vh) v(xdut.vl) v(vdd) v(xdut.xcore.dn) v(xdut.xcore.dp) @n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vds] @n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vdss] @n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vds] @n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vdss] @n.xdut.xcore.%nn:vcn:nx1%.nsg13_hv_nmos[vds] @n.xdut.xcore.%nn:vcn:nx1%.nsg13_hv_nmos[vdss] @n.xdut.xcore.%nx1:ng:vss%.nsg13_hv_nmos[vds] @n.xdut.xcore.%nx1:ng:vss%.nsg13_hv_nmos[vdss] )
+save $saves
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
@@ -30,22 +31,40 @@ set fnom = 500e3
 set c500 = "$code"
 alterparam code = $code
 reset
-* ---- 500 kHz range at that code, kept from 8 us on (settled)
-tran 1n 18u 8u 2n uic
+* ---- 500 kHz range at that code, to the fourth rising CLK edge
+let vg = @vdd[dc]
+set tvdd = "$&vg"
+set tp = 2e-6
+set trimcode = $code
+set edgeon = 1
+set nedge = 4
+set tm = 200e-9
+set tlast = 16e-6
+set edgewho = spike
+delete all
+save $saves
+stop when time > $tm
+tran 1n 100u 0 2n uic
+.endc
+.include $ROOT/benches/edges.ctl
+.control
 let vmid = 0.5*v(vdd)[length(v(vdd))-1]
+meas tran tr2 when v(clk)=$&vmid td=$tm rise=2
+echo "spike_from 500 $&tr2"
+let tend = time[length(time)-1]
 wrdata spike500.dat v(tri) v(xdut.phb)
 let mpc = abs(@n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vdss])
 let mpm = abs(@n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vdss])
 let mnc = abs(@n.xdut.xcore.%nn:vcn:nx1%.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.%nn:vcn:nx1%.nsg13_hv_nmos[vdss])
 let mnm = abs(@n.xdut.xcore.%nx1:ng:vss%.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.%nx1:ng:vss%.nsg13_hv_nmos[vdss])
-meas tran mpc5 min mpc from=10u to=18u
-meas tran mpm5 min mpm from=10u to=18u
-meas tran mnc5 min mnc from=10u to=18u
-meas tran mnm5 min mnm from=10u to=18u
+meas tran mpc5 min mpc from=$&tr2 to=$&tend
+meas tran mpm5 min mpm from=$&tr2 to=$&tend
+meas tran mnc5 min mnc from=$&tr2 to=$&tend
+meas tran mnm5 min mnm from=$&tr2 to=$&tend
 let ddn = v(xdut.xcore.dn) - v(xdut.vh)
 let ddp = v(xdut.xcore.dp) - v(xdut.vl)
-meas tran dn5 find ddn when v(xdut.phb)=$&vmid td=10u rise=1
-meas tran dp5 find ddp when v(xdut.phb)=$&vmid td=10u fall=1
+meas tran dn5 find ddn when v(xdut.phb)=$&vmid td=$&tr2 rise=1
+meas tran dp5 find ddp when v(xdut.phb)=$&vmid td=$&tr2 fall=1
 let mp = (mpc5 + mpm5 - abs(mpc5 - mpm5))/2
 let mn = (mnc5 + mnm5 - abs(mnc5 - mnm5))/2
 let casc500_margin_mv = 1000*(mp + mn - abs(mp - mn))/2
@@ -61,22 +80,40 @@ set fnom = 250e3
 set c250 = "$code"
 alterparam code = $code
 reset
-* ---- 250 kHz range at that code, kept from 10 us on (settled)
-tran 1n 28u 10u 2n uic
+* ---- 250 kHz range at that code, to the fourth rising CLK edge
+let vg = @vdd[dc]
+set tvdd = "$&vg"
+set tp = 4e-6
+set trimcode = $code
+set edgeon = 1
+set nedge = 4
+set tm = 200e-9
+set tlast = 32e-6
+set edgewho = spike
+delete all
+save $saves
+stop when time > $tm
+tran 1n 200u 0 2n uic
+.endc
+.include $ROOT/benches/edges.ctl
+.control
 let vmid = 0.5*v(vdd)[length(v(vdd))-1]
+meas tran tr2 when v(clk)=$&vmid td=$tm rise=2
+echo "spike_from 250 $&tr2"
+let tend = time[length(time)-1]
 wrdata spike250.dat v(tri) v(xdut.phb)
 let mpc = abs(@n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.%np:vcp:px1%.nsg13_hv_pmos[vdss])
 let mpm = abs(@n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.%px1:pg:vdd%.nsg13_hv_pmos[vdss])
 let mnc = abs(@n.xdut.xcore.%nn:vcn:nx1%.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.%nn:vcn:nx1%.nsg13_hv_nmos[vdss])
 let mnm = abs(@n.xdut.xcore.%nx1:ng:vss%.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.%nx1:ng:vss%.nsg13_hv_nmos[vdss])
-meas tran mpc2 min mpc from=12u to=28u
-meas tran mpm2 min mpm from=12u to=28u
-meas tran mnc2 min mnc from=12u to=28u
-meas tran mnm2 min mnm from=12u to=28u
+meas tran mpc2 min mpc from=$&tr2 to=$&tend
+meas tran mpm2 min mpm from=$&tr2 to=$&tend
+meas tran mnc2 min mnc from=$&tr2 to=$&tend
+meas tran mnm2 min mnm from=$&tr2 to=$&tend
 let ddn = v(xdut.xcore.dn) - v(xdut.vh)
 let ddp = v(xdut.xcore.dp) - v(xdut.vl)
-meas tran dn2 find ddn when v(xdut.phb)=$&vmid td=12u rise=1
-meas tran dp2 find ddp when v(xdut.phb)=$&vmid td=12u fall=1
+meas tran dn2 find ddn when v(xdut.phb)=$&vmid td=$&tr2 rise=1
+meas tran dp2 find ddp when v(xdut.phb)=$&vmid td=$&tr2 fall=1
 let mp = (mpc2 + mpm2 - abs(mpc2 - mpm2))/2
 let mn = (mnc2 + mnm2 - abs(mnc2 - mnm2))/2
 let casc250_margin_mv = 1000*(mp + mn - abs(mp - mn))/2

@@ -6,9 +6,12 @@
 .param rng=1 code=16 en_on=100n
 .include $ROOT/benches/top_drive.inc
 .include $ROOT/benches/trim_table.inc
-.save v(clk)
 .control
 set num_threads=1
+* the saves as a list: a 'delete all' (of the stops in benches/*.ctl) removes them too, and each
+* delete is followed by 'save $saves'
+set saves = ( v(clk) )
+save $saves
 * ---- 500 kHz
 set fnom = 500e3
 .endc

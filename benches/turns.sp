@@ -1,16 +1,36 @@
 * turns: the turning points at 500 kHz and mid-scale code 16, one run: the short bench that the planted
 * faults rerun at every corner (the spike bench, at the shipped code, holds the specification's rows)
-* post_spike.py --khz 500 reads spike500.dat (time v(tri) v(xdut.phb)), kept from 8 us on (settled).
+* post_spike.py --khz 500 reads spike500.dat (time v(tri) v(xdut.phb)), a run to CLK's fourth rising edge
+* (benches/edges.ctl) with a 2 ns largest step, judged from the second edge (echoed as 'spike_from 500 T').
 .include $ROOT/spice/aldtri.spice
 .param rng=1 code=16 en_on=100n
 .include $ROOT/benches/top_drive.inc
-.save v(tri) v(xdut.phb)
 .control
 set num_threads=1
+* the saves as a list: a 'delete all' (of the stops in benches/*.ctl) removes them too, and each
+* delete is followed by 'save $saves'
+set saves = ( v(tri) v(xdut.phb) v(clk) v(vdd) )
+save $saves
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-tran 1n 18u 8u 2n uic
+let vg = @vdd[dc]
+set tvdd = "$&vg"
+set tp = 2e-6
+set trimcode = 16
+set edgeon = 1
+set nedge = 4
+set tm = 200e-9
+set tlast = 16e-6
+set edgewho = turns
+stop when time > $tm
+tran 1n 100u 0 2n uic
+.endc
+.include $ROOT/benches/edges.ctl
+.control
+let vmid = 0.5*v(vdd)[length(v(vdd))-1]
+meas tran tr2 when v(clk)=$&vmid td=$tm rise=2
+echo "spike_from 500 $&tr2"
 wrdata spike500.dat v(tri) v(xdut.phb)
 .endc
 .end

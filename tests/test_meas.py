@@ -593,6 +593,26 @@ def test_post_mode_event_times_from_arguments_and_missing(tmp_path):
     assert figs["step_trim_mv"] == pytest.approx(4, abs=0.01) and figs["step_range_mv"] == pytest.approx(20, abs=0.01)
 
 
+def test_post_spike_reads_from_the_second_edge(tmp_path):
+    d = case_dir("spike", tmp_path)
+    # turns of spike500 at T/4 + k T/2 (T = 2 us): from 2.5 us the record starts at 2.0 us, so turn 2 (top,
+    # 10 mV) opens it and is not judged, turn 1 (bottom, 3 mV) is gone: the bottom figure is turn 3's 0.5 mV
+    (d / "run.log").write_text("spike_from 500 2.5e-6\nspike_from 250 0\n")
+    rc, figs, out = run_cli("post_spike.py", str(d), "--vdd", "3.3")
+    assert rc == 0, out
+    assert figs["top500_mv"] == pytest.approx(28, abs=0.01) and figs["bottom500_mv"] == pytest.approx(0.5, abs=0.01)
+    assert figs["top250_mv"] == pytest.approx(6, abs=0.01)
+
+
+@pytest.mark.parametrize("log", ["", "spike_from 500 0\n", "spike_from 500 0\nspike_from 500 1e-6\nspike_from 250 0\n",
+                                 "spike_from 500 soon\nspike_from 250 0\n"])
+def test_post_spike_without_one_from_line_a_range_fails(tmp_path, log):
+    d = case_dir("spike", tmp_path)
+    (d / "run.log").write_text(log)
+    rc, figs, out = run_cli("post_spike.py", str(d), "--vdd", "3.3")
+    assert rc != 0 and not figs and "error" in out
+
+
 @pytest.mark.parametrize("khz, want", [("500", {"top500_mv": 28, "bottom500_mv": 3}),
                                        ("250", {"top250_mv": 6, "bottom250_mv": 12})])
 def test_post_spike_one_range(khz, want, tmp_path):

@@ -263,6 +263,9 @@ def main():
     spike_case("spike500.dat", 500e3, [0.100, -0.003, 0.010, 0.0005, 0.028, 0.100])
     # spike250: top 6 mV (before a 2 mV top), bottom 12 mV (before 4 mV)
     spike_case("spike250.dat", 250e3, [0.100, 0.012, -0.006, 0.004, 0.002, 0.100])
+    # the decks' second CLK edges: both records read whole
+    with open(os.path.join(HERE, "spike", "run_log.txt"), "w") as f:
+        f.write("spike_from 500 0\nspike_from 250 0\n")
     # startup500: 11.925 us; startup250: 19.530 us
     startup_case("startup500.dat", 0.5e-6, [3.0, 2.3, 2.08, 2.03, 2.015, 2.005, 2.0, 2.0, 2.0, 2.0])
     startup_case("startup250.dat", 0.8e-6, [6.0, 4.6, 4.1, 4.03, 4.0, 4.0, 4.0, 4.0, 4.0])
