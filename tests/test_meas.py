@@ -17,6 +17,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 sys.path[:0] = [PY, CASES]
 
 import make_cases as mc  # noqa: E402
+import aldtri_meas  # noqa: E402
 from aldtri_meas import (MeasureError, clock, crossings, event_mv, half_period, mean_ua,  # noqa: E402
                          mid_rail, pp_err_pct, read_wave, runts, runts_after, spike, startup_us, step_mv,
                          stop_wait)
@@ -591,6 +592,22 @@ def test_post_mode_event_times_from_arguments_and_missing(tmp_path):
                             "--te-trim", "14.5e-6")
     assert rc == 0, out
     assert figs["step_trim_mv"] == pytest.approx(4, abs=0.01) and figs["step_range_mv"] == pytest.approx(20, abs=0.01)
+
+
+@pytest.mark.parametrize("turn, peak", [("top", 0.010), ("bottom", -0.003)])
+def test_turn_trace_shows_the_step_of_the_first_whole_turn(turn, peak):
+    t, tri, phb = read_wave(os.path.join(CASES, "spike", "spike500.dat"), ["time", "v(tri)", "v(phb)"])
+    dt, dev = aldtri_meas.turn_trace(t, tri, phb, 3.3, turn)
+    # spike500's first whole turns: bottom 3 mV down (turn 1), top 10 mV up (turn 2); the step, with its
+    # sign, stands after the crossing and not before it
+    assert dev[np.argmax(np.abs(dev))] == pytest.approx(peak, abs=0.5e-3)
+    assert np.max(np.abs(dev[dt < 0])) < 0.5e-3 and np.all(np.abs(dt) <= 0.05e-6 + 1e-12)
+
+
+def test_turn_trace_without_a_whole_turn_fails():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(aldtri_meas.MeasureError):
+        aldtri_meas.turn_trace(t, t, 3.3 * (t > 0.5e-6), 3.3, "top")
 
 
 def test_post_spike_reads_from_the_second_edge(tmp_path):

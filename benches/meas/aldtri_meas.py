@@ -141,11 +141,10 @@ def _fit_mid(t, v, a, b):
     return np.polyfit(t[m], v[m], 1)
 
 
-def _turn_dev(t, tri, c, k):
-    """Deviation (V) of tri from the straight-line ramp at turn c[k], which needs c[k-1] and c[k+1].
-    Reference: the incoming ramp's line before c[k]; after it, a line of the outgoing ramp's slope
-    from the incoming line's value at c[k]. The figure: largest |tri - reference| within 5% of a half
-    period, (c[k+1] - c[k-1]) / 2, of c[k]."""
+def _turn_ref(t, tri, c, k):
+    """The window within 5% of a half period, (c[k+1] - c[k-1]) / 2, of turn c[k] (which needs c[k-1] and
+    c[k+1]), and tri less the straight-line ramp there: the incoming ramp's line before c[k]; after it, a
+    line of the outgoing ramp's slope from the incoming line's value at c[k]."""
     tp, tx, tn = c[k - 1], c[k], c[k + 1]
     s_in, b_in = _fit_mid(t, tri, tp, tx)
     s_out = _fit_mid(t, tri, tx, tn)[0]
@@ -153,7 +152,26 @@ def _turn_dev(t, tri, c, k):
     w = np.abs(t - tx) <= 0.05 * (tn - tp) / 2
     tw = t[w]
     ref = np.where(tw <= tx, s_in * tw + b_in, y_x + s_out * (tw - tx))
-    return float(np.max(np.abs(tri[w] - ref)))
+    return w, tri[w] - ref
+
+
+def _turn_dev(t, tri, c, k):
+    """Deviation (V) of tri from the straight-line ramp at turn c[k]: the largest |tri - reference| in
+    _turn_ref's window."""
+    return float(np.max(np.abs(_turn_ref(t, tri, c, k)[1])))
+
+
+def turn_trace(t, tri, phb, vdd, turn):
+    """(time from the PHB crossing, s; tri less the straight-line ramp, V) about the first 'top' or
+    'bottom' turn with a PHB crossing on each side, as spike() judges it: the datasheet's curve."""
+    if turn not in ("top", "bottom"):
+        raise MeasureError(f"turn must be 'top' or 'bottom', not {turn!r}")
+    c, rising = _phb_turns(t, phb, vdd)
+    ks = [k for k in range(1, len(c) - 1) if rising[k] == (turn == "top")]
+    if not ks:
+        raise MeasureError(f"turn_trace: no {turn} turn wholly inside the record ({len(c)} PHB crossings)")
+    w, dev = _turn_ref(t, tri, c, ks[0])
+    return t[w] - c[ks[0]], dev
 
 
 def spike(t, tri, phb, vdd, turn):

@@ -1,11 +1,13 @@
 """Generated plots of the datasheet's main curves, from the run folders of one signoff run:
 
-    python3 doc/plots/plot_sheet.py SPEC    (needs matplotlib; not used by CI)
+    python3 doc/plots/plot_sheet.py SPEC CUT    (needs matplotlib; not used by CI)
 
-SPEC is a run's spec folder (build/signoff/aldtri/spec after `signoff run`, or the folder that
-`signoff sim` names). It reads osc/tt/osc500t.dat and osc250t.dat (TRI and CLK at the shipped code),
-spike/tt/spike500.dat (the turning points) and model/tt/m/edges500.txt and edges250.txt (the model's
-PWM stage), and writes doc/plots/tri_clk.png, turns.png and pwm_spectrum.png.
+SPEC is a run's spec folder (build/signoff/aldtri/spec after `signoff run`, or the folders that
+`signoff sim` names, gathered under one). It reads osc/tt/osc500t.dat and osc250t.dat (TRI and CLK at
+the shipped code), turns/tt/spike500.dat (the turning points at code 16) and model/tt/m/edges500.txt and
+edges250.txt (the model's PWM stage). CUT is the spec folder of the turns bench at tt run in a copy of
+the project with tests/faults/aux_pair_cut.patch applied (the auxiliary pair held off, the mirror
+currents cut). It writes doc/plots/tri_clk.png, turns.png and pwm_spectrum.png.
 """
 import os
 import sys
@@ -17,7 +19,7 @@ import numpy as np  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "..", "benches", "meas"))
-from aldtri_meas import crossings, read_wave  # noqa: E402
+from aldtri_meas import read_wave, turn_trace  # noqa: E402
 from pwm_spectrum import harmonics, read_edges  # noqa: E402
 
 VDD = 3.3
@@ -47,18 +49,21 @@ def tri_clk(spec):
     save(fig, "tri_clk.png", "osc", "core extracted")
 
 
-def turns(spec):
-    t, tri, phb = read_wave(os.path.join(spec, "spike/tt/spike500.dat"), ["time", "v(tri)", "v(xdut.phb)"])
-    fig, axs = plt.subplots(1, 2, figsize=(6.4, 2.6))
-    for ax, edge, title in ((axs[0], "rise", "top turn"), (axs[1], "fall", "bottom turn")):
-        tx = crossings(t, phb, VDD / 2, edge)[1]
-        m = abs(t - tx) <= 60e-9
-        ax.plot((t[m] - tx) * 1e9, tri[m], lw=1.0)
+def turns(spec, cut):
+    fig, axs = plt.subplots(1, 2, figsize=(6.4, 2.8), sharey=True)
+    for folder, label, style in ((spec, "steered (the auxiliary pair)", "-"), (cut, "cut (pair held off)", "--")):
+        t, tri, phb = read_wave(os.path.join(folder, "turns/tt/spike500.dat"), ["time", "v(tri)", "v(xdut.phb)"])
+        for ax, turn in ((axs[0], "top"), (axs[1], "bottom")):
+            dt, dev = turn_trace(t, tri, phb, VDD, turn)
+            ax.plot(dt * 1e9, dev * 1e3, ls=style, lw=1.0, label=label)
+    for ax, turn in ((axs[0], "top"), (axs[1], "bottom")):
         ax.axvline(0, lw=0.5, ls=":", color="k")
+        ax.axhline(0, lw=0.5, ls=":", color="k")
         ax.set_xlabel("ns from the PHB crossing")
-        ax.set_title(f"500 kHz {title}, tt (core extracted)", fontsize=8)
-    axs[0].set_ylabel("TRI, V")
-    save(fig, "turns.png", "spike", "core extracted")
+        ax.set_title(f"500 kHz {turn} turn, tt, code 16 (core extracted)", fontsize=8)
+    axs[0].set_ylabel("TRI less the straight-line ramp, mV")
+    axs[1].legend(fontsize=7)
+    save(fig, "turns.png", "turns", "core extracted; dashed: a copy with tests/faults/aux_pair_cut.patch applied")
 
 
 def spectrum(spec):
@@ -79,8 +84,8 @@ def spectrum(spec):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
+    if len(sys.argv) != 3:
         sys.exit(__doc__)
     tri_clk(sys.argv[1])
-    turns(sys.argv[1])
+    turns(sys.argv[1], sys.argv[2])
     spectrum(sys.argv[1])
