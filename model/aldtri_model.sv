@@ -8,12 +8,16 @@ module aldtri_model #(
   parameter real VL500 = 0.8581,
   parameter real VH250 = 2.4648,
   parameter real VL250 = 0.8352,
-  // ramp currents at code CREF, A: I(V) = I0 + G (V - VMID) over TRI's span
+  // ramp currents at code CREF, A: I(V) = I0 + G (V - VMID) along a ramp, G by range; G is the
+  // current the steering switch's source node takes from TRI as the switch goes from saturation into
+  // triode (doc/notes/model-ramp-shape.md)
   parameter real VMID = 1.65,
-  parameter real IUP0 = 10.08e-6,
-  parameter real GUP = -1.0e-9,
-  parameter real IDN0 = 10.08e-6,
-  parameter real GDN = 1.0e-9,
+  parameter real IUP0 = 10.23e-6,
+  parameter real IDN0 = 10.26e-6,
+  parameter real GUP500 = -152e-9,
+  parameter real GDN500 = 47e-9,
+  parameter real GUP250 = -99e-9,
+  parameter real GDN250 = 7e-9,
   parameter integer CREF = 16,
   // R5(c) = R5(0) / RSTEP^c: the ramp currents scale as RSTEP^(c - CREF)
   parameter real RSTEP = 1.0142,
@@ -61,7 +65,7 @@ module aldtri_model #(
   endfunction
 
   function real bow(input bit up, input integer code, input bit r);
-    bow = (up ? GUP : -GDN) * scale(code) / cap(r) * 1e-9;
+    bow = (up ? (r ? GUP500 : GUP250) : -(r ? GDN500 : GDN250)) * scale(code) / cap(r) * 1e-9;
   endfunction
 
   // (exp(q t) - 1) / q, kept exact as q goes to 0

@@ -225,14 +225,39 @@ def test_delay_needs_its_window():
         delay_figures(t, tri, isrc, vh, phb, VDD, w, "b500_tdh", True, C)
 
 
-def test_figures_pick_the_worse_thd_in_either_order():
+def test_figures_pick_the_worse_thd_and_gap_in_either_order():
+    shape = ((1.65e6, -0.0241e6), (-1.65e6, 0.008e6), 1.65)
     figs = {r: {"vh": VH, "vl": VL, "c": C, "iup": (IUP, 0, 1.65), "idn": (IDN, 0, 1.65), "tdh": 1e-8,
-                "tdl": 1e-8, "dvtop": 0.0, "dvbot": 0.0} for r in (500, 250)}
+                "tdl": 1e-8, "dvtop": 0.0, "dvbot": 0.0, "shape": shape} for r in (500, 250)}
     for a, b in ((-90.0, -70.0), (-70.0, -90.0)):
-        out = dict(run_model.figures({500: 505.0, 250: 250.0}, {500: 500.0, 250: 250.0}, {500: a, 250: b}, figs))
+        # the transistor triangle 1 dB above the model at 500 kHz and 4 dB below it at 250 kHz, then the other way
+        d5, d2 = (1.0, -4.0) if a < b else (-4.0, 1.0)
+        tri = {500: {"thd": a + d5}, 250: {"thd": b + d2}}
+        out = dict(run_model.figures({500: 505.0, 250: 250.0}, {500: 500.0, 250: 250.0}, {500: a, 250: b}, figs,
+                                     tri))
         assert out["thd_db"] == -70.0
+        assert out["thd_tri_db"] == max(a + d5, b + d2)
+        assert (out["thd_gap500_db"], out["thd_gap250_db"]) == pytest.approx((abs(d5), abs(d2)))
+        assert out["thd_gap_db"] == pytest.approx(4.0)
     assert out["f500_err_pct"] == pytest.approx(1.0)
     assert out["f250_err_pct"] == pytest.approx(0.0)
+    # swing 1.6 V: q / p = -0.0146 /V is -1.17% from 25% to 75% of it; the falling ramp's +0.39%
+    assert out["bow_up500_pct"] == pytest.approx(-0.0241 / 1.65 * 0.8 * 100)
+    assert out["bow_dn500_pct"] == pytest.approx(-0.008 / 1.65 * 0.8 * 100)
+
+
+def test_params_carry_each_range_shape_as_a_current_per_volt():
+    figs = {r: {"vh": VH, "vl": VL, "c": C, "iup": (IUP, 0, 1.65), "idn": (IDN, 0, 1.65), "tdh": 1e-8,
+                "tdl": 1e-8, "dvtop": 0.0, "dvbot": 0.0} for r in (500, 250)}
+    figs[500]["shape"] = ((2e6, -0.02e6), (-2e6, 0.01e6), 1.65)
+    figs[250]["shape"] = ((1e6, 0.005e6), (-1e6, -0.002e6), 1.65)
+    got = dict(ln.strip().lstrip(".").rstrip(",").rstrip(")").split("(") for ln in
+               run_model.params_svh(figs).splitlines())
+    # G = I0 q / p: the rising ramp's current falls by 1% a volt at 500 kHz, the falling one's by 0.5%
+    assert float(got["GUP500"]) == pytest.approx(-0.01 * IUP)
+    assert float(got["GDN500"]) == pytest.approx(-0.005 * IDN)
+    assert float(got["GUP250"]) == pytest.approx(0.005 * IUP)
+    assert float(got["GDN250"]) == pytest.approx(0.002 * IDN)
 
 
 # the model in Icarus
@@ -251,9 +276,9 @@ def run_period(tmp_path, params, rng, code=16):
     return float(vals["period_ns"]), float(vals["expected_ns"])
 
 
-STRAIGHT = {"VH500": 2.4, "VL500": 0.9, "VH250": 2.5, "VL250": 0.8, "VMID": 1.65, "IUP0": 10e-6, "GUP": 0.0,
-            "IDN0": 12e-6, "GDN": 0.0, "CREF": 16, "C500": 6e-12, "C250": 12e-12, "TDH500": 10.0,
-            "TDL500": 20.0, "TDH250": 11.0, "TDL250": 21.0}
+STRAIGHT = {"VH500": 2.4, "VL500": 0.9, "VH250": 2.5, "VL250": 0.8, "VMID": 1.65, "IUP0": 10e-6, "IDN0": 12e-6,
+            "GUP500": 0.0, "GDN500": 0.0, "GUP250": 0.0, "GDN250": 0.0, "CREF": 16, "C500": 6e-12, "C250": 12e-12,
+            "TDH500": 10.0, "TDL500": 20.0, "TDH250": 11.0, "TDL250": 21.0}
 
 
 def hand_period(vh, vl, c, iup, idn, tdh, tdl, dvtop=0.0, dvbot=0.0):
@@ -281,3 +306,35 @@ def test_model_steps_and_code(tmp_path):
     got, _ = run_period(tmp_path, dict(STRAIGHT), 1, code=20)
     k = 1.0142 ** 4
     assert got == pytest.approx(hand_period(2.4, 0.9, 6e-12, 10e-6 * k, 12e-6 * k, 10.0, 20.0), rel=1e-6)
+
+
+def bowed_period(vh, vl, c, iup, gup, idn, gdn, tdh, tdl, vmid=1.65):
+    """ns: ramps with dV/dt = (I0 + G (V - vmid)) / C, each overrunning its threshold for its delay, the
+    bottom level iterated to its fixed point."""
+    def run(i0, g, v0, t):
+        p, q = i0 / c * 1e-9, g / c * 1e-9
+        return vmid - p / q + (v0 - vmid + p / q) * math.exp(q * t)
+
+    def reach(i0, g, v0, v1):
+        p, q = i0 / c * 1e-9, g / c * 1e-9
+        return math.log((p + q * (v1 - vmid)) / (p + q * (v0 - vmid))) / q
+
+    bottom = vl
+    for _ in range(20):
+        up = reach(iup, gup, bottom, vh) + tdh
+        top = run(iup, gup, bottom, up)
+        down = reach(-idn, -gdn, top, vl) + tdl
+        bottom = run(-idn, -gdn, top, down)
+    return up + down
+
+
+def test_model_bows_by_range(tmp_path):
+    # a bow at 250 kHz alone: the 500 kHz period stays that of straight ramps
+    p = dict(STRAIGHT, GUP250=-0.2e-6, GDN250=0.1e-6)
+    got, _ = run_period(tmp_path, p, 1)
+    assert got == pytest.approx(hand_period(2.4, 0.9, 6e-12, 10e-6, 12e-6, 10.0, 20.0), rel=1e-6)
+    got, expected = run_period(tmp_path, p, 0)
+    assert got == pytest.approx(bowed_period(2.5, 0.8, 12e-12, 10e-6, -0.2e-6, 12e-6, 0.1e-6, 11.0, 21.0), rel=1e-6)
+    assert expected == pytest.approx(got, rel=1e-6)
+    # a bow centred on VMID moves the period only to second order, but it moves it
+    assert abs(got / hand_period(2.5, 0.8, 12e-12, 10e-6, 12e-6, 11.0, 21.0) - 1) > 1e-5

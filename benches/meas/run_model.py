@@ -1,15 +1,18 @@
-"""model's command bench: the block runs at the corner, the real-number model with their figures, the
-whole circuit at the same corner and code, and the model's PWM spectrum.
+"""model's command bench: the block runs at the corner, the whole circuit at the same corner and code, the
+real-number model with their figures, and the PWM spectra of the model and of the transistor triangle.
 
     python3 benches/meas/run_model.py      (signoff's command, from the project root)
 
 In $SIGNOFF_DIR: a/ holds the open-loop run of benches/model/blocks.sp with TRI in holds and ramps
 (currents, thresholds, capacitance), b/ the same deck with TRI ramping through each threshold at the
 slope that the first run's figures give (delays and turning-point steps), w/ the whole circuit
-(benches/model/whole.sp), and the model's own folder m/ (params.svh, Icarus, the PWM edges). Prints the
-model's frequency error against the whole circuit in each range, the THD of a naturally sampled PWM
-stage driven by the model (a 1 kHz tone at half scale, 20 ms), and the parameters it used. Exit 1,
-printing why, when a run, a file or a figure fails.
+(benches/model/whole.sp: f and one settled period of TRI in each range), and the model's own folder m/
+(params.svh, Icarus, the PWM edges). The model's ramp currents change with V as the whole circuit's
+settled ramps do (pwm_spectrum.ramp_shape); the holds cannot show it. Prints the model's frequency error
+against the whole circuit in each range, the THD of a naturally sampled PWM stage (a 1 kHz tone at half
+scale, 20 ms) driven by the model and driven by that period of TRI repeated, the worse range's gap
+between the two, and the figures the model used. Exit 1, printing why, when a run, a file or a figure
+fails.
 """
 import os
 import re
@@ -19,7 +22,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from aldtri_meas import MeasureError, clock, read_whole  # noqa: E402
 from model_blocks import current_at, delay_figures, pwl, pwl_text, ramp_figures  # noqa: E402
-from pwm_spectrum import harmonics, read_edges, thd_db  # noqa: E402
+from pwm_spectrum import half_scale, harmonics, natural_pulses, one_period, ramp_shape, read_edges, thd_db  # noqa: E402
 from run_probed import run_deck  # noqa: E402
 
 CODE = 16
@@ -27,6 +30,7 @@ SETTLE = 2.5e-6
 HOLD = 0.3e-6
 PASS = 0.2e-6
 TONE_HZ = 1000.0
+RECORD = 20e-3
 COLUMNS = ["v(tri)", "i(vtri)", "v(vh)", "v(vl)", "v(phb)", "v(range_q)"]
 
 
@@ -117,7 +121,8 @@ def block_runs(d, vdd, env):
 
 
 def whole_run(d, env, vdd):
-    """f (kHz) of the whole circuit at CODE in each range."""
+    """{range: (f in kHz, t, TRI)} of the whole circuit at CODE: f over the last 2 periods, as osc
+    measures it (doc/notes/ci-time.md), and TRI at the run's own time points."""
     w = os.path.join(d, "w")
     os.makedirs(w, exist_ok=True)
     deck = open("benches/model/whole.sp").read().replace("$ROOT", env["root"])
@@ -125,26 +130,44 @@ def whole_run(d, env, vdd):
     run_deck(deck, w, env["header"], env["netlist"], env["root"])
     out = {}
     for r in (500, 250):
-        t, clk = read_whole(os.path.join(w, f"whole{r}.dat"), ["time", "v(clk)"])
-        # the last 2 periods, as osc (doc/notes/ci-time.md)
-        out[r] = clock(t, clk, vdd, periods=2).f_khz
+        t, clk, tri = read_whole(os.path.join(w, f"whole{r}.dat"), ["time", "v(clk)", "v(tri)"])
+        out[r] = (clock(t, clk, vdd, periods=2).f_khz, t, tri)
+    return out
+
+
+def tri_figures(whole):
+    """{range: {thd, up, dn, level}} of the transistor triangle: the THD of the PWM stage driven by its
+    last settled period, repeated over the record, with the tone at half scale, and its ramps' lines as
+    that tone samples them (pwm_spectrum.ramp_shape)."""
+    out = {}
+    for r, (_, t, tri) in whole.items():
+        tp, vp = one_period(t, tri)
+        level, amp = half_scale(vp)
+        thd = thd_db(harmonics(0.0, RECORD, natural_pulses(tp, vp, RECORD, TONE_HZ, level, amp), TONE_HZ))
+        up, dn = ramp_shape(tp, vp, level, amp)
+        out[r] = {"thd": thd, "up": up, "dn": dn, "level": level}
     return out
 
 
 def params_svh(figs):
-    """The model's parameter overrides, from the block figures."""
+    """The model's parameter overrides, from the block figures and each range's ramp shape."""
     g5, g2 = figs[500], figs[250]
     i0, gu, vm = g5["iup"]
     d0, gd, vmd = g5["idn"]
     # one VMID for both fits: move the down fit's centre to the up fit's
     d0 = d0 + gd * (vm - vmd)
     p = [("VH500", g5["vh"]), ("VL500", g5["vl"]), ("VH250", g2["vh"]), ("VL250", g2["vl"]),
-         ("VMID", vm), ("IUP0", i0), ("GUP", gu), ("IDN0", d0), ("GDN", gd), ("CREF", CODE),
-         ("C500", g5["c"]), ("C250", g2["c"]),
-         ("TDH500", g5["tdh"] * 1e9), ("TDL500", g5["tdl"] * 1e9),
-         ("TDH250", g2["tdh"] * 1e9), ("TDL250", g2["tdl"] * 1e9),
-         ("DVTOP500", g5["dvtop"]), ("DVBOT500", g5["dvbot"]),
-         ("DVTOP250", g2["dvtop"]), ("DVBOT250", g2["dvbot"])]
+         ("VMID", vm), ("IUP0", i0), ("IDN0", d0)]
+    # the currents' change with V along a ramp, from the whole circuit's settled period: the block
+    # runs' holds see none of it (doc/notes/model-ramp-shape.md)
+    for r in (500, 250):
+        (pu, qu), (pd, qd), _ = figs[r]["shape"]
+        p += [(f"GUP{r}", i0 * qu / pu), (f"GDN{r}", d0 * qd / pd)]
+    p += [("CREF", CODE), ("C500", g5["c"]), ("C250", g2["c"]),
+          ("TDH500", g5["tdh"] * 1e9), ("TDL500", g5["tdl"] * 1e9),
+          ("TDH250", g2["tdh"] * 1e9), ("TDL250", g2["tdl"] * 1e9),
+          ("DVTOP500", g5["dvtop"]), ("DVBOT500", g5["dvbot"]),
+          ("DVTOP250", g2["dvtop"]), ("DVBOT250", g2["dvbot"])]
     return ",\n".join(f"  .{n}({v if isinstance(v, int) else f'{v:.12g}'})" for n, v in p) + "\n"
 
 
@@ -176,17 +199,26 @@ def model_run(d, figs):
     return f, thd
 
 
-def figures(fm, fw, thd, figs):
+def figures(fm, fw, thd, figs, tri):
     """[(name, value)]: the model's f against the whole circuit's in each range (%), the worse THD of the
-    two ranges and each, then both f and the parameters for the record."""
+    two ranges and each, for the model and for the transistor triangle, the worse range's gap between
+    them, then both f, the ramps' shape and the parameters for the record."""
+    gap = {r: abs(thd[r] - tri[r]["thd"]) for r in (500, 250)}
     out = [("f500_err_pct", (fm[500] / fw[500] - 1) * 100), ("f250_err_pct", (fm[250] / fw[250] - 1) * 100),
            ("thd_db", max(thd[500], thd[250])), ("thd500_db", thd[500]), ("thd250_db", thd[250]),
+           ("thd_tri_db", max(tri[500]["thd"], tri[250]["thd"])),
+           ("thd_tri500_db", tri[500]["thd"]), ("thd_tri250_db", tri[250]["thd"]),
+           ("thd_gap_db", max(gap.values())), ("thd_gap500_db", gap[500]), ("thd_gap250_db", gap[250]),
            ("f500_model_khz", fm[500]), ("f500_whole_khz", fw[500]),
            ("f250_model_khz", fm[250]), ("f250_whole_khz", fw[250])]
     for r in (500, 250):
         g = figs[r]
+        (pu, qu), (pd, qd), _ = g["shape"]
+        swing = g["vh"] - g["vl"]
         out += [(f"vh{r}_v", g["vh"]), (f"vl{r}_v", g["vl"]), (f"c{r}_pf", g["c"] * 1e12),
                 (f"iup{r}_ua", g["iup"][0] * 1e6), (f"idn{r}_ua", g["idn"][0] * 1e6),
+                # each ramp's slope change from 25% to 75% of the swing, in % of its middle value
+                (f"bow_up{r}_pct", qu / pu * swing / 2 * 100), (f"bow_dn{r}_pct", qd / pd * swing / 2 * 100),
                 (f"tdh{r}_ns", g["tdh"] * 1e9), (f"tdl{r}_ns", g["tdl"] * 1e9),
                 (f"dvtop{r}_mv", g["dvtop"] * 1e3), (f"dvbot{r}_mv", g["dvbot"] * 1e3)]
     return out
@@ -202,12 +234,16 @@ def main():
         vdd = float(vdd)
         env = {"header": header, "netlist": netlist, "root": os.getcwd()}
         figs = block_runs(d, vdd, env)
+        whole = whole_run(d, env, vdd)
+        tri = tri_figures(whole)
+        for r in (500, 250):
+            figs[r]["shape"] = (tri[r]["up"], tri[r]["dn"], tri[r]["level"])
         fm, thd = model_run(d, figs)
-        fw = whole_run(d, env, vdd)
+        fw = {r: whole[r][0] for r in whole}
     except (MeasureError, OSError) as e:
         print(f"run_model.py: error: {e}")
         sys.exit(1)
-    for n, v in figures(fm, fw, thd, figs):
+    for n, v in figures(fm, fw, thd, figs, tri):
         print(f"{n} = {v:.6g}")
 
 

@@ -13,8 +13,8 @@ DRC and matches its schematic in LVS (`signoff/core.toml`), and every whole-circ
 extracted, its wiring and coupling from the layout, with the other leaves as schematics with estimated wire
 loads. A 1.2 V register block (`rtl/aldtri_ctrl.sv`) on the host's clock holds the enable, the range and a
 code for each range, and reaches the analog top through level shifters (`spice/aldtri_ip.spice`); a timed
-real-number model (`model/aldtri_model.sv`) takes its parameters from block runs at each corner and agrees
-with the transistors on frequency. The datasheet is `doc/datasheet.md`.
+real-number model (`model/aldtri_model.sv`) takes its parameters from block runs at each corner, and its
+ramps' shape from the whole circuit's settled period, and agrees with the transistors on frequency. The datasheet is `doc/datasheet.md`.
 
 ## Views
 

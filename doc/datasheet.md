@@ -162,11 +162,15 @@ f_code.png by doc/plots/plot_curves.py, all from the run folders of the CI run o
 ## The model
 
 model/aldtri_model.sv is timed and real-valued: TRI ramps at I_up(V)/C and I_dn(V)/C, with each current a
-line I0 + G (V - VMID) over TRI's span, so each ramp is an exponential with an exact crossing time; it
+line I0 + G (V - VMID) along its ramp, so each ramp is an exponential with an exact crossing time; it
 turns td_H after crossing VH and td_L after crossing VL, with a step at each turn; CLK follows the phases;
-RANGE_Q (taken at each charge start) picks the thresholds, C and the delays of its range, and the code
-scales both currents by 1.0142^(code - CREF). Its defaults are the tt block figures; the model bench
-(benches/meas/run_model.py) measures them at each corner from open-loop runs of the blocks (TRI held by a
-source in holds and ramps, the blocks wired as the plan has them), runs the model in Icarus and the whole
-circuit at the same corner and code, and drives a naturally sampled PWM stage (a 1 kHz tone at half scale,
-20 ms) whose harmonics are summed exactly from its pulse edges under a Blackman-Harris window.
+RANGE_Q (taken at each charge start) picks the thresholds, C, the delays and the G of its range, and the
+code scales both currents by 1.0142^(code - CREF). Its defaults are the tt figures. The model bench
+(benches/meas/run_model.py) measures I0, C, the thresholds, the delays and the steps at each corner from
+open-loop runs of the blocks (TRI held by a source in holds and ramps, the blocks wired as the plan has
+them), and G from one settled period of TRI in the whole circuit at the same corner and code, where the
+ramps have the shape that holds cannot show (doc/notes/model-ramp-shape.md). It runs the model in Icarus
+and drives a naturally sampled PWM stage (a 1 kHz tone at half scale, 20 ms) whose harmonics are summed
+exactly from its pulse edges under a Blackman-Harris window, and drives the same stage with that period of
+the transistor triangle, repeated, with its edges solved exactly on the straight pieces between the run's
+time points.
