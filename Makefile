@@ -8,7 +8,7 @@
 #   make ctrl     the control logic's bench around the model and its reset test, in Icarus
 #   make flow     the kit's stock OpenROAD flow on the control logic, into build/flow/, and its figures
 
-CELLS   := ladder follower_n follower_p ota_miller trim_dec core comp_n comp_p latch ls_up ls_down
+CELLS   := ladder follower_n follower_p ota_miller trim_dec core comp_n comp_p latch ls_up ls_en ls_down
 NETDIR  := build/netlist
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON  ?= python3

@@ -1,7 +1,8 @@
 * the IP: the analog top behind level shifters, 1.2 V control side
 .subckt aldtri_ip VDD VDDL VSS EN_L RANGE_L TRIM_L4 TRIM_L3 TRIM_L2 TRIM_L1 TRIM_L0 CLK CLKB TRI CLK_L
-* 1.2 V controls up to VDD: static levels from the register block
-xlen  VDD VDDL VSS EN_L EN ls_up
+* 1.2 V controls up to VDD: static levels from the register block; EN's shifter reads low while VDDL is
+* absent, refreshed by CLK in each discharge phase (F15, F22)
+xlen  VDD VDDL VSS EN_L CLK EN ls_en
 xlrg  VDD VDDL VSS RANGE_L RANGE ls_up
 xlt4  VDD VDDL VSS TRIM_L4 TRIM4 ls_up
 xlt3  VDD VDDL VSS TRIM_L3 TRIM3 ls_up

@@ -236,6 +236,73 @@ def stop_case():
         f.write("ngspice output as a stop deck would echo it\nstop_runs 2\n")
 
 
+def supply_case():
+    """Files of the supply decks' run folders, VDD 3.3 V, VDDL 1.2 V.
+    supply/ramps: ramp_never.dat: VDD from 0 over 1 us, VDDL never up; ENQ at 0.5 V from 1.5 to 1.6 us
+      (3 samples above 10% of VDD); supply 3 uA, then 0.04 uA over the last 1 us (to 3 us).
+    ramp_later.dat: VDD over 0.1 us; VDDL from 2 to 3 us (through 10% at 2.1 us) with EN_L low; supply
+      0.2 uA from 1 us until VDDL rises; CLK at 0.5 V from 2.5 to 2.55 us (2 samples above 10%); EN_L
+      through 0.6 V at 3.5 us; CLK rises at 5.0 us and falls at 6.0 us (on_us 2.5), then runs.
+      Answers: off_high 5, off_idd_ua 0.2, on_us 2.5.
+    supply/falls: find.dat: whole CLK pulses 1.0, 1.2, 1.0, 1.0 us (half period 1.0 us); ENQ dips to
+      VDD/2 from 3.0 to 3.2 us (7 samples mid-rail: five of the 50 ns grid, two at the corners of CLK's
+      edge at 3.2 us).
+    fall_late.dat: VDDL through 0.6 V at 2.1 us (1 us fall); a CLK high pulse of 0.5 us (3.0 to 3.5 us, a
+      runt); ENQ falls through VDD/2 at 4.004 us, after CLK: wait 0.952 periods; supply 0.5 uA from
+      5 us.
+    fall_early.dat: VDDL through 0.6 V at 1.5 us; ENQ falls at 1.990 us, CLK at 2.0 us, last: wait 0.25
+      periods; supply 0.8 uA from 3 us.
+    Answers: fall_runts 1, fall_enq_mid 7, fall_wait 0.952, fall_idd_ua 0.8, half_us 1.0."""
+    vddl = 1.2
+    zero = pwl([(0, 0.0), (30e-6, 0.0)])
+
+    def write(sub, name, t_end, cols, dt=50e-9):
+        t, vals = sample(t_end, dt, *[c[1] for c in cols])
+        write_wrdata(os.path.join(HERE, "supply", sub, name), [c[0] for c in cols], t, vals)
+
+    write("ramps", "ramp_never.dat", 3e-6, [
+        ("v(clk)", zero), ("v(xdut.xtop.enq)", level_pwl([(1.498e-6, 0.5), (1.6e-6, 0.0)], 3e-6)),
+        ("v(xdut.en)", zero), ("v(vddl)", zero), ("v(tri)", zero), ("v(en_l)", zero),
+        ("i(vdd)", pwl([(0, -3e-6), (1.9e-6, -3e-6), (1.95e-6, -0.04e-6), (3e-6, -0.04e-6)]))])
+    clk = [(0, 0.0), (2.498e-6, 0.0), (2.5e-6, 0.5), (2.55e-6, 0.5), (2.552e-6, 0.0)]
+    for k, te in enumerate([5.0e-6, 6.0e-6, 7.0e-6, 8.0e-6]):
+        clk += [(te - 1e-9, VDD * (k % 2)), (te + 1e-9, VDD * (1 - k % 2))]
+    clk.append((8.5e-6, 0.0))
+    write("ramps", "ramp_later.dat", 8.5e-6, [
+        ("v(clk)", pwl(clk)), ("v(xdut.xtop.enq)", level_pwl([(3.5e-6, VDD)], 8.5e-6)),
+        ("v(xdut.en)", level_pwl([(3.502e-6, VDD)], 8.5e-6)),
+        ("v(vddl)", pwl([(0, 0.0), (2e-6, 0.0), (3e-6, vddl), (8.5e-6, vddl)])),
+        ("v(tri)", level_pwl([(3.6e-6, VDD / 4)], 8.5e-6)),
+        ("v(en_l)", pwl([(0, 0.0), (3.4975e-6, 0.0), (3.5025e-6, vddl), (8.5e-6, vddl)])),
+        ("i(vdd)", pwl([(0, -5e-6), (0.9e-6, -5e-6), (0.95e-6, -0.2e-6), (3.55e-6, -0.2e-6), (3.6e-6, -100e-6),
+                        (8.5e-6, -100e-6)]))])
+    with open(os.path.join(HERE, "supply", "ramps", "run_log.txt"), "w") as f:
+        f.write("ngspice output as the supply deck would echo it\nsupply_ramps 2\n")
+    names = ["v(clk)", "v(xdut.xtop.enq)", "v(xdut.en)", "v(vddl)"]
+    enq_up = [(0.099e-6, VDD)]
+    en_on = [(0.1e-6, VDD)]
+
+    def vddl_fall(t_half, t_end):
+        return pwl([(0, 0.0), (0.01e-6, vddl), (t_half - 0.5e-6, vddl), (t_half + 0.5e-6, 0.0), (t_end, 0.0)])
+
+    write("falls", "find.dat", 5.5e-6, list(zip(names, [
+        clock_pwl([1.0e-6, 2.0e-6, 3.2e-6, 4.2e-6, 5.2e-6], 5.5e-6),
+        level_pwl(enq_up + [(2.998e-6, VDD / 2), (3.2e-6, VDD)], 5.5e-6), level_pwl(en_on, 5.5e-6),
+        pwl([(0, 0.0), (0.01e-6, vddl), (5.5e-6, vddl)])])))
+    write("falls", "fall_late.dat", 6.5e-6, list(zip(names + ["i(vdd)"], [
+        clock_pwl([1.0e-6, 2.0e-6, 3.0e-6, 3.5e-6], 6.5e-6),
+        level_pwl(enq_up + [(4.002e-6, 0.0)], 6.5e-6, edge=4e-9),
+        level_pwl(en_on + [(2.7e-6, 0.0)], 6.5e-6), vddl_fall(2.1e-6, 6.5e-6),
+        pwl([(0, -100e-6), (4.1e-6, -100e-6), (5e-6, -0.5e-6), (6.5e-6, -0.5e-6)])])))
+    write("falls", "fall_early.dat", 4.5e-6, list(zip(names + ["i(vdd)"], [
+        clock_pwl([1.0e-6, 2.0e-6], 4.5e-6),
+        level_pwl(enq_up + [(1.988e-6, 0.0)], 4.5e-6, edge=4e-9),
+        level_pwl(en_on + [(1.7e-6, 0.0)], 4.5e-6), vddl_fall(1.5e-6, 4.5e-6),
+        pwl([(0, -100e-6), (2.1e-6, -100e-6), (3e-6, -0.8e-6), (4.5e-6, -0.8e-6)])])))
+    with open(os.path.join(HERE, "supply", "falls", "run_log.txt"), "w") as f:
+        f.write("ngspice output as a supply fall deck would echo it\nsupply_falls 2\n")
+
+
 GARBLED = {  # name: text; each must make read_wave raise
     "empty.dat": "",
     "header_only.dat": " time             time             v(tri)          \n",
@@ -270,6 +337,9 @@ def main():
     mode_case()
     # stop: runts 1, enq_mid 8, stop_wait 0.952, idd_stop_ua 0.5, ramp_high 5, idd_ramp_ua 0.03
     stop_case()
+    # supply: off_high 5, off_idd_ua 0.2, on_us 2.5; fall_runts 1, fall_enq_mid 7, fall_wait 0.952,
+    # fall_idd_ua 0.8
+    supply_case()
     os.makedirs(os.path.join(HERE, "garbled"), exist_ok=True)
     for n, text in GARBLED.items():
         with open(os.path.join(HERE, "garbled", n), "w") as f:

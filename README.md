@@ -61,8 +61,9 @@ the ladder, the OTA, the core and comp_n, so a stop always comes at a bottom tur
 | latch | xschem/latch.sch | RS latch, ENQ and range flops, clock and phase drivers |
 | aldtri | spice/aldtri.spice | the analog top: VDD VSS EN RANGE TRIM4..0 CLK CLKB TRI |
 | ls_up | xschem/ls_up.sch | 1.2 V to VDD level shifter: cross-coupled PMOS pull-ups, NMOS pull-downs, VDD output inverter |
+| ls_en | xschem/ls_en.sch | EN's shifter: ls_up with a defined low while VDDL is absent (a power-up imbalance, and a refresh from CLK in each discharge phase) |
 | ls_down | xschem/ls_down.sch | VDD to 1.2 V level shifter for CLK: two hv inverters on VDDL |
-| aldtri_ip | spice/aldtri_ip.spice | the IP: aldtri behind seven ls_up, CLK back through ls_down: VDD VDDL VSS EN_L RANGE_L TRIM_L4..0 CLK CLKB TRI CLK_L |
+| aldtri_ip | spice/aldtri_ip.spice | the IP: aldtri behind ls_en (EN) and six ls_up, CLK back through ls_down: VDD VDDL VSS EN_L RANGE_L TRIM_L4..0 CLK CLKB TRI CLK_L |
 
 The drawn core, 602 x 164 um (98,953 um2): the R5 string in one run with dummy ends and its tap switches
 below, the LV-cascode mirrors in common-centroid rows with dummies (the 1:1 ramp pairs interleaved), the
