@@ -1,11 +1,11 @@
 * aldtri_ip driven from the 1.2 V side as benches/ip_drive.inc does, every supply and input a PWL of its
 * own. The deck gives .param vdd and vddl (signoff's header). 500 kHz, code 16. VDD and the load
-* inverters' VLD rise from 0 over tr; VDDL rises at lon over lup and falls at loff over ldn; EN_L rises at
+* inverters' VLD rise from 0 over tr, and fall at vdn over 1 us; VDDL rises at lon over lup and falls at loff over ldn; EN_L rises at
 * eon with a 5 ns edge and falls with VDDL, as an unpowered register block's output would; RANGE_L and
 * TRIM_L4 follow VDDL and TRIM_L3..0 stand low; each input through 1 kOhm.
-.param tr=10n lon=1n lup=9n loff=200u ldn=1u eon=100n
+.param tr=10n vdn=300u lon=1n lup=9n loff=200u ldn=1u eon=100n
 XDUT vdd vddl 0 en_l range_l trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 clk clkb tri clk_l aldtri_ip
-VDD vdd 0 PWL(0 0 {tr} {vdd})
+VDD vdd 0 PWL(0 0 {tr} {vdd} {vdn} {vdd} {vdn+1u} 0)
 VDDL vddl 0 PWL(0 0 {lon} 0 {lon+lup} {vddl} {loff} {vddl} {loff+ldn} 0)
 VEN en_s 0 PWL(0 0 {eon} 0 {eon+5n} {vddl} {loff} {vddl} {loff+ldn} 0)
 REN en_s en_l 1k
@@ -20,7 +20,7 @@ RT0 0 trim_l0 1k
 * loads as benches/ip_drive.inc; the VDD-side inverters on a supply of their own, so that i(vdd) is the
 * IP's current alone
 CTRI tri 0 0.2p
-VLD vld 0 PWL(0 0 {tr} {vdd})
+VLD vld 0 PWL(0 0 {tr} {vdd} {vdn} {vdd} {vdn+1u} 0)
 XNCLK clk_n clk 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 XPCLK clk_n clk vld vld sg13_hv_pmos w=4u l=0.45u ng=1 m=1
 CCLK clk 0 50f

@@ -15,7 +15,7 @@ sys.path[:0] = [PY]
 import post_supply  # noqa: E402
 from aldtri_meas import MeasureError  # noqa: E402
 
-RAMPS = {"off_high": 5, "off_idd_ua": 0.2, "on_us": 2.5}
+RAMPS = {"off_high": 5, "off_idd_ua": 0.2, "on_us": 2.5, "down_iddl_ua": 0.05}
 FALLS = {"fall_runts": 1, "fall_enq_mid": 7, "fall_wait": 0.952, "fall_idd_ua": 0.8, "half_us": 1.0}
 
 
@@ -108,6 +108,17 @@ def test_fall_without_a_stop_fails(tmp_path):
     shutil.copy(d / "find.dat", d / "fall_early.dat")                 # VDDL never falls, CLK runs on
     rc, figs, out = run_cli(str(d), "--vdd", "3.3")
     assert rc != 0 and not figs and "error" in out
+
+
+def test_ramps_need_one_vdd_fall(tmp_path):
+    d = case_dir("ramps", tmp_path)
+    lines = (d / "ramp_never.dat").read_text().splitlines()
+    k = lines[0].split().index("v(vdd)")
+    last = lines[-1].split()
+    last[k] = "0.0"                                                    # VDD ends at 0 here too
+    (d / "ramp_never.dat").write_text("\n".join(lines[:-1] + [" ".join(last)]) + "\n")
+    rc, figs, out = run_cli(str(d), "--vdd", "3.3")
+    assert rc != 0 and not figs and "VDD falls in 2" in out
 
 
 def test_ramps_without_a_start_fail(tmp_path):

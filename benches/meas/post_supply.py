@@ -1,6 +1,7 @@
 """post script of the supply-order decks (supply, supply_fa, supply_fb): the IP driven from the 1.2 V
 side with VDDL absent, and with VDDL falling while it runs, from the wrdata files of the run folder
-(columns time v(clk) v(xdut.xtop.enq) v(xdut.en) v(vddl) i(vdd), and v(tri) v(en_l) in the ramp files):
+(columns time v(clk) v(xdut.xtop.enq) v(xdut.en) v(vddl) i(vdd), and v(tri) v(en_l) v(vdd) i(vddl) in the
+ramp files):
 
     python3 benches/meas/post_supply.py [DIR] [--vdd V]        (defaults: $SIGNOFF_DIR, $SIGNOFF_VDD)
 
@@ -9,7 +10,9 @@ ramp_*.dat   VDD from 0 with VDDL absent; in one of them VDDL rises later with E
              of VDDL's level (the whole record where it never rises); off_idd_ua: the mean VDD current over
              the last 1 us with VDDL absent (before VDDL passes 10% of its level, or to the record's end),
              worst file; on_us: EN_L through half of VDDL to CLK's first fall, the end of the first
-             discharge phase (the file where EN_L rises; one must).
+             discharge phase (the file where EN_L rises; one must); down_iddl_ua: the mean VDDL current
+             over the last 0.4 us of the file where VDD falls (to under 10% of its level) with VDDL up
+             (one must).
 find.dat     the fall deck's first run, VDDL up throughout: the half period, the median of its whole CLK
              pulses (aldtri_meas.half_period)
 fall_*.dat   VDDL falling for good while the IP runs. fall_wait: from VDDL through half its level to the
@@ -35,6 +38,7 @@ RUNT_SHARE = 0.9
 HIGH_SHARE = 0.1
 IDLE_FROM, IDLE_TO = 1.5e-6, 2.0e-6
 OFF_LAST = 1e-6
+DOWN_LAST = 0.4e-6
 SETTLE = 50e-9   # the uic start with VDD applied at once, before EN_L rises at 100 ns
 
 
@@ -82,17 +86,22 @@ def ramps(d, vdd):
     files = sorted(glob.glob(os.path.join(d, "ramp_*.dat")))
     if len(files) != run_count(d, "supply_ramps"):
         raise MeasureError(f"{len(files)} ramp_*.dat files, the deck wrote {run_count(d, 'supply_ramps')}")
-    high, idd, ons = 0, [], []
+    high, idd, ons, down = 0, [], [], []
     for path in files:
-        t, clk, enq, en, vddl, tri, en_l, i = read_whole(path, COLS + ["v(tri)", "v(en_l)", "i(vdd)"])
+        t, clk, enq, en, vddl, tri, en_l, i, vp, il = read_whole(
+            path, COLS + ["v(tri)", "v(en_l)", "i(vdd)", "v(vdd)", "i(vddl)"])
         h, c, on = ramp_figures(t, clk, tri, enq, en, vddl, en_l, i, vdd)
         high += h
         idd.append(c)
         if on is not None:
             ons.append(on)
+        if vp[-1] < 0.1 * vp.max():
+            down.append(mean_ua(t, il, t[-1] - DOWN_LAST, t[-1]))
     if len(ons) != 1:
         raise MeasureError(f"EN_L rises in {len(ons)} ramp files, need 1")
-    return [("off_high", high), ("off_idd_ua", max(idd)), ("on_us", ons[0])]
+    if len(down) != 1:
+        raise MeasureError(f"VDD falls in {len(down)} ramp files, need 1")
+    return [("off_high", high), ("off_idd_ua", max(idd)), ("on_us", ons[0]), ("down_iddl_ua", down[0])]
 
 
 def falls(d, vdd):

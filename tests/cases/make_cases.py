@@ -242,8 +242,9 @@ def supply_case():
       (3 samples above 10% of VDD); supply 3 uA, then 0.04 uA over the last 1 us (to 3 us).
     ramp_later.dat: VDD over 0.1 us; VDDL from 2 to 3 us (through 10% at 2.1 us) with EN_L low; supply
       0.2 uA from 1 us until VDDL rises; CLK at 0.5 V from 2.5 to 2.55 us (2 samples above 10%); EN_L
-      through 0.6 V at 3.5 us; CLK rises at 5.0 us and falls at 6.0 us (on_us 2.5), then runs.
-      Answers: off_high 5, off_idd_ua 0.2, on_us 2.5.
+      through 0.6 V at 3.5 us; CLK rises at 5.0 us and falls at 6.0 us (on_us 2.5), then runs; VDD
+      falls from 8.5 to 9.5 us, VDDL up; VDDL current 0.05 uA over the last 0.4 us (to 10 us).
+      Answers: off_high 5, off_idd_ua 0.2, on_us 2.5, down_iddl_ua 0.05.
     supply/falls: find.dat: whole CLK pulses 1.0, 1.2, 1.0, 1.0 us (half period 1.0 us); ENQ dips to
       VDD/2 from 3.0 to 3.2 us (7 samples mid-rail: five of the 50 ns grid, two at the corners of CLK's
       edge at 3.2 us).
@@ -263,19 +264,23 @@ def supply_case():
     write("ramps", "ramp_never.dat", 3e-6, [
         ("v(clk)", zero), ("v(xdut.xtop.enq)", level_pwl([(1.498e-6, 0.5), (1.6e-6, 0.0)], 3e-6)),
         ("v(xdut.en)", zero), ("v(vddl)", zero), ("v(tri)", zero), ("v(en_l)", zero),
-        ("i(vdd)", pwl([(0, -3e-6), (1.9e-6, -3e-6), (1.95e-6, -0.04e-6), (3e-6, -0.04e-6)]))])
+        ("i(vdd)", pwl([(0, -3e-6), (1.9e-6, -3e-6), (1.95e-6, -0.04e-6), (3e-6, -0.04e-6)])),
+        ("v(vdd)", pwl([(0, 0.0), (1e-6, VDD), (3e-6, VDD)])), ("i(vddl)", zero)])
     clk = [(0, 0.0), (2.498e-6, 0.0), (2.5e-6, 0.5), (2.55e-6, 0.5), (2.552e-6, 0.0)]
     for k, te in enumerate([5.0e-6, 6.0e-6, 7.0e-6, 8.0e-6]):
         clk += [(te - 1e-9, VDD * (k % 2)), (te + 1e-9, VDD * (1 - k % 2))]
-    clk.append((8.5e-6, 0.0))
-    write("ramps", "ramp_later.dat", 8.5e-6, [
-        ("v(clk)", pwl(clk)), ("v(xdut.xtop.enq)", level_pwl([(3.5e-6, VDD)], 8.5e-6)),
-        ("v(xdut.en)", level_pwl([(3.502e-6, VDD)], 8.5e-6)),
-        ("v(vddl)", pwl([(0, 0.0), (2e-6, 0.0), (3e-6, vddl), (8.5e-6, vddl)])),
-        ("v(tri)", level_pwl([(3.6e-6, VDD / 4)], 8.5e-6)),
-        ("v(en_l)", pwl([(0, 0.0), (3.4975e-6, 0.0), (3.5025e-6, vddl), (8.5e-6, vddl)])),
+    clk.append((10e-6, 0.0))
+    write("ramps", "ramp_later.dat", 10e-6, [
+        ("v(clk)", pwl(clk)), ("v(xdut.xtop.enq)", level_pwl([(3.5e-6, VDD)], 10e-6)),
+        ("v(xdut.en)", level_pwl([(3.502e-6, VDD)], 10e-6)),
+        ("v(vddl)", pwl([(0, 0.0), (2e-6, 0.0), (3e-6, vddl), (10e-6, vddl)])),
+        ("v(tri)", level_pwl([(3.6e-6, VDD / 4)], 10e-6)),
+        ("v(en_l)", pwl([(0, 0.0), (3.4975e-6, 0.0), (3.5025e-6, vddl), (10e-6, vddl)])),
         ("i(vdd)", pwl([(0, -5e-6), (0.9e-6, -5e-6), (0.95e-6, -0.2e-6), (3.55e-6, -0.2e-6), (3.6e-6, -100e-6),
-                        (8.5e-6, -100e-6)]))])
+                        (10e-6, -100e-6)])),
+        ("v(vdd)", pwl([(0, 0.0), (0.1e-6, VDD), (8.5e-6, VDD), (9.5e-6, 0.0), (10e-6, 0.0)])),
+        ("i(vddl)", pwl([(0, 0.0), (2e-6, 0.0), (2.1e-6, -3e-6), (9.5e-6, -3e-6), (9.55e-6, -0.05e-6),
+                         (10e-6, -0.05e-6)]))])
     with open(os.path.join(HERE, "supply", "ramps", "run_log.txt"), "w") as f:
         f.write("ngspice output as the supply deck would echo it\nsupply_ramps 2\n")
     names = ["v(clk)", "v(xdut.xtop.enq)", "v(xdut.en)", "v(vddl)"]
@@ -337,7 +342,7 @@ def main():
     mode_case()
     # stop: runts 1, enq_mid 8, stop_wait 0.952, idd_stop_ua 0.5, ramp_high 5, idd_ramp_ua 0.03
     stop_case()
-    # supply: off_high 5, off_idd_ua 0.2, on_us 2.5; fall_runts 1, fall_enq_mid 7, fall_wait 0.952,
+    # supply: off_high 5, off_idd_ua 0.2, on_us 2.5, down_iddl_ua 0.05; fall_runts 1, fall_enq_mid 7, fall_wait 0.952,
     # fall_idd_ua 0.8
     supply_case()
     os.makedirs(os.path.join(HERE, "garbled"), exist_ok=True)
