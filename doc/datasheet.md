@@ -142,6 +142,23 @@ comp_n are off, GATE and TRI are held at VSS, and the supply falls to leakage (s
 with EN low leaves CLK low and the supply at leakage (power_up_low, power_up_supply); a VDD ramp with EN
 already high starts the oscillator as the supply comes up (power_on).
 
+Supply order. VDD and VDDL may come and go in any order; the figures are from the supply, supply_fa and
+supply_fb benches (aldtri_ip, the core extracted, the other leaves schematics; code 16, 500 kHz; tt,
+slow_cold, fast_hot and 4 mismatch samples at tt). VDD first, with VDDL absent: EN's shifter (ls_en)
+powers up with EN low, so CLK, TRI and ENQ stay low and VDD draws leakage (VDD ramps of 0.1, 1 and 30 us:
+no sample above 10% of VDD; 0.036 to 0.35 uA); VDDL coming up later with EN_L low leaves the IP stopped,
+and EN_L then starts it (CLK's first fall 2.3 to 3.7 us after EN_L). VDDL first, or both together: the
+shifters follow their inputs as soon as VDD is up, as in the startup bench. VDDL falling while the IP runs,
+EN_L with it: EN falls in the discharge phase in progress or the next one, and the IP stops as on EN_L
+low, at the start of a charge phase with CLK low and the last pulse whole, within 1.1 periods of VDDL
+passing half its level in a 1 us fall (0.55 to 1.06 periods), then draws leakage (at most 0.71 uA 1.5 to
+2 us after the stop); a slower VDDL fall delays the stop by the time VDDL takes from half its level to
+about 0.5 V. VDD falling with VDDL up: the IP loses its supply and its outputs discharge into their loads (0.4 us
+after VDD reached 0, CLK at 0.08 to 0.29 V and TRI at 0.44 to 0.73 V on its 0.2 pF), and VDDL draws
+leakage (at most 0.06 uA). VDD's return with VDDL up was not run through the IP; the power_on bench
+shows the analog top starting as VDD rises with its EN high. While the IP runs with EN high, EN's shifter draws 1.6 to 4.3 uA from VDD in
+each discharge phase (ls bench, schematic), about 1 to 2 uA on average.
+
 ## Curves
 
 ![TRI and CLK](plots/tri_clk.png)
