@@ -68,7 +68,7 @@ flow:
 
 # block benches at every corner of benches/blocks/blocks.toml, crossings included (outside CI)
 BLOCK_BENCHES := ladder follower v2i comp latch
-BLOCK_CORNERS := tt slow_cold fast_hot ss_hot_hi ff_cold_lo ss_rbcs ff_rwcs
+BLOCK_CORNERS := tt slow_cold fast_hot ss_hot_hi ff_cold_lo ss_hot_lo ss_rbcs ff_rwcs
 blocks: netlist
 	@for b in $(BLOCK_BENCHES); do for c in $(BLOCK_CORNERS); do \
 	  signoff sim benches/blocks/blocks.toml $$b --corner $$c || exit 1; done; done
@@ -77,7 +77,7 @@ blocks: netlist
 # rows are taken at 3.3 V and 27 C, which a crossing's own supply and temperature would replace), and drift
 # runs at each crossing's own point, not over its grid. Each run keeps its folder and log under
 # build/crossings/; every run is made, and the target fails at the end if any run failed.
-CROSS_BENCHES := osc spike startup stab drift mode
+CROSS_BENCHES := osc spike startup stab drift mode stop_a stop_b stop_c stop_d stop_e stop_f stop_g stop_p
 CROSSINGS := ss_hot_hi ff_cold_lo ff_hot_lo ss_hot_lo ss_rbcs ff_rwcs
 crossings: netlist
 	@mkdir -p build/crossings; failed=""; \

@@ -6,7 +6,7 @@ S {}
 E {}
 T {comp_n} -400 -390 0 0 0.3 0.3 {}
 T {two-stage continuous-time comparator, NMOS input: OUT high when INP > INN. IB: 5 uA sourced into IB by the core (3.7-6.3 uA over corners).} -400 -360 0 0 0.2 0.2 {}
-T {Current: IB + tail 2 units + second stage 3 units, a unit = 0.91 IB: 28.7 uA at tt with the second stage on, 15.4 uA averaged over a period (comp.sp). Critical edge: INP rising through INN, o1 falls, P2 pulls o2 up.} -400 -330 0 0 0.2 0.2 {}
+T {Current: IB + tail 3 units + second stage 3 units, a unit = 0.91 IB: 33.4 uA at tt with the second stage on, 20.1 uA averaged over a period (comp.sp). Critical edge: INP rising through INN, o1 falls, P2 pulls o2 up.} -400 -330 0 0 0.2 0.2 {}
 T {junction areas (as/ad/ps/pd) left unset: the kit subcircuit computes them from w, l, ng} -400 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -80 0 0 {name=p2 lab=VSS}
@@ -26,13 +26,13 @@ C {lab_pin.sym} 520 -30 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 520 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {MT1: tail, unit 1 of 2: tail = 1.82 IB = 9.1 uA at tt} 560 -60 0 0 0.15 0.15 {}
+T {MT1: tail, unit 1 of 3: tail = 2.73 IB = 13.6 uA at tt; 3 units, not 2, for gm and slew at ss, 2.7 V, 105 C (2 gave 12.0 ns there with the 0.3/3 clamp)} 560 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MT2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 980 0 0 0 {name=l10 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1020 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {MT2: tail, unit 2 of 2} 1060 -60 0 0 0.15 0.15 {}
+T {MT2: tail, unit 2 of 3} 1060 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=M1 l=0.5u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l13 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1480 0 0 0 {name=l14 sig_type=std_logic lab=INN}
@@ -57,30 +57,30 @@ C {lab_pin.sym} 480 260 0 0 {name=l26 sig_type=std_logic lab=a}
 C {lab_pin.sym} 520 230 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 260 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {PB: load mirror, equal to PA} 560 200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 260 0 0 {name=PR l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 260 0 0 {name=PR l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 290 0 1 {name=l29 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 980 260 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 230 0 1 {name=l31 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1020 260 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {PR: clamp, triode ~100 kOhm between o1 and a (gain ~11, lag ~3 ns): no current at balance, so no offset; holds o1 within ~0.5 V of balance so it comes back from the far end of the ramp in time (0.3/1.5 gave gain 4.5 and 15.7 ns)} 1060 200 0 0 0.15 0.15 {}
+T {PR: clamp, triode ~60 kOhm between o1 and a: no current at balance, so no offset; holds o1 near balance so it comes back from the far end of the ramp in time (0.3/1.5 gave gain 4.5 and 15.7 ns in the first cut; 0.3/5 gave 13.1 ns at ss, 2.7 V, 105 C, 0.3/3 12.0 ns)} 1060 200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 260 0 0 {name=P2A l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 290 0 1 {name=l33 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 1480 260 0 0 {name=l34 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 1520 230 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 260 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {P2A: second stage, unit 1 of 3 of PA: 3 units against 3 sink units, balanced at o1 = a (no systematic offset); 3 units, not 2, for gm (2 gave 15.7 ns)} 1560 200 0 0 0.15 0.15 {}
+T {P2A: second stage, unit 1 of 2 of PA: 2 x 1.5 units (half the tail each) balance the 3 sink units at o1 = a (no systematic offset), and o1 drives one gate less} 1560 200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 260 0 0 {name=P2B l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 290 0 1 {name=l37 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 1980 260 0 0 {name=l38 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 2020 230 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 260 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {P2B: second stage, unit 2 of 3} 2060 200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=P2C l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 550 0 1 {name=l41 sig_type=std_logic lab=o2}
-C {lab_pin.sym} -20 520 0 0 {name=l42 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 20 490 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 520 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {P2C: second stage, unit 3 of 3} 60 460 0 0 0.15 0.15 {}
+T {P2B: second stage, unit 2 of 2} 2060 200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MT3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 490 0 1 {name=l41 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -20 520 0 0 {name=l42 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 20 550 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 520 0 1 {name=l44 sig_type=std_logic lab=VSS}
+T {MT3: tail, unit 3 of 3} 60 460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 520 0 0 {name=N2A l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 490 0 1 {name=l45 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 480 520 0 0 {name=l46 sig_type=std_logic lab=IB}

@@ -8,7 +8,7 @@ T {latch} -400 -420 0 0 0.3 0.3 {}
 T {RS latch (reset wins), range flop, ENQ flop and drivers. S high: discharge (PH 0, PHB 1, CLK 1, CLKB 0). R high or ENQ low: charge (PH 1, PHB 0, CLK 0, CLKB 1).} -400 -390 0 0 0.2 0.2 {}
 T {PH is PHB inverted once more, so PHB switches first in both edges. RANGE_Q takes RANGE when PH rises (master-slave, non-overlapping clocks phim/phis);} -400 -360 0 0 0.2 0.2 {}
 T {while ENQ is low both latches are open and RANGE_Q follows RANGE. ENQ takes EN at the same edge in a flop of its own (F8-F10), and while ENQ is low its flop is open, so EN rising sets ENQ at once; EN enters nothing else.} -400 -330 0 0 0.2 0.2 {}
-T {A stop therefore waits for the end of a discharge phase, and an EN edge near that edge only decides between stopping now or one period later, both with CLK low. ENQ powers up low (F11): es leans high (cmim to VDD), e1 low (strong pull-down).} -400 -315 0 0 0.2 0.2 {}
+T {A stop therefore waits for the end of a discharge phase, and an EN edge near that edge only decides between stopping now or one period later, both with CLK low. ENQ powers up low (F11): es and enqb lean high (cmim to VDD), e1 low (strong pull-down).} -400 -315 0 0 0.2 0.2 {}
 T {junction areas (as/ad/ps/pd) left unset: the kit subcircuit computes them from w, l, ng} -400 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -80 0 0 {name=p2 lab=VSS}
@@ -539,6 +539,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 4180 0 0 {name=CPU model=cap_cmim w=7e-6 l=7e-6 m=1
 C {lab_pin.sym} 0 4150 0 0 {name=l329 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 4210 0 0 {name=l330 sig_type=std_logic lab=es}
 T {CPU: 7 x 7 um cmim (74 fF), es to VDD: a rising VDD lifts es over its 20 fF wire load and gates, so ENQ powers up low with EN low (F11)} 30 4120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 500 4180 0 0 {name=CPE model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 4150 0 0 {name=l_cpe1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 500 4210 0 0 {name=l_cpe2 sig_type=std_logic lab=enqb}
+T {CPE: 7 x 7 um cmim (74 fF), enqb to VDD: enqb rises with VDD, so PED stays off while PEB and PED turn on together near |Vtp|; without it ENQ reached 0.28 V at VDD 0.78 V (ss, -40 C, low cmim)} 530 4120 0 0 0.15 0.15 {}
 C {capa.sym} 1000 4180 0 0 {name=Cw_em m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1000 4150 0 0 {name=l331 sig_type=std_logic lab=em}
 C {lab_pin.sym} 1000 4210 0 0 {name=l332 sig_type=std_logic lab=VSS}
