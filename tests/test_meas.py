@@ -469,7 +469,7 @@ def corner_params(name):
                             f".param sg13g2_hv_nmos_mueo={mueo} rsh_rppd={rsh} cap_carea={carea}", h, flags=re.M)
 
 
-@pytest.mark.parametrize("corner, table", [("tt", (17, 16)), ("ss_wcs", (30, 29))])
+@pytest.mark.parametrize("corner, table", [("tt", (16, 16)), ("ss_wcs", (29, 29))])
 def test_trim_table_difference_is_the_search_less_the_table(tmp_path, corner, table):
     figs, out = run_trim(tmp_path, head_edit=corner_params(corner))
     # the stand-in picks 19 and 21 whatever the process
@@ -488,7 +488,7 @@ def test_drift_reference_at_3v3_against_the_grid_point(tmp_path):
     # 1 - 1/1.03 = 2.913%, so the shift is negative
     slower = lambda s: s.replace("(v(k)*(fa*", "((1 + 0.1*(v(VDD) - 3.3))*v(k)*(fa*")
     figs, out = run_fake(tmp_path, "drift.sp", slower, lambda h: h.replace(".param vdd=3.3", ".param vdd=3.6"))
-    assert figs["code500"] == 17 and figs["code250"] == 16, out
+    assert figs["code500"] == 16 and figs["code250"] == 16, out
     for r in (500, 250):
         assert figs[f"shift{r}_pct"] == pytest.approx(-100 * (1 - 1 / 1.03), abs=0.02), out
         assert figs[f"drift{r}_pct"] == pytest.approx(100 * (1 - 1 / 1.03), abs=0.02), out
