@@ -56,7 +56,15 @@ ROWS = [
     ("ls_down36_fall", "ls_down delay, falling, 3.6 V to 1.08 V", "schematic"),
     ("model_500", "model against the whole circuit, f at code 16, 500 kHz", "model and " + WHOLE),
     ("model_250", "model against the whole circuit, f at code 16, 250 kHz", "model and " + WHOLE),
-    ("thd", "THD of a naturally sampled PWM stage, 1 kHz at half scale, harmonics 2-20", "model"),
+    ("thd", "THD of a naturally sampled PWM stage, 1 kHz at half scale, harmonics 2-20, the model", "model"),
+    ("thd_tri", "THD of the same stage driven by the transistor triangle, code 16", WHOLE),
+    ("thd_agree", "the two THD figures apart, the worse range", "model and " + WHOLE),
+    ("supply_off_supply", "VDD current with VDDL absent, after a VDD ramp of 0.1, 1 or 30 us", "IP, " + WHOLE),
+    ("supply_fa_wait", "VDDL falling near the top turn or mid discharge to the stop, periods", "IP, " + WHOLE),
+    ("supply_fb_wait", "VDDL falling near the bottom turn or mid charge to the stop, periods", "IP, " + WHOLE),
+    ("supply_fb_supply", "VDD current after that stop, VDDL absent", "IP, " + WHOLE),
+    ("ls_en36_rise", "ls_en delay, rising, 1.08 V to 3.6 V", "schematic"),
+    ("ls_en36_fall", "ls_en delay, falling, 1.08 V to 3.6 V", "schematic"),
     ("core_area", "area of the drawn core", "layout"),
 ]
 

@@ -2,8 +2,10 @@ Design review: every case and what shows it
 ===========================================
 
 The project's one review table. It takes each finding of the design review of the plan (F1-F7, by
-reading, before any circuit existed), of its second round after the first whole circuit (F8-F14), and of
-the second reading of the plan and specification (cases 1-3), and says how each failed, how much it
+reading, before any circuit existed), of its second round after the first whole circuit (F8-F14), of
+the second reading of the plan and specification (cases 1-3), and of the third and fourth rounds, the
+specification standing, read and run as a user would, and the plan of the steps after it (F15-F23), and
+says how each failed, how much it
 matters, what was done, and which row, test or run shows it. A figure names its run and says whether it is
 from the schematic or the extracted core; the README's table holds the last whole run. Each design failure
 met on the way has a note in doc/notes/.
@@ -158,3 +160,74 @@ check does not see the part as shipped; *low*, a margin or a bench's cost.
        at every corner: project rows ls_up36_*, ls_up27_*, ls_down36_* and ls_down27_* (both output
        levels, the delay both ways, the static current in each state); the startup bench drives
        aldtri_ip through the shifters from the 1.2 V side.
+   * - F15
+     - EN's level shifter had no defined output with VDDL absent: in ls_up both pull-downs are off, and the
+       cross-coupled pair held whatever its parasitics chose (a review's 45 runs read EN low by balance).
+     - high
+     - EN goes through its own leaf ls_en (xschem/ls_en.sch): a 55 fF cmim from x to VDD and one from y to
+       VSS make any VDD ramp lift x and hold y down, so EN powers up low; a one-sided NMOS keeps y low
+       while x is high (doc/notes/supply-order.md).
+     - the supply bench at the IP level (VDD ramps of 0.1, 1 and 30 us with VDDL at 0, then VDDL, then
+       EN_L): project rows supply_off_low, supply_off_supply, supply_on at every corner and in 4
+       mismatch samples at tt; ls_en's own rows in the ls bench.
+   * - F16
+     - The datasheet's THD was the model's alone, and the model, fitted from holds, saw I_up flat while the
+       transistor triangle's rising ramp slows by 0.5-1.3% across its span.
+     - medium
+     - The model bench also drives the same PWM stage with one settled period of TRI from the whole
+       circuit (thd_tri), and fits the model's G per range from that period; the cause, the P steering
+       switch's 78 fF source node starting to follow TRI partway up, is in doc/notes/model-ramp-shape.md.
+       The circuit's mend toward -80 dB is left to the step on the stretch rows.
+     - project rows thd_agree (at most 3 dB apart, every corner) and thd_tri (stretch, -80 dB).
+   * - F17
+     - ``make osc`` on a fresh clone stopped: the extracted core was not among its prerequisites.
+     - low
+     - ``make osc`` and ``make crossings`` depend on the extracted core's netlist, which depends on the GDS
+       and its script.
+     - ``make osc`` from a fresh clone.
+   * - F18
+     - CI would not land on a 2-core machine: some 35,000 s of one-thread time under load, most of it the
+       trim search repeated in about 50 runs.
+     - high
+     - The shipped codes as a table the search must reproduce (F21); runs settle by CLK's edges, not by
+       fixed times; every run's saves kept after the stops' ``delete all`` (doc/notes/ci-budget.md).
+     - ``.ci/run`` prints the runs' one-thread time beside the wall time and the core count
+       (benches/meas/run_times.py); the README gives the 2-core rehearsal.
+   * - F19
+     - The macro's LVS would meet the levels' ideal wire capacitors and missing subcircuits.
+     - medium
+     - For the macro step (after the drawn leaves): the wire estimates move into a file only the benches
+       include.
+     - not built yet (signoff/pending, leaves and the macro after it).
+   * - F20
+     - A met row parked in pending after three attempts would let CI end green with it missed.
+     - high
+     - Rows met in the run of 9077d99 stay met; a change that moves one is mended before it lands. The
+       comparators' mend moved the codes by one at tt and slow_cold (17 to 16, 30 to 29 at 500 kHz), which
+       widened trim_pick_500 at slow_cold from 0.033% to 0.58%.
+     - every locked row met in the final CI run of each step (README's table).
+   * - F21
+     - Running the mismatch samples at code 16 and drift without searches left about 11,500 s of one-thread
+       time, and drift at code 16 would move slow_cold's worst figure.
+     - high
+     - benches/trim_table.inc holds the shipped code of each process and passives; the trim bench's search
+       must reproduce it at every run; every other bench takes its code from it (benches/shipped.ctl), and
+       drift's reference runs at that code (benches/reference.ctl).
+     - project rows trim_table_500 and trim_table_250 (the search's code less the table's, 0 at every
+       corner).
+   * - F22
+     - The supply-order rows could not be met as first worded: with VDDL falling mid-charge, EN's shifter
+       held its state and the IP ran on; and a stop waits for the next charge start.
+     - high
+     - ls_en's refresh: while CLK is high (the discharge phase, before ENQ samples EN), a weak PMOS (0.3/10)
+       pulls x up against the input pull-down; with VDDL gone nothing holds x, EN falls, and the stop is
+       the synchronised one. While running with EN high this costs 1.6-4.3 uA in each discharge phase
+       (signoff/pending, ls_en-running).
+     - the supply_fa and supply_fb benches (VDDL falling over 1 us near each turn and mid-phase): project
+       rows supply_fa/fb_runts, _enq, _wait (1.1 periods) and _supply at every corner and in 2 mismatch
+       samples at tt.
+   * - F23
+     - The drawn-IP step did not fit one issue.
+     - low
+     - Split: the ten leaves first (issue 12), the macro after.
+     - signoff/pending (leaves); signoff/leaves.limits.toml copied in from the lock.

@@ -460,7 +460,8 @@ def test_trim_search_clamps_at_31(tmp_path):
 
 
 # the kit's corner parameters of a process and passives, as the corner libraries set them
-KIT = {"tt": (1.0780, 260.0, 1.5e-15), "ss_wcs": (1.1670, 286.0, 1.65e-15), "ss_bcs": (1.1670, 234.0, 1.35e-15)}
+KIT = {"tt": (1.0780, 260.0, 1.5e-15), "ss_wcs": (1.1670, 286.0, 1.65e-15), "ss_bcs": (1.1670, 234.0, 1.35e-15),
+       "tt_wcs": (1.0780, 286.0, 1.65e-15)}
 
 
 def corner_params(name):
@@ -469,7 +470,7 @@ def corner_params(name):
                             f".param sg13g2_hv_nmos_mueo={mueo} rsh_rppd={rsh} cap_carea={carea}", h, flags=re.M)
 
 
-@pytest.mark.parametrize("corner, table", [("tt", (16, 16)), ("ss_wcs", (29, 29))])
+@pytest.mark.parametrize("corner, table", [("tt", (16, 16)), ("ss_wcs", (29, 29)), ("ss_bcs", (3, 2))])
 def test_trim_table_difference_is_the_search_less_the_table(tmp_path, corner, table):
     figs, out = run_trim(tmp_path, head_edit=corner_params(corner))
     # the stand-in picks 19 and 21 whatever the process
@@ -478,8 +479,8 @@ def test_trim_table_difference_is_the_search_less_the_table(tmp_path, corner, ta
 
 
 def test_trim_table_without_a_row_never_reads_equal(tmp_path):
-    figs, out = run_trim(tmp_path, head_edit=corner_params("ss_bcs"))
-    # no row for slow devices with low passives: the table gives -1, the difference code + 1
+    figs, out = run_trim(tmp_path, head_edit=corner_params("tt_wcs"))
+    # no row for typical devices with high passives: the table gives -1, the difference code + 1
     assert figs["table500_diff"] == 20 and figs["table250_diff"] == 22, out
 
 
@@ -495,7 +496,7 @@ def test_drift_reference_at_3v3_against_the_grid_point(tmp_path):
 
 
 def test_shipped_code_missing_stops_the_deck(tmp_path):
-    figs, out = run_fake(tmp_path, "drift.sp", head_edit=corner_params("ss_bcs"))
+    figs, out = run_fake(tmp_path, "drift.sp", head_edit=corner_params("tt_wcs"))
     assert "shipped: error" in out and "drift500_pct" not in figs
 
 

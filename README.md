@@ -247,9 +247,11 @@ and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that fai
 
 - `xschem/`: leaf cells; `spice/`: the analog top and the IP top; `model/`: the real-number model;
   `rtl/`: the register block; `flow/`: the flow script and its constraints; `layout/`: the core's KLayout script and the simulated
-  netlist's reduction; `benches/`: ngspice decks and the trim search they share (`trimsearch.ctl`,
-  `segment.ctl`, `twoedges.ctl`; `benches/blocks/` for block benches run while designing); `benches/meas/`:
-  the measurement code and the post scripts.
+  netlist's reduction; `benches/`: ngspice decks, the trim table (`trim_table.inc`: the shipped code of
+  each process and passives, which the trim bench's search must reproduce), and the control files they
+  share (`trimsearch.ctl`, `shipped.ctl`, `reference.ctl`, `segment.ctl`, `edges.ctl`; `benches/blocks/` for
+  block benches run while designing); `benches/meas/`: the measurement code, the post scripts, and
+  `run_times.py`, which sums a run's one-thread time for `.ci/run`.
 - `signoff/`: the configurations, the locked limits, the pending list; `tests/`: tests of the measurement
   code and the netlist reduction (`tests/cases/`: inputs the project writes), planted faults
   (`tests/faults/`).
