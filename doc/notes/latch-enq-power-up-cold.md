@@ -26,3 +26,17 @@ stays off while VDD passes |Vtp|. The same scratch run read enqb at 0.75 VDD thr
 before): stop_p_enq 0, power_up_low 0, ENQ's peak 0.204, 0.206 and 0.182 V in the 10, 1 and 100 us ramps
 (0.27 V allowed); runts 0, stop_wait 0.260, stop_supply 0.071 uA, power_up_supply 0.0072 uA. ENQ's edges
 in operation carry CPE as 74 fF more on enqb, which the stop decks' enq_mid rows judge.
+
+With the faster comparators as well (doc/notes/comp-delay-hot-low-supply.md), `signoff sim ... stop_p`
+(core extracted, the rest schematics), runts, stop_p_enq and power_up_low 0 at each; stop_wait,
+stop_supply and power_up_supply:
+
+| corner | stop_wait | stop_supply, uA | power_up_supply, uA |
+|---|---|---|---|
+| ss_rbcs (benches/crossings.toml) | 0.259 | 0.078 | 0.0079 |
+| tt | 0.256 | 0.107 | 0.027 |
+| slow_cold | 0.257 | 0.078 | 0.0079 |
+| fast_hot | 0.257 | 0.159 | 0.068 |
+
+The other stop decks (stop_a ... stop_g), which judge ENQ's edges in operation, were not run on this
+change.
