@@ -29,7 +29,9 @@ set edgeon = 1
 set nedge = 4
 set tm = 200e-9
 set edgewho = drift
-stop when time > $tm
+* the first stop half a period before edges.ctl's first look: one unbroken run from rest to there
+let tfirst = $tm + ($nedge - 1.5)*$tp
+stop when time > $&tfirst
 tran 2n 100u 0 10n uic
 .endc
 .include $ROOT/benches/edges.ctl
@@ -57,7 +59,9 @@ set edgeon = 1
 set nedge = 4
 set tm = 200e-9
 set edgewho = drift
-stop when time > $tm
+* the first stop half a period before edges.ctl's first look: one unbroken run from rest to there
+let tfirst = $tm + ($nedge - 1.5)*$tp
+stop when time > $&tfirst
 tran 2n 200u 0 10n uic
 .endc
 .include $ROOT/benches/edges.ctl

@@ -50,7 +50,8 @@ let x = v(xdut.vl)
 set vl = "$&x"
 echo "jitter_op vh $vh"
 echo "jitter_op vl $vl"
-* ---- comp_n at its trip point, charge phase: three sweeps down to 0.04 uV steps
+* ---- comp_n at its trip point, charge phase: three sweeps down to 0.04 uV steps; the last spans +-20 uV, since
+* each sweep starts from its own operating point and the crossing of the 2 uV sweep can lie several uV off
 let lo = $vh - 0.03
 let hi = $vh + 0.03
 dc vhold $&lo $&hi 0.2m
@@ -59,8 +60,8 @@ let lo = x1 - 0.3m
 let hi = x1 + 0.3m
 dc vhold $&lo $&hi 2u
 meas dc x2 when v(xdut.s)=$vmid rise=1
-let lo = x2 - 4u
-let hi = x2 + 4u
+let lo = x2 - 20u
+let hi = x2 + 20u
 dc vhold $&lo $&hi 0.04u
 meas dc x3 when v(xdut.s)=$vmid rise=1
 set tripn = "$&x3"
@@ -88,8 +89,8 @@ let lo = x1 + 0.3m
 let hi = x1 - 0.3m
 dc vhold $&lo $&hi -2u
 meas dc x2 when v(xdut.r)=$vmid rise=1
-let lo = x2 + 4u
-let hi = x2 - 4u
+let lo = x2 + 20u
+let hi = x2 - 20u
 dc vhold $&lo $&hi -0.04u
 meas dc x3 when v(xdut.r)=$vmid rise=1
 set tripp = "$&x3"
@@ -147,29 +148,31 @@ foreach r 500 250
   noise v(isense) vhold dec 20 20 $fb
   setplot previous
   wrdata jit_dn{$r}.dat onoise_spectrum
-* comp_n: TRI rises through its trip point at 100 ns, at I_up/C, from the charge phase
+* comp_n: TRI rises through its trip point at 400 ns, at I_up/C, from the charge phase; the 400 ns before
+* it let the comparator settle from whatever state the transient's first point leaves (at slow_cold a
+* 200 ns run began with the output already past VDD/2), and the crossing is taken after 300 ns
   let sl = $iup/$ctri
-  let v0 = $tripn - sl*100n
-  let v1 = $tripn + sl*100n
+  let v0 = $tripn - sl*400n
+  let v1 = $tripn + sl*200n
   alter vhold dc = $&v0
-  alter vhold pwl = [ 0 $&v0 200n $&v1 ]
+  alter vhold pwl = [ 0 $&v0 600n $&v1 ]
   alter vsetq dc = 0
   alter vsetqb dc = $vs
-  tran 0.1n 200n 0 0.1n
-  meas tran x when v(xdut.s)=$vmid rise=1
-  let x = x - 100n
+  tran 0.1n 600n 0 0.1n
+  meas tran x when v(xdut.s)=$vmid rise=1 td=300n
+  let x = x - 400n
   echo "jitter_op tcn$r $&x"
-* comp_p: TRI falls through its trip point at 100 ns, at I_dn/C, from the discharge phase
+* comp_p: TRI falls through its trip point at 400 ns, at I_dn/C, from the discharge phase, as comp_n
   let sl = $idn/$ctri
-  let v0 = $tripp + sl*100n
-  let v1 = $tripp - sl*100n
+  let v0 = $tripp + sl*400n
+  let v1 = $tripp - sl*200n
   alter vhold dc = $&v0
-  alter vhold pwl = [ 0 $&v0 200n $&v1 ]
+  alter vhold pwl = [ 0 $&v0 600n $&v1 ]
   alter vsetq dc = $vs
   alter vsetqb dc = 0
-  tran 0.1n 200n 0 0.1n
-  meas tran x when v(xdut.r)=$vmid rise=1
-  let x = x - 100n
+  tran 0.1n 600n 0 0.1n
+  meas tran x when v(xdut.r)=$vmid rise=1 td=300n
+  let x = x - 400n
   echo "jitter_op tcp$r $&x"
 end
 .endc

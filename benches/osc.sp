@@ -36,7 +36,9 @@ set edgeon = 1
 set nedge = 4
 set tm = 200e-9
 set tlast = 16e-6
-stop when time > $tm
+* the first stop half a period before edges.ctl's first look: one unbroken run from rest to there
+let tfirst = $tm + ($nedge - 1.5)*$tp
+stop when time > $&tfirst
 tran 2n 80u 0 10n uic
 .endc
 .include $ROOT/benches/edges.ctl
@@ -111,7 +113,9 @@ set tm = 200e-9
 set tlast = 32e-6
 delete all
 save $saves
-stop when time > $tm
+* the first stop half a period before edges.ctl's first look: one unbroken run from rest to there
+let tfirst = $tm + ($nedge - 1.5)*$tp
+stop when time > $&tfirst
 tran 2n 160u 0 10n uic
 .endc
 .include $ROOT/benches/edges.ctl

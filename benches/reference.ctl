@@ -23,10 +23,12 @@ option temp = 27
 set trimcode = $code
 delete all
 save $saves
-stop when time > $tm
-tran 2n $&tend 0 10n uic
 set edgeon = 1
 set nedge = 3
+* the first stop half a period before edges.ctl's first look: one unbroken run from rest to there
+let tfirst = $tm + 1.5*$tp
+stop when time > $&tfirst
+tran 2n $&tend 0 10n uic
 set edgewho = reference
 .endc
 .include $ROOT/benches/edges.ctl

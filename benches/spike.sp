@@ -43,7 +43,9 @@ set tlast = 16e-6
 set edgewho = spike
 delete all
 save $saves
-stop when time > $tm
+* the first stop half a period before edges.ctl's first look: one unbroken run from rest to there
+let tfirst = $tm + ($nedge - 1.5)*$tp
+stop when time > $&tfirst
 tran 1n 100u 0 2n uic
 .endc
 .include $ROOT/benches/edges.ctl
@@ -92,7 +94,9 @@ set tlast = 32e-6
 set edgewho = spike
 delete all
 save $saves
-stop when time > $tm
+* the first stop half a period before edges.ctl's first look: one unbroken run from rest to there
+let tfirst = $tm + ($nedge - 1.5)*$tp
+stop when time > $&tfirst
 tran 1n 200u 0 2n uic
 .endc
 .include $ROOT/benches/edges.ctl

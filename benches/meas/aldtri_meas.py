@@ -161,15 +161,21 @@ def _turn_dev(t, tri, c, k):
     return float(np.max(np.abs(_turn_ref(t, tri, c, k)[1])))
 
 
-def turn_trace(t, tri, phb, vdd, turn):
-    """(time from the PHB crossing, s; tri less the straight-line ramp, V) about the first 'top' or
-    'bottom' turn with a PHB crossing on each side, as spike() judges it: the datasheet's curve."""
+def _whole_turns(t, phb, vdd, turn, who):
+    """All PHB crossings, and the indices of the 'top' or 'bottom' turns with a crossing on each side."""
     if turn not in ("top", "bottom"):
         raise MeasureError(f"turn must be 'top' or 'bottom', not {turn!r}")
     c, rising = _phb_turns(t, phb, vdd)
     ks = [k for k in range(1, len(c) - 1) if rising[k] == (turn == "top")]
     if not ks:
-        raise MeasureError(f"turn_trace: no {turn} turn wholly inside the record ({len(c)} PHB crossings)")
+        raise MeasureError(f"{who}: no {turn} turn wholly inside the record ({len(c)} PHB crossings)")
+    return c, ks
+
+
+def turn_trace(t, tri, phb, vdd, turn):
+    """(time from the PHB crossing, s; tri less the straight-line ramp, V) about the first 'top' or
+    'bottom' turn with a PHB crossing on each side, as spike() judges it: the datasheet's curve."""
+    c, ks = _whole_turns(t, phb, vdd, turn, "turn_trace")
     w, dev = _turn_ref(t, tri, c, ks[0])
     return t[w] - c[ks[0]], dev
 
@@ -177,12 +183,7 @@ def turn_trace(t, tri, phb, vdd, turn):
 def spike(t, tri, phb, vdd, turn):
     """Worst switch-charge deviation (mV) from the straight-line ramp over every 'top' (PHB rising)
     or 'bottom' (PHB falling) turn with a PHB crossing on each side in the record (_turn_dev)."""
-    if turn not in ("top", "bottom"):
-        raise MeasureError(f"turn must be 'top' or 'bottom', not {turn!r}")
-    c, rising = _phb_turns(t, phb, vdd)
-    ks = [k for k in range(1, len(c) - 1) if rising[k] == (turn == "top")]
-    if not ks:
-        raise MeasureError(f"spike: no {turn} turn wholly inside the record ({len(c)} PHB crossings)")
+    c, ks = _whole_turns(t, phb, vdd, turn, "spike")
     return 1e3 * max(_turn_dev(t, tri, c, k) for k in ks)
 
 

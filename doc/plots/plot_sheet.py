@@ -7,7 +7,7 @@ SPEC is a run's spec folder (build/signoff/aldtri/spec after `signoff run`, or t
 the shipped code), turns/tt/spike500.dat (the turning points at code 16) and model/tt/m/edges500.txt and
 edges250.txt (the model's PWM stage). CUT is the spec folder of the turns bench at tt run in a copy of
 the project with tests/faults/aux_pair_cut.patch applied (the auxiliary pair held off, the mirror
-currents cut). It writes doc/plots/tri_clk.png, turns.png and pwm_spectrum.png.
+currents cut): signoff's fault run keeps it at build/signoff/aldtri/faults/aux_pair_cut/run/spec. It writes doc/plots/tri_clk.png, turns.png and pwm_spectrum.png.
 """
 import os
 import sys

@@ -76,51 +76,66 @@ array in point-symmetric blocks inside a ring of dummy units (doc/notes/core-lay
 
 ## Results
 
-From `signoff run signoff/aldtri.toml` and `signoff run signoff/core.toml` as `.ci/run` ran them on a clean
-clone of commit 08fa3a4 (CI=true, an empty HOME; exit 0 in 2182 s of wall time on 8 cores, against the 30
-minutes the specification aims at: signoff/pending, ci-time). Both verdicts SIGNOFF PASS; all four planted
-faults caught; 156 unit tests passed. Every whole-circuit figure is from the circuit with the **core
-extracted** from its layout and the other leaves as **schematics** with estimated wire loads (signoff's
-status says "on the schematic" since the other leaves are); the model rows compare the model with that
-circuit; logic_* are the RTL in Icarus around the model; flow_* the routed register block, timed one corner
-at a time with a 5% derate; ls_* the level shifters' schematics. Worst over tt, slow_cold and fast_hot (duty
-also over 20 fixed-seed mismatch samples at tt; drift over its grid). The trim search chose codes 17 and 16
-(500 and 250 kHz) at tt, 30 and 29 at slow_cold, 2 and 2 at fast_hot. Stretch rows gate nothing: drift_500,
-range_ratio and thd are missed. The drawn core alone: DRC clean, LVS matched, ramp_ratio and core_area met.
+From `signoff run signoff/aldtri.toml` as `.ci/run` ran it on a clean clone of commit c8ec431 on 8 cores
+(CI=true, an empty HOME, a read-only copy of shared/ beside it): exit 1 after 4064 s of wall time, its runs
+summing to 29,450 s of one-thread time (231 runs, benches/meas/run_times.py). The verdict was SIGNOFF FAIL on
+four items: jitter_500 and jitter_250 gave no value at tt and slow_cold (the bench's trip search and its
+decision transient missed the mended comparators' crossing), and duty_500_mismatch and duty_250_mismatch
+lost sample 2 of 20 to 'timestep too small' at the ladder's tap th0 at 1.55 us. Both benches were mended
+after that run (benches/jitter.sp: a wider last trip sweep and a 400 ns settling ramp before each decision;
+the runs from rest now go unbroken to half a period before the first edge count) and rerun alone with
+`signoff sim` (figures below and in doc/notes/ci-budget.md); CI was not run whole again, and
+`signoff run signoff/core.toml` did not run in it, since `make signoff` stops at the first failing
+configuration. The 2-core rehearsal this step asked for was not made: at 29,450 s of one-thread time it
+would take about 4 hours on 2 cores, against 75 minutes (signoff/pending, ci-time). All four planted
+faults were caught.
+
+Every whole-circuit figure is from the circuit with the **core extracted** from its layout and the other
+leaves as **schematics** with estimated wire loads (signoff's status says "on the schematic" since the
+other leaves are); the model rows compare the model with that circuit; logic_* are the RTL in Icarus around
+the model; flow_* the routed register block; ls_* the level shifters' schematics; supply_* the IP with
+ls_en. Worst over tt, slow_cold and fast_hot (duty also over 20 fixed-seed mismatch samples at tt, the
+supply rows over 4 and 2; drift over its grid). The trim search chose, and the trim table holds, codes 16
+and 16 (500 and 250 kHz) at tt, 29 and 29 at slow_cold, 2 and 2 at fast_hot. Stretch rows gate nothing:
+drift_500, range_ratio, thd and thd_tri are missed.
+
+After the run, `signoff sim` of the mended jitter bench: jitter_500 532.6 ps at tt and 452.4 ps at fast_hot,
+jitter_250 851.9 and 721.7 ps, and 665.1 / 1075.5 ps at slow_cold (all met); osc at tt with samples 1 and 2:
+both through, duty 49.784% and 49.716% at sample 2 (doc/notes/ci-budget.md).
 
 | row | limit | worst | where | least .. greatest | status |
 |---|---|---|---|---|---|
-| trim_500 | at least -1, at most 1 | 0.6806 % | slow_cold temp=27 vdd=3.3 | -0.56924 .. 0.6806 | met on the schematic |
-| trim_250 | at least -1, at most 1 | -0.43411 % | slow_cold temp=27 vdd=3.3 | -0.43411 .. 0.00225 | met on the schematic |
-| drift_500 | at most 4 | 2.4037 % | slow_cold temp=105 vdd=2.7 | 0.13152 .. 2.4037 | met on the schematic |
-| drift_250 | at most 4 | 1.9538 % | slow_cold temp=105 vdd=2.7 | 0.04315 .. 1.9538 | met on the schematic |
-| duty_500 | at least 48, at most 52 | 50.084 % | fast_hot | 50.063 .. 50.084 | met on the schematic |
+| trim_500 | at least -1, at most 1 | -0.54897 % | tt temp=27 vdd=3.3 | -0.54897 .. -0.32196 | met on the schematic |
+| trim_250 | at least -1, at most 1 | -0.28469 % | slow_cold temp=27 vdd=3.3 | -0.28469 .. 0.12415 | met on the schematic |
+| drift_500 | at most 4 | 2.1778 % | slow_cold temp=105 vdd=2.7 | 0.097443 .. 2.1778 | met on the schematic |
+| drift_250 | at most 4 | 1.8287 % | slow_cold temp=105 vdd=2.7 | 0.023089 .. 1.8287 | met on the schematic |
+| duty_500 | at least 48, at most 52 | 50.084 % | fast_hot | 50.064 .. 50.084 | met on the schematic |
 | duty_250 | at least 48, at most 52 | 50.011 % | fast_hot | 49.998 .. 50.011 | met on the schematic |
-| duty_500_mismatch | at least 48, at most 52 | 50.749 % | tt sample 20 | 49.678 .. 50.749 | met on the schematic |
-| duty_250_mismatch | at least 48, at most 52 | 50.68 % | tt sample 20 | 49.608 .. 50.68 | met on the schematic |
-| triangle_500 | at least -3, at most 3 | 0.50658 % | fast_hot | 0.3029 .. 0.50658 | met on the schematic |
-| triangle_250 | at least -3, at most 3 | 0.42414 % | fast_hot | 0.17794 .. 0.42414 | met on the schematic |
-| spike_500_top | at most 15 | 3.6464 mV | slow_cold | 2.4418 .. 3.6464 | met on the schematic |
-| spike_500_bottom | at most 15 | 2.7192 mV | slow_cold | 2.0074 .. 2.7192 | met on the schematic |
-| spike_250_top | at most 15 | 2.827 mV | slow_cold | 1.1175 .. 2.827 | met on the schematic |
-| spike_250_bottom | at most 15 | 1.9453 mV | fast_hot | 0.36092 .. 1.9453 | met on the schematic |
-| supply_current | at most 200 | 123.14 uA | tt | 123.14 .. 123.14 | met on the schematic |
-| startup_500 | at most 20 | 4.0946 us | slow_cold | 3.8137 .. 4.0946 | met on the schematic |
-| startup_250 | at most 20 | 7.6085 us | slow_cold | 7.3488 .. 7.6085 | met on the schematic |
-| pm_v2i | at least 60 | 69.348 deg | fast_hot | 69.348 .. 74.407 | met on the schematic |
-| pm_follower_n | at least 60 | 78.578 deg | fast_hot | 78.578 .. 81.359 | met on the schematic |
-| pm_follower_p | at least 60 | 86.506 deg | fast_hot | 86.506 .. 87.073 | met on the schematic |
-| function_500_tt | at least 400, at most 600 | 495.88 kHz | tt | 495.88 .. 495.88 | met on the schematic |
-| function_250_tt | at least 200, at most 300 | 248.96 kHz | tt | 248.96 .. 248.96 | met on the schematic |
-| function_500 | at least 350, at most 650 | 593.84 kHz | fast_hot | 418.23 .. 593.84 | met on the schematic |
-| function_250 | at least 175, at most 325 | 299.1 kHz | fast_hot | 209.72 .. 299.1 | met on the schematic |
-| clock_swing | at least 95 | 100.87 % | fast_hot | 100.87 .. 101.48 | met on the schematic |
-| drift_500_stretch | at most 2 | 2.4037 % | slow_cold temp=105 vdd=2.7 | 0.13152 .. 2.4037 | missed on the schematic (stretch) |
-| drift_250_stretch | at most 2 | 1.9538 % | slow_cold temp=105 vdd=2.7 | 0.04315 .. 1.9538 | met on the schematic (stretch) |
-| range_ratio | at least -0.5, at most 0.5 | -0.72828 % | fast_hot | -0.72828 .. -0.2891 | missed on the schematic (stretch) |
-| model_500 | at least -1, at most 1 | -0.30062 % | slow_cold | -0.30062 .. -0.096289 | met on the schematic |
-| model_250 | at least -1, at most 1 | -0.22988 % | slow_cold | -0.22988 .. -0.14589 | met on the schematic |
-| thd | at most -80 | -77.71 dB | slow_cold | -80.263 .. -77.71 | missed on the schematic (stretch) |
+| duty_500_mismatch | at least 48, at most 52 |  |  |  | not measured |
+| duty_250_mismatch | at least 48, at most 52 |  |  |  | not measured |
+| triangle_500 | at least -3, at most 3 | 0.20666 % | fast_hot | -0.086998 .. 0.20666 | met on the schematic |
+| triangle_250 | at least -3, at most 3 | 0.27492 % | fast_hot | -0.019309 .. 0.27492 | met on the schematic |
+| spike_500_top | at most 15 | 3.6579 mV | slow_cold | 2.4904 .. 3.6579 | met on the schematic |
+| spike_500_bottom | at most 15 | 2.7094 mV | slow_cold | 2.0972 .. 2.7094 | met on the schematic |
+| spike_250_top | at most 15 | 2.8322 mV | slow_cold | 1.1427 .. 2.8322 | met on the schematic |
+| spike_250_bottom | at most 15 | 1.9004 mV | fast_hot | 0.36996 .. 1.9004 | met on the schematic |
+| supply_current | at most 200 | 131.45 uA | tt | 131.45 .. 131.45 | met on the schematic |
+| startup_500 | at most 20 | 4.1366 us | slow_cold | 3.808 .. 4.1366 | met on the schematic |
+| startup_250 | at most 20 | 7.6007 us | slow_cold | 7.343 .. 7.6007 | met on the schematic |
+| pm_v2i | at least 60 | 69.348 deg | fast_hot | 69.348 .. 74.408 | met on the schematic |
+| pm_follower_n | at least 60 | 78.582 deg | fast_hot | 78.582 .. 81.363 | met on the schematic |
+| pm_follower_p | at least 60 | 86.512 deg | fast_hot | 86.512 .. 87.078 | met on the schematic |
+| function_500_tt | at least 400, at most 600 | 497.25 kHz | tt | 497.25 .. 497.25 | met on the schematic |
+| function_250_tt | at least 200, at most 300 | 249.29 kHz | tt | 249.29 .. 249.29 | met on the schematic |
+| function_500 | at least 350, at most 650 | 595.91 kHz | fast_hot | 419.6 .. 595.91 | met on the schematic |
+| function_250 | at least 175, at most 325 | 299.62 kHz | fast_hot | 210.07 .. 299.62 | met on the schematic |
+| clock_swing | at least 95 | 100.84 % | fast_hot | 100.84 .. 101.47 | met on the schematic |
+| drift_500_stretch | at most 2 | 2.1778 % | slow_cold temp=105 vdd=2.7 | 0.097443 .. 2.1778 | missed on the schematic (stretch) |
+| drift_250_stretch | at most 2 | 1.8287 % | slow_cold temp=105 vdd=2.7 | 0.023089 .. 1.8287 | met on the schematic (stretch) |
+| range_ratio | at least -0.5, at most 0.5 | -0.5559 % | fast_hot | -0.5559 .. -0.12969 | missed on the schematic (stretch) |
+| model_500 | at least -1, at most 1 | -0.28454 % | slow_cold | -0.28454 .. -0.093802 | met on the schematic |
+| model_250 | at least -1, at most 1 | -0.23005 % | slow_cold | -0.23005 .. -0.12461 | met on the schematic |
+| thd | at most -80 | -61.798 dB | slow_cold | -69.216 .. -61.798 | missed on the schematic (stretch) |
 | logic_bench | at most 0 | 0 | tt | 0 .. 0 | met |
 | logic_reset | at most 0 | 0 | tt | 0 .. 0 | met |
 | flow_routed | at most 0 | 0 | tt | 0 .. 0 | met |
@@ -128,50 +143,54 @@ range_ratio and thd are missed. The drawn core alone: DRC clean, LVS matched, ra
 | flow_hold_slow | at least 0 | 0.5729 ns | tt | 0.5729 .. 0.5729 | met |
 | flow_setup_fast | at least 0 | 15.159 ns | tt | 15.159 .. 15.159 | met |
 | flow_hold_fast | at least 0 | 0.0843 ns | tt | 0.0843 .. 0.0843 | met |
-| trim_pick_500 | at least 0 | 0.033266 % | slow_cold temp=27 vdd=3.3 | 0.033266 .. 0.26008 | met on the schematic |
-| trim_pick_250 | at least 0 | 0.53775 % | slow_cold temp=27 vdd=3.3 | 0.53775 .. 1.3906 | met on the schematic |
-| turn_top_16 | at most 15 | 3.5652 mV | slow_cold | 2.6519 .. 3.5652 | met on the schematic |
-| turn_bottom_16 | at most 15 | 2.5065 mV | slow_cold | 2.137 .. 2.5065 | met on the schematic |
-| delay_top_500 | at most 15 | 11.877 ns | slow_cold | 10.53 .. 11.877 | met on the schematic |
-| delay_bottom_500 | at most 15 | 12.209 ns | slow_cold | 10.83 .. 12.209 | met on the schematic |
-| cascode_saturation_500 | at least 0 | 39.656 mV | slow_cold | 39.656 .. 135.03 | met on the schematic |
-| cascode_saturation_250 | at least 0 | 41.154 mV | slow_cold | 41.154 .. 136.07 | met on the schematic |
-| cascode_saturation_500_hot | at least 0 | 47.746 mV | slow_cold temp=105 vdd=2.7 | 47.746 .. 88.588 | met on the schematic |
-| cascode_saturation_250_hot | at least 0 | 51.021 mV | slow_cold temp=105 vdd=2.7 | 51.021 .. 88.906 | met on the schematic |
-| dump_dn_500 | at least -300, at most 300 | -192.7 mV | slow_cold | -192.7 .. 129.75 | met on the schematic |
-| dump_dp_500 | at least -300, at most 300 | -159.38 mV | fast_hot | -159.38 .. 149.88 | met on the schematic |
-| dump_dn_250 | at least -300, at most 300 | -188.7 mV | slow_cold | -188.7 .. 120.56 | met on the schematic |
-| dump_dp_250 | at least -300, at most 300 | -151.99 mV | fast_hot | -151.99 .. 143.91 | met on the schematic |
+| trim_pick_500 | at least 0 | 0.30527 % | tt temp=27 vdd=3.3 | 0.30527 .. 0.76217 | met on the schematic |
+| trim_pick_250 | at least 0 | 0.84058 % | slow_cold temp=27 vdd=3.3 | 0.84058 .. 1.1499 | met on the schematic |
+| trim_table_500 | at least 0, at most 0 | 0 | tt temp=27 vdd=3.3 | 0 .. 0 | met on the schematic |
+| trim_table_250 | at least 0, at most 0 | 0 | tt temp=27 vdd=3.3 | 0 .. 0 | met on the schematic |
+| thd_agree | at most 3 | 1.5132 dB | slow_cold | 0.99244 .. 1.5132 | met on the schematic |
+| thd_tri | at most -80 | -61.083 dB | slow_cold | -68.358 .. -61.083 | missed on the schematic (stretch) |
+| turn_top_16 | at most 15 | 3.5771 mV | slow_cold | 2.7022 .. 3.5771 | met on the schematic |
+| turn_bottom_16 | at most 15 | 2.4782 mV | slow_cold | 2.1735 .. 2.4782 | met on the schematic |
+| delay_top_500 | at most 15 | 10.26 ns | slow_cold | 9.253 .. 10.26 | met on the schematic |
+| delay_bottom_500 | at most 15 | 10.15 ns | slow_cold | 9.3455 .. 10.15 | met on the schematic |
+| cascode_saturation_500 | at least 0 | 40.455 mV | slow_cold | 40.455 .. 135.1 | met on the schematic |
+| cascode_saturation_250 | at least 0 | 41.191 mV | slow_cold | 41.191 .. 136.11 | met on the schematic |
+| cascode_saturation_500_hot | at least 0 | 53.033 mV | slow_cold temp=105 vdd=2.7 | 53.033 .. 91.213 | met on the schematic |
+| cascode_saturation_250_hot | at least 0 | 52.478 mV | slow_cold temp=105 vdd=2.7 | 52.478 .. 90.321 | met on the schematic |
+| dump_dn_500 | at least -300, at most 300 | -181.69 mV | slow_cold | -181.69 .. 129.72 | met on the schematic |
+| dump_dp_500 | at least -300, at most 300 | -159.36 mV | fast_hot | -159.36 .. 138.27 | met on the schematic |
+| dump_dn_250 | at least -300, at most 300 | -188.69 mV | slow_cold | -188.69 .. 120.54 | met on the schematic |
+| dump_dp_250 | at least -300, at most 300 | -151.9 mV | fast_hot | -151.9 .. 143.97 | met on the schematic |
 | mode_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_a_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_a_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
-| stop_a_wait | at most 1.1 | 0.51209 | fast_hot | 0.51058 .. 0.51209 | met on the schematic |
+| stop_a_wait | at most 1.1 | 0.51148 | fast_hot | 0.51012 .. 0.51148 | met on the schematic |
 | stop_b_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_b_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
-| stop_b_wait | at most 1.1 | 0.50913 | fast_hot | 0.50811 .. 0.50913 | met on the schematic |
+| stop_b_wait | at most 1.1 | 0.5085 | fast_hot | 0.50763 .. 0.5085 | met on the schematic |
 | stop_c_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_c_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
-| stop_c_wait | at most 1.1 | 0.50679 | slow_cold | 0.50563 .. 0.50679 | met on the schematic |
+| stop_c_wait | at most 1.1 | 0.50627 | slow_cold | 0.50516 .. 0.50627 | met on the schematic |
 | stop_d_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_d_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
-| stop_d_wait | at most 1.1 | 0.5047 | slow_cold | 0.50316 .. 0.5047 | met on the schematic |
+| stop_d_wait | at most 1.1 | 0.50417 | slow_cold | 0.50256 .. 0.50417 | met on the schematic |
 | stop_e_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_e_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
-| stop_e_wait | at most 1.1 | 0.0031605 | fast_hot | 0.0026346 .. 0.0031605 | met on the schematic |
+| stop_e_wait | at most 1.1 | 0.003349 | fast_hot | 0.0028646 .. 0.003349 | met on the schematic |
 | stop_f_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_f_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
-| stop_f_wait | at most 1.1 | 1.0013 | slow_cold | 0.99996 .. 1.0013 | met on the schematic |
+| stop_f_wait | at most 1.1 | 1.0015 | slow_cold | 1.0001 .. 1.0015 | met on the schematic |
 | stop_g_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_g_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
-| stop_g_wait | at most 1.1 | 0.99294 | slow_cold | 0.98817 .. 0.99294 | met on the schematic |
+| stop_g_wait | at most 1.1 | 0.99314 | slow_cold | 0.9883 .. 0.99314 | met on the schematic |
 | stop_p_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_p_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
-| stop_p_wait | at most 1.1 | 0.25764 | fast_hot | 0.25691 .. 0.25764 | met on the schematic |
-| stop_supply | at most 1 | 0.14395 uA | fast_hot | 0.071213 .. 0.14395 | met on the schematic |
+| stop_p_wait | at most 1.1 | 0.25709 | slow_cold | 0.25643 .. 0.25709 | met on the schematic |
+| stop_supply | at most 1 | 0.15857 uA | fast_hot | 0.078339 .. 0.15857 | met on the schematic |
 | power_up_low | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
-| power_up_supply | at most 1 | 0.062942 uA | fast_hot | 0.0071615 .. 0.062942 | met on the schematic |
-| mode_step_range | at most 15 | 7.0909 mV | fast_hot | 6.0417 .. 7.0909 | met on the schematic |
-| mode_step_trim | at most 15 | 1.4597 mV | tt | 1.1702 .. 1.4597 | met on the schematic |
+| power_up_supply | at most 1 | 0.068244 uA | fast_hot | 0.0079209 .. 0.068244 | met on the schematic |
+| mode_step_range | at most 15 | 7.1046 mV | fast_hot | 6.0975 .. 7.1046 | met on the schematic |
+| mode_step_trim | at most 15 | 1.4632 mV | tt | 1.1831 .. 1.4632 | met on the schematic |
 | ls_up36_low | at most 10 | 6.7027e-06 % | fast_hot | 1.0626e-09 .. 6.7027e-06 | met on the schematic |
 | ls_up36_high | at most 10 | 0 % | tt | 0 .. 0 | met on the schematic |
 | ls_up36_rise | at most 20 | 2.8209 ns | slow_cold | 2.2531 .. 2.8209 | met on the schematic |
@@ -181,7 +200,7 @@ range_ratio and thd are missed. The drawn core alone: DRC clean, LVS matched, ra
 | ls_up27_low | at most 10 | 8.1001e-06 % | fast_hot | 1.2481e-09 .. 8.1001e-06 | met on the schematic |
 | ls_up27_high | at most 10 | 0 % | tt | 0 .. 0 | met on the schematic |
 | ls_up27_rise | at most 20 | 1.8403 ns | slow_cold | 1.3712 .. 1.8403 | met on the schematic |
-| ls_up27_fall | at most 20 | 5.6677 ns | slow_cold | 5.552 .. 5.6677 | met on the schematic |
+| ls_up27_fall | at most 20 | 5.6676 ns | slow_cold | 5.5521 .. 5.6676 | met on the schematic |
 | ls_up27_iq_low | at most 10 | 0.50915 nA | fast_hot | 0.05515 .. 0.50915 | met on the schematic |
 | ls_up27_iq_high | at most 10 | 0.47531 nA | fast_hot | 0.076877 .. 0.47531 | met on the schematic |
 | ls_down36_low | at most 10 | 5.3482e-05 % | fast_hot | 5.2558e-10 .. 5.3482e-05 | met on the schematic |
@@ -196,14 +215,52 @@ range_ratio and thd are missed. The drawn core alone: DRC clean, LVS matched, ra
 | ls_down27_fall | at most 20 | 1.6123 ns | slow_cold | 1.31 .. 1.6123 | met on the schematic |
 | ls_down27_iq_low | at most 10 | 0.14297 nA | fast_hot | 0.015843 .. 0.14297 | met on the schematic |
 | ls_down27_iq_high | at most 10 | 0.053244 nA | fast_hot | 0.015843 .. 0.053244 | met on the schematic |
-| power_on_500 | at most 20 | 4.0838 us | slow_cold | 2.7402 .. 4.0838 | met on the schematic |
-| power_on_250 | at most 20 | 7.0765 us | tt | 4.3724 .. 7.0765 | met on the schematic |
-| clk_rise | at most 5 | 0.34401 ns | slow_cold | 0.28702 .. 0.34401 | met on the schematic |
-| clk_fall | at most 5 | 0.28073 ns | slow_cold | 0.253 .. 0.28073 | met on the schematic |
-| clkb_rise | at most 5 | 0.3597 ns | slow_cold | 0.26682 .. 0.3597 | met on the schematic |
-| clkb_fall | at most 5 | 0.27021 ns | slow_cold | 0.24602 .. 0.27021 | met on the schematic |
-| jitter_500 | at most 1000 | 666.34 ps | slow_cold | 453.42 .. 666.34 | met on the schematic |
-| jitter_250 | at most 2000 | 1075.5 ps | slow_cold | 721.66 .. 1075.5 | met on the schematic |
+| power_on_500 | at most 20 | 4.0785 us | slow_cold | 2.7238 .. 4.0785 | met on the schematic |
+| power_on_250 | at most 20 | 7.0792 us | tt | 4.372 .. 7.0792 | met on the schematic |
+| clk_rise | at most 5 | 0.34415 ns | slow_cold | 0.28722 .. 0.34415 | met on the schematic |
+| clk_fall | at most 5 | 0.28013 ns | slow_cold | 0.25307 .. 0.28013 | met on the schematic |
+| clkb_rise | at most 5 | 0.36093 ns | slow_cold | 0.26724 .. 0.36093 | met on the schematic |
+| clkb_fall | at most 5 | 0.27 ns | slow_cold | 0.24585 .. 0.27 | met on the schematic |
+| jitter_500 | at most 1000 |  |  |  | not measured |
+| jitter_250 | at most 2000 |  |  |  | not measured |
+| supply_off_low | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
+| supply_off_supply | at most 1 | 0.39228 uA | fast_hot | 0.040131 .. 0.39228 | met on the schematic |
+| supply_on | at most 20 | 3.6556 us | slow_cold | 2.3358 .. 3.6556 | met on the schematic |
+| supply_down_supply | at most 1 | 0.055143 uA | slow_cold | 0.00087288 .. 0.055143 | met on the schematic |
+| supply_fa_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
+| supply_fa_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
+| supply_fa_wait | at most 1.1 | 0.56691 | fast_hot | 0.54829 .. 0.56691 | met on the schematic |
+| supply_fa_supply | at most 1 | 0.77677 uA | fast_hot | 0.40997 .. 0.77677 | met on the schematic |
+| supply_fb_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
+| supply_fb_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
+| supply_fb_wait | at most 1.1 | 1.061 | fast_hot | 0.74765 .. 1.061 | met on the schematic |
+| supply_fb_supply | at most 1 | 0.77674 uA | fast_hot | 0.40996 .. 0.77674 | met on the schematic |
+| ls_en36_low | at most 10 | 6.4519e-06 % | fast_hot | 8.0923e-11 .. 6.4519e-06 | met on the schematic |
+| ls_en36_high | at most 10 | 0 % | tt | 0 .. 0 | met on the schematic |
+| ls_en36_refresh | at most 10 | 0.0098333 % | slow_cold | 0.0080556 .. 0.0098333 | met on the schematic |
+| ls_en36_rise | at most 20 | 3.8469 ns | slow_cold | 2.8836 .. 3.8469 | met on the schematic |
+| ls_en36_fall | at most 20 | 10.881 ns | slow_cold | 9.0563 .. 10.881 | met on the schematic |
+| ls_en36_iq_low | at most 10 | 0.79327 nA | fast_hot | 0.11197 .. 0.79327 | met on the schematic |
+| ls_en36_iq_high | at most 10 | 0.82414 nA | fast_hot | 0.11699 .. 0.82414 | met on the schematic |
+| ls_en36_refresh_ua | at most 5 | 4.2598 uA | slow_cold | 3.0727 .. 4.2598 | met on the schematic |
+| ls_en27_low | at most 10 | 7.8104e-06 % | fast_hot | 6.7578e-11 .. 7.8104e-06 | met on the schematic |
+| ls_en27_high | at most 10 | 0 % | tt | 0 .. 0 | met on the schematic |
+| ls_en27_refresh | at most 10 | 0.0071111 % | slow_cold | 0.0069259 .. 0.0071111 | met on the schematic |
+| ls_en27_rise | at most 20 | 2.356 ns | slow_cold | 1.8684 .. 2.356 | met on the schematic |
+| ls_en27_fall | at most 20 | 9.7402 ns | fast_hot | 9.6346 .. 9.7402 | met on the schematic |
+| ls_en27_iq_low | at most 10 | 0.57997 nA | fast_hot | 0.08755 .. 0.57997 | met on the schematic |
+| ls_en27_iq_high | at most 10 | 0.59684 nA | fast_hot | 0.090314 .. 0.59684 | met on the schematic |
+| ls_en27_refresh_ua | at most 5 | 2.1829 uA | slow_cold | 1.6308 .. 2.1829 | met on the schematic |
+| supply_off_low_mismatch | at most 0 | 0 | tt sample 1 | 0 .. 0 | met on the schematic |
+| supply_off_supply_mismatch | at most 1 | 0.080221 uA | tt sample 1 | 0.078029 .. 0.080221 | met on the schematic |
+| supply_fa_runts_mismatch | at most 0 | 0 | tt sample 1 | 0 .. 0 | met on the schematic |
+| supply_fa_enq_mismatch | at most 0 | 0 | tt sample 1 | 0 .. 0 | met on the schematic |
+| supply_fa_wait_mismatch | at most 1.1 | 0.55831 | tt sample 1 | 0.55325 .. 0.55831 | met on the schematic |
+| supply_fa_supply_mismatch | at most 1 | 0.58422 uA | tt sample 1 | 0.56737 .. 0.58422 | met on the schematic |
+| supply_fb_runts_mismatch | at most 0 | 0 | tt sample 1 | 0 .. 0 | met on the schematic |
+| supply_fb_enq_mismatch | at most 0 | 0 | tt sample 1 | 0 .. 0 | met on the schematic |
+| supply_fb_wait_mismatch | at most 1.1 | 0.75811 | tt sample 1 | 0.74804 .. 0.75811 | met on the schematic |
+| supply_fb_supply_mismatch | at most 1 | 0.58396 uA | tt sample 1 | 0.5673 .. 0.58396 | met on the schematic |
 
 (Generated by doc/results_table.py from the run's spec/table.md.)
 

@@ -62,8 +62,12 @@ to trim500 and trim250. A solve outside 0..31 means the part is out of the trim'
 (benches/trim.sp with benches/trimsearch.ctl) runs exactly this, and also measures both neighbours of the
 chosen code.
 
-In the CI run of 08fa3a4 the search chose codes 17 and 16 (500 and 250 kHz) at tt, 30 and 29 at slow_cold
-and 2 and 2 at fast_hot, none clamped.
+The codes this part ships with, per process and passives, are kept in benches/trim_table.inc, as a
+tester's trim table keeps them: 16 and 16 (500 and 250 kHz) at tt, 29 and 29 with slow devices and high
+passives (slow_cold), 2 and 2 with fast devices and low passives (fast_hot), 3 and 2 with slow devices and
+low passives, 29 and 29 with fast devices and high passives. Every bench that runs at the shipped code
+takes it from there, and the trim bench's search must reproduce it at every run (rows trim_table_500 and
+trim_table_250); none is clamped.
 
 ## Characteristics
 
@@ -73,6 +77,10 @@ duty also over 20 fixed-seed mismatch samples at tt. Inputs through 1 kOhm with 
 0.2 pF, CLK and CLKB each an hv inverter and 50 fF. "Whole circuit, core extracted": the drawn core from
 Magic's extraction of its layout, the other leaves as xschem schematics with 20 fF of estimated wire on
 every net between leaves. Typical is tt at 3.3 V and 27 C; a dash where the row was not run there.
+
+The table below is still the CI run of 08fa3a4, before this step's mended comparators, ls_en and trim
+table: the run of c8ec431 ended before `signoff run signoff/core.toml`, which the generator also reads, so
+the table was not drawn again; that run's figures, row by row, are the README's table.
 
 | parameter | least | typical | greatest | unit | from (CI run of 08fa3a4) |
 |---|---|---|---|---|---|
@@ -127,10 +135,18 @@ analysis, and its devices are silent in transient): each comparator's input nois
 averaged over its decision time, and the ramp current's noise over a half period, taken to the period
 through the slope (benches/jitter.sp). power_on runs at code 16, not the shipped code.
 
-Stretch rows, which gate nothing, missed in that run: drift_500 (2.40% at slow_cold, 105 C, 2.7 V,
-against 2%), range_ratio (-0.73% at fast_hot, against 0.5%) and thd (-77.7 dB at slow_cold, against -80 dB:
-the second harmonic, from I_dn rising 0.4% over the span while I_up stays flat; the N mirror's output
-resistance would have to match the P side's).
+Stretch rows, which gate nothing, missed in the clean-clone run of c8ec431: drift_500 (2.18% at slow_cold,
+105 C, 2.7 V, against 2%), range_ratio (-0.56% at fast_hot, against 0.5%), thd and thd_tri (below).
+
+THD is given twice, for a naturally sampled PWM stage: a 1 kHz tone at half scale against TRI over 20 ms,
+harmonics 2 to 20 summed exactly from the pulse edges. From the model, its ramp currents fitted to the whole
+circuit's settled ramps (model bench, thd_db): -65.7 dB at tt, 500 kHz, worst -61.8 dB at slow_cold,
+250 kHz. From the transistor triangle (one settled period of TRI at code 16, core extracted, other leaves as
+schematics, repeated through the same stage; thd_tri_db): -65.1 dB at tt, 500 kHz, worst -61.1 dB at
+slow_cold, 250 kHz. The two agree within 1.6 dB at every corner (row thd_agree); both miss the -80 dB
+stretch target. The P steering switch runs saturated near the bottom of the swing, so its 78 fF source node
+starts to follow TRI only partway up and takes a growing share of I_up: the rising ramp slows by 0.5 to 1.3%
+across the middle of its span (doc/notes/model-ramp-shape.md).
 
 ## Start-up and stop
 
@@ -173,8 +189,16 @@ each discharge phase (ls bench, schematic), about 1 to 2 uA on average.
 
 ![the drawn core](plots/core_layout.png)
 
-tri_clk.png, turns.png and pwm_spectrum.png are drawn by doc/plots/plot_sheet.py, f_vdd_temp.png and
-f_code.png by doc/plots/plot_curves.py, all from the run folders of the CI run of 08fa3a4; core_layout.png by doc/plots/plot_layout.py from the GDS that `make` builds.
+turns.png is TRI less the straight-line ramp (the spike rows' reference: the incoming ramp's line before
+the PHB crossing, the outgoing slope from its value after it) about each turn at 500 kHz, tt, code 16,
+core extracted: solid, as built, every mirror current steered by the auxiliary pair (the turns bench, 3.08
+mV at the top turn and 2.17 mV at the bottom); dashed, the same bench in signoff's copy of the project with
+tests/faults/aux_pair_cut.patch applied, the auxiliary pair held off so that each mirror current is cut
+(48.0 and 43.7 mV): the step that the pair removes. tri_clk.png, turns.png and pwm_spectrum.png are drawn
+by doc/plots/plot_sheet.py from the run folders of the clean-clone CI run of c8ec431 (the dashed curve from
+its fault run of aux_pair_cut); f_vdd_temp.png and f_code.png by doc/plots/plot_curves.py from the run of
+08fa3a4, not redrawn in this step; core_layout.png by doc/plots/plot_layout.py from the GDS that `make`
+builds.
 
 ## The model
 

@@ -47,5 +47,27 @@ delay_top_500 10.52 to 10.525 ns; drift at slow_cold, 105 C, 2.7 V 2.403651 to 2
 1.953779 to 1.953535 % (250 kHz). No circuit, no option of [spice], no row, corner, sample or grid point
 changed.
 
-**Saving.** The runs' one-thread times of the final clean-clone run are printed by `.ci/run`
-(benches/meas/run_times.py) and given in the README with the wall time and the core count.
+**Measured.** The clean-clone `.ci/run` of c8ec431 on this machine's 8 cores took 4064 s of wall time;
+its runs sum to 29,450 s of one-thread time (231 logged runs and post scripts: drift 18 runs 5694 s, osc 23 runs 4666 s,
+trim 3 runs 1842 s, spike 6 runs 1286 s, each stop deck 6 runs 520-700 s, the model and its fault 1720 s,
+the supply decks 2424 s, power_on 910 s, faults' builds and reruns 2293 s in all, jitter 1489 s, startup 1414 s). Eight runs at once slow
+each run here: a trim run took 650 s pinned to 2 cores of a quiet machine and 470-650 s among eight, where
+the previous step's notes give 207 s, so this machine is slower than the one those were read on. On 2 cores
+the sum is about 4 hours of wall time, not 75 minutes: the cuts above took out the searches and the fixed
+settling, but the step also added the supply-order benches (about 2,400 s with their samples), the THD
+period and the stop decks stand as they were (24 runs, 5105 s). Not met; signoff/pending, ci-time.
+
+**Two failures of that run, and their mends.**
+- duty_500_mismatch and duty_250_mismatch: sample 2 of 20 stopped with 'timestep too small' at the
+  ladder's tap th0, 1.55 us into its run from rest (doc/notes/benches-timestep.md has the same node).
+  Cause: the run from rest was first stopped at 200 ns, the start of the edge count, and every resume
+  starts ngspice's step control again; the old decks ran unbroken to 11.4 us. Fix: the first stop is half a
+  period before edges.ctl's first look (osc, drift, spike, turns, the model's whole run, reference.ctl).
+  `signoff sim signoff/aldtri.toml osc --corner tt --samples 2`: both samples through, duty 49.784 and
+  49.716% at sample 2.
+- jitter_500 and jitter_250 gave no value at tt (the last trip sweep, +-4 uV about the 2 uV sweep's
+  crossing, held none: each sweep starts from its own operating point) and at slow_cold (comp_p's decision
+  transient at 250 kHz began with R already past VDD/2, so no rising crossing). Fix (benches/jitter.sp):
+  the last sweep spans +-20 uV in the same 0.04 uV steps, and each decision run ramps for 400 ns before the
+  crossing and looks for it after 300 ns. `signoff sim ... jitter`: tt 532.6 / 851.9 ps, slow_cold 665.1 /
+  1075.5 ps, fast_hot 452.4 / 721.7 ps (500 / 250 kHz).
