@@ -81,10 +81,10 @@ From `signoff run signoff/aldtri.toml` as `.ci/run` ran it on a clean clone of c
 summing to 29,450 s of one-thread time (231 runs, benches/meas/run_times.py). The verdict was SIGNOFF FAIL on
 four items: jitter_500 and jitter_250 gave no value at tt and slow_cold (the bench's trip search and its
 decision transient missed the mended comparators' crossing), and duty_500_mismatch and duty_250_mismatch
-lost sample 2 of 20 to 'timestep too small' at the ladder's tap th0 at 1.55 us. Both benches were mended
-after that run (benches/jitter.sp: a wider last trip sweep and a 400 ns settling ramp before each decision;
-the runs from rest now go unbroken to half a period before the first edge count) and rerun alone with
-`signoff sim` (figures below and in doc/notes/ci-budget.md); CI was not run whole again, and
+lost sample 2 of 20 to 'timestep too small' at the ladder's tap th0 at 1.55 us. After that run the runs from
+rest go unbroken to half a period before the first edge count, and benches/jitter.sp takes a wider last
+trip sweep and a 400 ns settling ramp before each decision; both were rerun alone with `signoff sim`
+(figures below and in doc/notes/ci-budget.md); CI was not run whole again, and
 `signoff run signoff/core.toml` did not run in it, since `make signoff` stops at the first failing
 configuration. The 2-core rehearsal this step asked for was not made: at 29,450 s of one-thread time it
 would take about 4 hours on 2 cores, against 75 minutes (signoff/pending, ci-time). All four planted
@@ -99,9 +99,11 @@ supply rows over 4 and 2; drift over its grid). The trim search chose, and the t
 and 16 (500 and 250 kHz) at tt, 29 and 29 at slow_cold, 2 and 2 at fast_hot. Stretch rows gate nothing:
 drift_500, range_ratio, thd and thd_tri are missed.
 
-After the run, `signoff sim` of the mended jitter bench: jitter_500 532.6 ps at tt and 452.4 ps at fast_hot,
-jitter_250 851.9 and 721.7 ps, and 665.1 / 1075.5 ps at slow_cold (all met); osc at tt with samples 1 and 2:
-both through, duty 49.784% and 49.716% at sample 2 (doc/notes/ci-budget.md).
+After the run, `signoff sim` of the mended benches on the same circuit: jitter_500 524.1 ps at tt and 445.8 ps
+at fast_hot, jitter_250 836.3 and 708.6 ps (met), and still no value at slow_cold, where comp_p's decision
+run starts from an operating point found only by ngspice's transient fallback: both jitter rows stand in
+signoff/pending, missed where they were met before; osc at tt with samples 1 and 2: both through, duty
+49.784% and 49.716% at sample 2; drift at slow_cold, 105 C, 2.7 V: 2.178 and 1.829%, as in the CI run.
 
 | row | limit | worst | where | least .. greatest | status |
 |---|---|---|---|---|---|

@@ -63,11 +63,16 @@ period and the stop decks stand as they were (24 runs, 5105 s). Not met; signoff
   Cause: the run from rest was first stopped at 200 ns, the start of the edge count, and every resume
   starts ngspice's step control again; the old decks ran unbroken to 11.4 us. Fix: the first stop is half a
   period before edges.ctl's first look (osc, drift, spike, turns, the model's whole run, reference.ctl).
-  `signoff sim signoff/aldtri.toml osc --corner tt --samples 2`: both samples through, duty 49.784 and
-  49.716% at sample 2.
+  `signoff sim signoff/aldtri.toml osc --corner tt --samples 2` on the rebuilt netlists: both samples
+  through, duty 49.784 and 49.716% at sample 2; drift at slow_cold, 105 C, 2.7 V 2.178 and 1.829%, within
+  0.001% of the CI run.
 - jitter_500 and jitter_250 gave no value at tt (the last trip sweep, +-4 uV about the 2 uV sweep's
   crossing, held none: each sweep starts from its own operating point) and at slow_cold (comp_p's decision
   transient at 250 kHz began with R already past VDD/2, so no rising crossing). Fix (benches/jitter.sp):
   the last sweep spans +-20 uV in the same 0.04 uV steps, and each decision run ramps for 400 ns before the
-  crossing and looks for it after 300 ns. `signoff sim ... jitter`: tt 532.6 / 851.9 ps, slow_cold 665.1 /
-  1075.5 ps, fast_hot 452.4 / 721.7 ps (500 / 250 kHz).
+  crossing and looks for it after 300 ns. `signoff sim ... jitter` on the rebuilt netlists: tt 524.1 /
+  836.3 ps, fast_hot 445.8 / 708.6 ps (500 / 250 kHz); at slow_cold still no value: comp_p's decision run
+  never shows R rising after the settling ramp, from an operating point that ngspice reaches only through
+  its transient fallback (gmin and source stepping fail). Not mended; both rows in signoff/pending.
+  (A first rerun read tt, slow_cold and fast_hot as met, but on netlists left from before the comparators'
+  mend: `make` had not been run in that tree after the merge; those figures are not used.)
