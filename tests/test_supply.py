@@ -46,27 +46,24 @@ def test_known_answers(case, want, tmp_path):
         assert figs[n] == pytest.approx(v, abs=0.002), n
 
 
-@pytest.mark.parametrize("rename", [None, ("fall_early.dat", "fall_zearly.dat")])
-def test_falls_worst_of_each_in_either_file_order(rename, tmp_path):
-    # the longer wait is in fall_late, the larger current in fall_early: read first, then read last
-    d = case_dir("falls", tmp_path)
+# the longer wait is in fall_late, the larger current in fall_early; the larger ramp current in ramp_later:
+# each worst read first, then read last
+@pytest.mark.parametrize("case, rename, want", [
+    ("falls", None, {"fall_wait": 0.952, "fall_idd_ua": 0.8}),
+    ("falls", ("fall_early.dat", "fall_zearly.dat"), {"fall_wait": 0.952, "fall_idd_ua": 0.8}),
+    ("ramps", None, {"off_idd_ua": 0.2, "off_high": 5}),
+    ("ramps", ("ramp_later.dat", "ramp_zlater.dat"), {"off_idd_ua": 0.2, "off_high": 5})])
+def test_worst_of_each_in_either_file_order(case, rename, want, tmp_path):
+    d = case_dir(case, tmp_path)
     if rename:
         (d / rename[0]).rename(d / rename[1])
     rc, figs, out = run_cli(str(d), "--vdd", "3.3")
     assert rc == 0, out
-    assert figs["fall_wait"] == pytest.approx(0.952, abs=1e-3)
-    assert figs["fall_idd_ua"] == pytest.approx(0.8, abs=1e-3)
-
-
-@pytest.mark.parametrize("rename", [None, ("ramp_later.dat", "ramp_zlater.dat")])
-def test_ramps_worst_current_in_either_file_order(rename, tmp_path):
-    d = case_dir("ramps", tmp_path)
-    if rename:
-        (d / rename[0]).rename(d / rename[1])
-    rc, figs, out = run_cli(str(d), "--vdd", "3.3")
-    assert rc == 0, out
-    assert figs["off_idd_ua"] == pytest.approx(0.2, abs=1e-3)
-    assert figs["off_high"] == 5
+    for name, value in want.items():
+        if name == "off_high":
+            assert figs[name] == value
+        else:
+            assert figs[name] == pytest.approx(value, abs=1e-3)
 
 
 def test_ramp_figures_count_only_before_en_l():
