@@ -14,10 +14,10 @@
 * TRI held by a bench source (its PWL for the decision-time runs); HSENSE reads its current at 1 V/A
 VHOLD tri 0 DC {vdd/2} AC 1 PWL(0 {vdd/2} 1 {vdd/2})
 HSENSE isense 0 VHOLD 1
-* the latch held in one phase (qset 0: charge, PH high), its range flop at the range: each node through
-* 100 Ohm to its rail, noiseless (1 kOhm left the fast_hot latch in the other phase); they carry no
-* current once there (hold_i, checked by post_jitter.py), except at a trip point, where the
-* comparator's output half sets the latch against them
+* the latch held in one phase (qset 0: charge, PH high), its range flop (master and slave) at the range:
+* each node through 100 Ohm to its rail, noiseless (1 kOhm left the fast_hot latch in the other phase);
+* they carry no current once there (hold_i, checked by post_jitter.py), except at a trip point, where the
+* comparator's output half sets the latch against them (there only the flops' holds, hold_f)
 RSETQ xdut.xlat.q qset 100 noisy=0
 VSETQ qset 0 DC 0
 RSETQB xdut.xlat.qb qbset 100 noisy=0
@@ -26,6 +26,16 @@ RSETR xdut.xlat.q1 q1set 100 noisy=0
 VSETR q1set 0 DC {rng*vdd}
 RSETS xdut.xlat.ss ssset 100 noisy=0
 VSETS ssset 0 DC {(1-rng)*vdd}
+RSETMM xdut.xlat.mm mmset 100 noisy=0
+VSETMM mmset 0 DC {rng*vdd}
+* the ENQ flop held running (em high, es low): in the discharge phase its slave holds, and a stopped
+* state (ENQ low, q pulled against its hold, no bias anywhere) is a DC solution too; left free it
+* made gmin stepping fail at slow_cold, and comp_p's decision run there started stopped and never tripped
+* (doc/notes/jitter-slow-cold.md)
+RSETEM xdut.xlat.em emset 100 noisy=0
+VSETEM emset 0 DC {vdd}
+RSETES xdut.xlat.es esset 100 noisy=0
+VSETES esset 0 DC 0
 .control
 set num_threads=1
 set wr_singlescale
@@ -33,6 +43,9 @@ set wr_vecnames
 option numdgt=15
 * KLU breaks .noise: the sparse solver, set again after each reset
 option sparse
+* the holds' current: none once every latch and flop is in the state asked
+set flops = "abs(i(vsetr)) + abs(i(vsets)) + abs(i(vsetmm)) + abs(i(vsetem)) + abs(i(vsetes))"
+set holds = "abs(i(vsetq)) + abs(i(vsetqb)) + $flops"
 * values pass between analyses as variables, since a vector lives in its analysis's plot
 let x = @vdd[dc]
 set vs = "$&x"
@@ -42,7 +55,7 @@ set vmid = "$&x"
 alter vdd pwl = [ 0 $vs 1 $vs ]
 alter ven pwl = [ 0 $vs 1 $vs ]
 op
-let x = abs(i(vsetq)) + abs(i(vsetqb)) + abs(i(vsetr)) + abs(i(vsets))
+let x = $holds
 echo "jitter_op hold_i $&x"
 let x = v(xdut.vh)
 set vh = "$&x"
@@ -67,6 +80,8 @@ meas dc x3 when v(xdut.s)=$vmid rise=1
 set tripn = "$&x3"
 alter vhold dc = $tripn
 op
+let x = $flops
+echo "jitter_op hold_f $&x"
 let x = v(xdut.s)
 echo "jitter_op trip_n $tripn"
 echo "jitter_op out_n $&x"
@@ -96,6 +111,8 @@ meas dc x3 when v(xdut.r)=$vmid rise=1
 set tripp = "$&x3"
 alter vhold dc = $tripp
 op
+let x = $flops
+echo "jitter_op hold_f $&x"
 let x = v(xdut.r)
 echo "jitter_op trip_p $tripp"
 echo "jitter_op out_p $&x"
@@ -125,7 +142,7 @@ foreach r 500 250
   alter vsetq dc = 0
   alter vsetqb dc = $vs
   op
-  let x = abs(i(vsetq)) + abs(i(vsetqb)) + abs(i(vsetr)) + abs(i(vsets))
+  let x = $holds
   echo "jitter_op hold_i $&x"
   let x = i(vhold)
   set iup = "$&x"
@@ -140,7 +157,7 @@ foreach r 500 250
   alter vsetq dc = $vs
   alter vsetqb dc = 0
   op
-  let x = abs(i(vsetq)) + abs(i(vsetqb)) + abs(i(vsetr)) + abs(i(vsets))
+  let x = $holds
   echo "jitter_op hold_i $&x"
   let x = -i(vhold)
   set idn = "$&x"
@@ -148,9 +165,11 @@ foreach r 500 250
   noise v(isense) vhold dec 20 20 $fb
   setplot previous
   wrdata jit_dn{$r}.dat onoise_spectrum
-* comp_n: TRI rises through its trip point at 400 ns, at I_up/C, from the charge phase; the 400 ns before
-* it let the comparator settle from whatever state the transient's first point leaves (at slow_cold a
-* 200 ns run began with the output already past VDD/2), and the crossing is taken after 300 ns
+* comp_n: TRI rises through its trip point at 400 ns, at I_up/C, from the charge phase, and the crossing
+* is taken after 300 ns. The run starts from a settled operating point with every latch and flop held; an
+* output already past VDD/2 would set the latch against its hold, so the holds' current is checked up to
+* 300 ns. The comparators settle slowly from the DC point: comp_p's t_c at 500 kHz, tt, is 10.29, 10.71
+* and 10.88 ns after 100, 400 and 800 ns of ramp
   let sl = $iup/$ctri
   let v0 = $tripn - sl*400n
   let v1 = $tripn + sl*200n
@@ -159,6 +178,9 @@ foreach r 500 250
   alter vsetq dc = 0
   alter vsetqb dc = $vs
   tran 0.1n 600n 0 0.1n
+  let hold = $holds
+  meas tran hx max hold from=0 to=300n
+  echo "jitter_op hold_i $&hx"
   meas tran x when v(xdut.s)=$vmid rise=1 td=300n
   let x = x - 400n
   echo "jitter_op tcn$r $&x"
@@ -171,6 +193,9 @@ foreach r 500 250
   alter vsetq dc = $vs
   alter vsetqb dc = 0
   tran 0.1n 600n 0 0.1n
+  let hold = $holds
+  meas tran hx max hold from=0 to=300n
+  echo "jitter_op hold_i $&hx"
   meas tran x when v(xdut.r)=$vmid rise=1 td=300n
   let x = x - 400n
   echo "jitter_op tcp$r $&x"

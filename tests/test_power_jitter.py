@@ -14,7 +14,7 @@ sys.path[:0] = [PY, os.path.join(ROOT, "tests", "cases")]
 
 import make_cases as mc  # noqa: E402
 from aldtri_meas import MeasureError, settled_after_us  # noqa: E402
-from post_jitter import jitter, read_op, window_var  # noqa: E402
+from post_jitter import fallbacks, jitter, read_op, window_var  # noqa: E402
 from post_power_on import power_on_us  # noqa: E402
 
 VDD = mc.VDD
@@ -114,7 +114,7 @@ def test_window_var_zero_negative_or_nan_raises(bad):
 
 
 def ops(**over):
-    op = {"hold_i": [1e-11, 2e-11], "trip_n": [2.5], "trip_p": [0.8]}
+    op = {"hold_i": [1e-11, 2e-11], "hold_f": [3e-11, 4e-11], "trip_n": [2.5], "trip_p": [0.8]}
     for r in (500, 250):
         c = 6e-12 if r == 500 else 12e-12
         op.update({f"c{r}": [c], f"iup{r}": [1.2e-5], f"idn{r}": [0.6e-5], f"tcn{r}": [10e-9], f"tcp{r}": [20e-9]})
@@ -151,18 +151,35 @@ def test_jitter_known_answer_and_swaps():
 
 
 @pytest.mark.parametrize("over", [{"iup500": -1.2e-5}, {"idn250": 0.0}, {"tcn500": -1e-9}, {"c250": 0.0},
-                                  {"trip_n": 0.7}, {"hold_i": 1e-4}])
+                                  {"trip_n": 0.7}, {"hold_i": 1e-4}, {"hold_f": 5.5e-4}])
 def test_jitter_wrong_sign_or_hold_raises(over):
     ramps = {r: (white(2e-12), white(4e-12)) for r in (500, 250)}
     with pytest.raises(MeasureError):
         jitter(ops(**over), white(40e-9), white(20e-9), ramps)
 
 
-def test_jitter_missing_operating_point_raises():
+@pytest.mark.parametrize("name", ["tcp250", "hold_f"])
+def test_jitter_missing_operating_point_raises(name):
     op = ops()
-    del op["tcp250"]
+    del op[name]
     with pytest.raises(MeasureError):
         jitter(op, white(40e-9), white(20e-9), {r: (white(2e-12), white(4e-12)) for r in (500, 250)})
+
+
+FALLBACK = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+            "Note: Starting source stepping\nWarning: source stepping failed\n"
+            "Note: Transient op started\nNote: Transient op finished successfully\n")
+SETTLED = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
+def test_fallbacks_counted(tmp_path):
+    p = tmp_path / "run.log"
+    p.write_text(SETTLED + FALLBACK + SETTLED + FALLBACK)
+    assert fallbacks(p) == 2
+    p.write_text(SETTLED * 3 + "Note: Source stepping completed\n")
+    assert fallbacks(p) == 0
+    with pytest.raises(MeasureError):
+        fallbacks(tmp_path / "no.log")
 
 
 def write_spectrum(path, column, f, s):
@@ -184,10 +201,13 @@ def test_post_jitter_files_log_missing_and_garbled(tmp_path):
     rc, figs, out = run_cli("post_jitter.py", str(tmp_path), "--vdd", "3.3")
     assert rc == 0, out
     assert figs["cycle500_ps"] == pytest.approx(expected(500, 40e-9, 20e-9, 2e-12, 4e-12)[0], rel=5e-3)
-    # a nan in the log, a cut spectrum, a missing spectrum: each fails
+    # a nan in the log, a transient fallback, a cut spectrum, a missing spectrum: each fails
     (tmp_path / "run.log").write_text(log + "jitter_op tcn500 nan\n")
     rc, figs, out = run_cli("post_jitter.py", str(tmp_path), "--vdd", "3.3")
     assert rc != 0 and not figs, out
+    (tmp_path / "run.log").write_text(SETTLED + FALLBACK + log)
+    rc, figs, out = run_cli("post_jitter.py", str(tmp_path), "--vdd", "3.3")
+    assert rc != 0 and not figs and "transient fallback" in out, out
     (tmp_path / "run.log").write_text(log)
     p = tmp_path / "jit_dn250.dat"
     text = p.read_text()

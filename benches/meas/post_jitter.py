@@ -15,7 +15,9 @@ takes the two comparators as independent and the two ramps as one (they share Ir
 noise): sqrt(top^2 + bottom^2 + (up + dn)^2); boundNNN_ps, the parts' sum, bounds the rms period
 whatever their correlation. Exit 1, printing why, when a file,
 a column or an operating point is missing, a spectrum is zero or not finite, a slope or a decision time
-is not positive, or the latch's hold carried current (the phase was not the one asked).
+is not positive, the latch's or a flop's hold carried current (the phase was not the one asked), or an
+operating point was reached only by ngspice's transient fallback (not a settled point, and one that has
+left the ENQ flop stopped).
 """
 import math
 import os
@@ -27,6 +29,16 @@ from aldtri_meas import MeasureError, read_whole, run_post
 RANGES = (500, 250)
 HOLD_MAX_A = 1e-7       # the hold resistors carry no current once the latch is in the phase asked
 PER_DECADE = 400        # the fine grid of window_var: some 17 points a lobe where the window is resolved
+
+
+def fallbacks(path):
+    """How many operating points of a log ngspice reached only by its transient fallback, after gmin
+    and source stepping failed."""
+    try:
+        with open(path) as f:
+            return sum(1 for ln in f if "transient op started" in ln.lower())
+    except OSError as e:
+        raise MeasureError(f"{path}: {e}")
 
 
 def read_op(path):
@@ -83,11 +95,12 @@ def jitter(op, comp_n, comp_p, ramps):
     """[(figure, value)]: per range the cycle jitter, its bound and its parts (ps) and each threshold's
     sigma_v (uV). op: {name: [values]}; comp_n, comp_p: (f, input-referred V/rtHz); ramps: {range:
     ((f, up A/rtHz), (f, dn A/rtHz))}."""
-    hold = op.get("hold_i")
-    if not hold:
-        raise MeasureError("no hold_i in the log")
-    if max(hold) > HOLD_MAX_A:
-        raise MeasureError(f"the latch's hold carried {max(hold):.3g} A: not in the phase asked")
+    for name, what in (("hold_i", "the latch's and flops' holds"), ("hold_f", "the flops' holds")):
+        hold = op.get(name)
+        if not hold:
+            raise MeasureError(f"no {name} in the log")
+        if max(hold) > HOLD_MAX_A:
+            raise MeasureError(f"{what} carried {max(hold):.3g} A: not in the state asked")
     swing = one(op, "trip_n") - one(op, "trip_p")
     if not swing > 0:
         raise MeasureError(f"trip points: VH's {one(op, 'trip_n')} V not above VL's {one(op, 'trip_p')} V")
@@ -114,7 +127,11 @@ def jitter(op, comp_n, comp_p, ramps):
 
 
 def figures(d, vdd, _):
-    op = read_op(os.path.join(d, "run.log"))
+    log = os.path.join(d, "run.log")
+    n = fallbacks(log)
+    if n:
+        raise MeasureError(f"{log}: {n} operating points reached only by the transient fallback")
+    op = read_op(log)
     comp_n = spectrum(d, "jit_comp_n.dat", "inoise_spectrum")
     comp_p = spectrum(d, "jit_comp_p.dat", "inoise_spectrum")
     ramps = {r: (spectrum(d, f"jit_up{r}.dat", "onoise_spectrum"), spectrum(d, f"jit_dn{r}.dat", "onoise_spectrum"))
