@@ -151,11 +151,17 @@ def test_jitter_known_answer_and_swaps():
 
 
 @pytest.mark.parametrize("over", [{"iup500": -1.2e-5}, {"idn250": 0.0}, {"tcn500": -1e-9}, {"c250": 0.0},
-                                  {"trip_n": 0.7}, {"hold_i": 1e-4}, {"hold_f": 5.5e-4}])
+                                  {"trip_n": 0.7}, {"hold_i": 1e-4}, {"hold_f": 5.5e-4}, {"hold_f": 2e-7}])
 def test_jitter_wrong_sign_or_hold_raises(over):
     ramps = {r: (white(2e-12), white(4e-12)) for r in (500, 250)}
     with pytest.raises(MeasureError):
         jitter(ops(**over), white(40e-9), white(20e-9), ramps)
+
+
+def test_jitter_hold_under_limit_passes():
+    ramps = {r: (white(2e-12), white(4e-12)) for r in (500, 250)}
+    got = dict(jitter(ops(hold_i=5e-8, hold_f=5e-8), white(40e-9), white(20e-9), ramps))
+    assert got["cycle500_ps"] == pytest.approx(expected(500, 40e-9, 20e-9, 2e-12, 4e-12)[0], rel=5e-3)
 
 
 @pytest.mark.parametrize("name", ["tcp250", "hold_f"])
