@@ -5,7 +5,8 @@ gave no jitter_500 or jitter_250: both comp_p decision runs (500 and 250 kHz) en
 out of interval", R never rising after the 400 ns ramp. Its run.log also showed that of the deck's 27
 operating points, 12 converged by gmin stepping, 12 only by source stepping after gmin stepping failed,
 and 3 only by ngspice's transient fallback (the first trip sweep of comp_n and comp_n's two decision
-runs). At tt and fast_hot all converged by gmin stepping and the rows were met.
+runs). At tt all 27 converged by gmin stepping, at fast_hot 14 by gmin stepping and 13 only by source
+stepping, and the rows were met.
 
 **Cause.** The deck held the RS latch (q, qb) and the range flop's slave (q1, ss), but not the ENQ flop
 (em, es). In the discharge phase that flop's slave holds its state, so a stopped circuit is a DC solution
@@ -41,11 +42,13 @@ schematics:
 | slow_cold | no value | 656.3 ps | no value | 1056.4 ps |
 | fast_hot | 445.8 ps | 445.8 ps | 708.6 ps | 708.6 ps |
 
-At tt and fast_hot every figure of the bench is unchanged to the printed digits. At slow_cold, comp_n's
-decision time at 500 kHz moves from 10.5168 ns (its run began from the transient fallback) to 10.5182 ns.
-The run time (run.log less run.log.cmd, both runs side by side on two cores of this machine) at tt is
-207.6 s before and 203.2 s after, and at slow_cold it is 287.2 s before and 198.7 s after, without the
-transient fallbacks.
+At tt every figure that post_jitter.py prints is unchanged to its digits. At fast_hot comp_n's decision time
+at 250 kHz moves from 18.5212 to 18.5228 ns (its run's operating point had come by source stepping) and
+jitter_250 from 708.575 to 708.570 ps. At slow_cold comp_n's decision time at 500 kHz moves from 10.5168
+ns (its run began from the transient fallback) to 10.5182 ns. The run time (run.log less run.log.cmd,
+two runs side by side on two cores of this machine, which other work shares) at tt is 207.6 s before and
+203.2 s after in one pair of runs, 228.6 s and 220.6 s in another. At slow_cold it is 287.2 s before and
+198.7 s after, and at fast_hot 287.9 s and 206.5 s, with no transient fallback and no source stepping.
 
 **Open.** The comparators settle slowly from the DC point at the start of a decision run. At tt, 500 kHz,
 comp_p's t_c is 10.29, 10.71 and 10.88 ns after 100, 400 and 800 ns of ramp. The bench keeps 400 ns. At
