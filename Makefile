@@ -74,20 +74,22 @@ blocks: netlist
 	@for b in $(BLOCK_BENCHES); do for c in $(BLOCK_CORNERS); do \
 	  signoff sim benches/blocks/blocks.toml $$b --corner $$c || exit 1; done; done
 
-# every whole-circuit bench at the crossings of benches/crossings.toml (outside CI); trim stays out (its
-# rows are taken at 3.3 V and 27 C, which a crossing's own supply and temperature would replace), and drift
-# runs at each crossing's own point, not over its grid. Each run keeps its folder and log under
-# build/crossings/; every run is made, and the target fails at the end if any run failed.
-CROSS_BENCHES := osc spike startup stab drift mode stop_a stop_b stop_c stop_d stop_e stop_f stop_g stop_p
+# every whole-circuit bench at the crossings of benches/crossings.toml (outside CI), but jitter; each run
+# keeps its folder and log as build/crossings/BENCH.CROSSING, up to CROSS_JOBS runs at once, one thread
+# each (signoff's seeds are fixed). Every run is made; the target fails at the end if any run failed.
+# Longest benches first, so that the last runs to start are short ones.
+CROSS_BENCHES := trim startup drift model power_on spike osc turns mode supply supply_fa supply_fb \
+                 stop_p stop_a stop_b stop_c stop_d stop_e stop_f stop_g stab
 CROSSINGS := ss_hot_hi ff_cold_lo ff_hot_lo ss_hot_lo ss_rbcs ff_rwcs
+CROSS_JOBS := 4
 crossings: netlist $(SIMNET)
-	@mkdir -p build/crossings; failed=""; \
-	for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
-	  signoff sim benches/crossings.toml $$b --corner $$c -j 1 --out build/crossings/$$b.$$c \
-	    > build/crossings/$$b.$$c.log 2>&1 || failed="$$failed $$b.$$c"; \
-	  grep -E '^row ' build/crossings/$$b.$$c.log; \
-	done; done; \
-	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
+	@mkdir -p build/crossings; rm -f build/crossings/failed; \
+	for b in $(CROSS_BENCHES); do for c in $(CROSSINGS); do echo $$b.$$c; done; done | \
+	xargs -P $(CROSS_JOBS) -n 1 sh -c 'b=$${1%%.*}; c=$${1#*.}; \
+	  signoff sim benches/crossings.toml $$b --corner $$c -j 1 --out build/crossings/$$1 \
+	    > build/crossings/$$1.log 2>&1 || echo $$1 >> build/crossings/failed; \
+	  grep -E "^row " build/crossings/$$1.log; exit 0' sh
+	@if [ -s build/crossings/failed ]; then echo "crossings failed: $$(sort build/crossings/failed | tr '\n' ' ')"; exit 1; fi
 
 clean:
 	rm -rf build
