@@ -48,11 +48,17 @@ $(NETDIR)/%.spice: xschem/%.sch
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# the configurations side by side, each whole, each into its own log, printed in turn when all have ended:
+# the core's DRC and LVS run on one core each, and alone at the end they left the other core idle
 signoff: netlist gds $(SIMNET)
-	@for c in signoff/*.toml; do \
-	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run -j $(NPROC) $$c || exit 1; \
-	done
+	@mkdir -p build/logs; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; n=$$(basename $$c .toml); \
+	  ( signoff run -j $(NPROC) $$c > build/logs/signoff.$$n.log 2>&1; echo $$? > build/logs/signoff.$$n.rc ) & \
+	done; wait; status=0; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/logs/signoff.$$n.log; \
+	  rc=$$(cat build/logs/signoff.$$n.rc 2>/dev/null || echo 1); [ "$$rc" = 0 ] || status=1; \
+	done; exit $$status
 
 test: netlist unit signoff
 
@@ -78,7 +84,7 @@ blocks: netlist
 # keeps its folder and log as build/crossings/BENCH.CROSSING, up to CROSS_JOBS runs at once, one thread
 # each (signoff's seeds are fixed). Every run is made; the target fails at the end if any run failed.
 # Longest benches first, so that the last runs to start are short ones.
-CROSS_BENCHES := trim startup drift model power_on spike osc turns mode supply supply_fa supply_fb \
+CROSS_BENCHES := trim jitter startup drift model power_on spike osc turns mode supply supply_fa supply_fb \
                  stop_p stop_a stop_b stop_c stop_d stop_e stop_f stop_g stab
 CROSSINGS := ss_hot_hi ff_cold_lo ff_hot_lo ss_hot_lo ss_rbcs ff_rwcs
 CROSS_JOBS := 4

@@ -170,6 +170,8 @@ foreach r 500 250
 * output already past VDD/2 would set the latch against its hold, so the holds' current is checked up to
 * 300 ns. The comparators settle slowly from the DC point: comp_p's t_c at 500 kHz, tt, is 10.29, 10.71
 * and 10.88 ns after 100, 400 and 800 ns of ramp
+* The run ends 80 ns past the trip point, beyond the longest decision time seen (23 ns, 250 kHz), on
+* the same steps up to there as a longer run: a later crossing gives no value and fails the row
   let sl = $iup/$ctri
   let v0 = $tripn - sl*400n
   let v1 = $tripn + sl*200n
@@ -177,7 +179,7 @@ foreach r 500 250
   alter vhold pwl = [ 0 $&v0 600n $&v1 ]
   alter vsetq dc = 0
   alter vsetqb dc = $vs
-  tran 0.1n 600n 0 0.1n
+  tran 0.1n 480n 0 0.1n
   let hold = $holds
   meas tran hx max hold from=0 to=300n
   echo "jitter_op hold_i $&hx"
@@ -192,7 +194,7 @@ foreach r 500 250
   alter vhold pwl = [ 0 $&v0 600n $&v1 ]
   alter vsetq dc = $vs
   alter vsetqb dc = 0
-  tran 0.1n 600n 0 0.1n
+  tran 0.1n 480n 0 0.1n
   let hold = $holds
   meas tran hx max hold from=0 to=300n
   echo "jitter_op hold_i $&hx"

@@ -2,15 +2,15 @@
 * Drive and loads from benches/top_drive.inc: pins through 1 kOhm with 5 ns edges, TRI 0.2 pF, CLK and
 * CLKB each an hv inverter and 50 fF. EN rises at 100 ns; each range runs from rest (uic) at the corner's
 * own supply and temperature.
-* Per range, one run: code 16 until CLK's fourth rising edge (benches/edges.ctl) gives f over the 2
-* periods from the second (oscNNN.dat: the function rows and ratio_err_pct; every period from the second
-* edge on repeats the settled one to a few ppm, doc/notes/ci-time.md); then the trim pins move to the code
-* this part ships with (benches/trim_table.inc, the trim search's code at 3.3 V and 27 C of the same
-* process and passives) with a 5 ns edge, one period settles (benches/segment.ctl), and at least 3 rising
-* edges more give duty, peak-to-peak and swing over the last 2 periods of oscNNNt.dat (the whole run), and
-* at 500 kHz the supply current (over 2 periods) and the delays td_h_ns, td_l_ns (TRI crossing VH or VL to
-* the next PHB crossing of VDD/2, mean of two turns). Where the shipped code is 16 the run goes on at it,
-* settled from the second edge. post_osc.py reads the four files.
+* Per range, one run: code 16 until CLK's third rising edge (benches/edges.ctl) gives f over the period
+* from the second (oscNNN.dat: the function rows and ratio_err_pct; every period from the second edge on
+* repeats the settled one to a few ppm, doc/notes/ci-budget.md); then the trim pins move to the code this
+* part ships with (benches/trim_table.inc, the trim search's code at 3.3 V and 27 C of the same process
+* and passives) with a 5 ns edge, and the next whole period is timed (benches/segment.ctl).
+* The last whole period of oscNNNt.dat (the whole run) gives duty, peak-to-peak and swing, and at
+* 500 kHz the supply current and the delays td_h_ns, td_l_ns (TRI crossing VH or VL to the next PHB
+* crossing of VDD/2) over it. Where the shipped code is 16 the run goes on at it, settled from the second
+* edge. post_osc.py reads the four files.
 .include $ROOT/spice/aldtri.spice
 .param rng=1 code=16 en_on=100n
 .include $ROOT/benches/top_drive.inc
@@ -33,7 +33,7 @@ set fnom = 500e3
 set tp = 2e-6
 set trimcode = 16
 set edgeon = 1
-set nedge = 4
+set nedge = 3
 set tm = 200e-9
 set tlast = 16e-6
 * the first stop half a period before edges.ctl's first look: one unbroken run from rest to there
@@ -51,7 +51,6 @@ meas tran tr2 when v(clk)=$&vmid td=$tm rise=2
 .control
 set c500 = "$code"
 set segon = 0
-set tm = "$&tr2"
 if $code <> 16
   set segon = 1
   set next = $code
@@ -59,31 +58,26 @@ end
 .endc
 .include $ROOT/benches/segment.ctl
 .control
-* ---- 500 kHz range, the shipped code, settled from tm: 3.1 periods hold 3 rising edges and two turns
-* each way past tm + 2 periods
-delete all
-save $saves
-let tx = $tm + 3.1*$tp
-set tx = "$&tx"
-stop when time > $tx
-resume
-set ts = $tm
+* ---- 500 kHz range, the shipped code: its last whole period, from ts (a twentieth of a period before
+* its first rising edge), holds a top turn, a bottom turn and the two rising edges
+let ta = tr2
+if $segon
+  meas tran tsa when v(clk)=$&vmid td=$tm rise=1
+  let ta = tsa
+end
+let ts = ta - 0.05*$tp
+set ts = "$&ts"
 wrdata osc500t.dat v(tri) v(clk) v(clkb) v(xdut.phb)
 let dh = v(tri)-v(xdut.vh)
 let dl = v(tri)-v(xdut.vl)
-let ts2 = $ts + 2*$tp
 meas tran th1 when dh=0 td=$ts rise=1
 meas tran th2 when v(xdut.phb)=$&vmid td=$&th1 rise=1
-meas tran th3 when dh=0 td=$&ts2 rise=1
-meas tran th4 when v(xdut.phb)=$&vmid td=$&th3 rise=1
 meas tran tl1 when dl=0 td=$ts fall=1
 meas tran tl2 when v(xdut.phb)=$&vmid td=$&tl1 fall=1
-meas tran tl3 when dl=0 td=$&ts2 fall=1
-meas tran tl4 when v(xdut.phb)=$&vmid td=$&tl3 fall=1
-let td_h_ns = (th2-th1+th4-th3)/2*1e9
-let td_l_ns = (tl2-tl1+tl4-tl3)/2*1e9
+let td_h_ns = (th2-th1)*1e9
+let td_l_ns = (tl2-tl1)*1e9
 meas tran tc1 when v(clk)=$&vmid td=$ts rise=1
-meas tran tc2 when v(clk)=$&vmid td=$ts rise=3
+meas tran tc2 when v(clk)=$&vmid td=$ts rise=2
 meas tran iavg avg i(vdd) from=tc1 to=tc2
 let idd500_ua = -iavg*1e6
 print td_h_ns td_l_ns idd500_ua
@@ -108,7 +102,7 @@ set fnom = 250e3
 set tp = 4e-6
 set trimcode = 16
 set edgeon = 1
-set nedge = 4
+set nedge = 3
 set tm = 200e-9
 set tlast = 32e-6
 delete all
@@ -121,16 +115,11 @@ tran 2n 160u 0 10n uic
 .include $ROOT/benches/edges.ctl
 .control
 wrdata osc250.dat v(tri) v(clk) v(clkb) v(xdut.phb)
-let vmid = 0.5*v(vdd)[length(v(vdd))-1]
-meas tran tr2 when v(clk)=$&vmid td=$tm rise=2
 .endc
 .include $ROOT/benches/shipped.ctl
 .control
 set c250 = "$code"
 set segon = 0
-* at code 16 the three edges from the second are there already
-let t2e = tr2 - 0.05*$tp
-set tm = "$&t2e"
 if $code <> 16
   set segon = 1
   set next = $code
@@ -138,14 +127,7 @@ end
 .endc
 .include $ROOT/benches/segment.ctl
 .control
-* ---- 250 kHz range, the shipped code: 3 rising edges from tm
-set edgeon = 1
-set nedge = 3
-let tl = $tm + 4*$tp
-set tlast = "$&tl"
-.endc
-.include $ROOT/benches/edges.ctl
-.control
+* ---- 250 kHz range, the shipped code: the last whole period of the record
 wrdata osc250t.dat v(tri) v(clk) v(clkb) v(xdut.phb)
 echo "code500 = $c500"
 echo "code250 = $c250"

@@ -7,24 +7,50 @@
 .include $ROOT/spice/aldtri.spice
 .param rng=1 code=16 en_on=100n
 .include $ROOT/benches/top_drive.inc
-.save v(en) v(clk) v(vdd)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
+* the saves as a list: a 'delete all' (of the stops in benches/edges.ctl) removes them too
+set saves = ( v(en) v(clk) v(vdd) )
+save $saves
 let vs = @vdd[dc]
+set tvdd = "$&vs"
+set trimcode = 16
+set edgewho = power_on
+* each run ends just past the sixth rising CLK edge after VDD's 90% point (9 us): the post script's five
+* whole periods after it (benches/edges.ctl)
+set edgeon = 1
+set nedge = 6
+set tm = 9e-6
 * ---- 500 kHz range
+set tp = 2e-6
+set tlast = 60e-6
 alter vdd pwl = [ 0 0 10e-6 $&vs ]
 alter ven pwl = [ 0 0 10e-6 $&vs ]
-tran 2n 25u 0 10n uic
+let tfirst = $tm + ($nedge - 1.5)*$tp
+stop when time > $&tfirst
+tran 2n 100u 0 10n uic
+.endc
+.include $ROOT/benches/edges.ctl
+.control
 wrdata power_on500.dat v(vdd) v(clk)
 * ---- 250 kHz range
 alterparam rng = 0
 reset
+set tp = 4e-6
+set tlast = 100e-6
+delete all
+save $saves
 alter vdd pwl = [ 0 0 10e-6 $&vs ]
 alter ven pwl = [ 0 0 10e-6 $&vs ]
-tran 2n 37u 0 10n uic
+let tfirst = $tm + ($nedge - 1.5)*$tp
+stop when time > $&tfirst
+tran 2n 200u 0 10n uic
+.endc
+.include $ROOT/benches/edges.ctl
+.control
 wrdata power_on250.dat v(vdd) v(clk)
 .endc
 .end

@@ -4,10 +4,12 @@
 * transient stopped at its last point
 * out: variables per (one CLK period, s) and tm (where the settled part starts, s); the run stopped again
 * just past the second edge (benches/edges.ctl), with trimcode = next, and segw back at 2.4
-* The pins move with a 5 ns edge (sources VT4..VT0 of benches/top_drive.inc); the code is given one
-* nominal period to settle (the V-to-I loop follows a code in well under one; the periods after it agree
-* to 1e-5), and two rising edges must fall within the next segw, which holds for a clock down to 2/segw
-* of nominal: 2.4 down to 0.83 (code 23 of the search at worst), 3.0 down to 0.67 (code 8).
+* The pins move with a 5 ns edge (sources VT4..VT0 of benches/top_drive.inc) just past a rising edge; the
+* period is taken from the next rising edge, half a nominal period on at the earliest (the V-to-I loop
+* follows a code well within the period it moves in: at slow_cold the first whole period after a move
+* and the next agree to 0.6 ppm, doc/notes/ci-budget.md), and two rising edges must fall within the next
+* segw, which holds for a clock down to 2/segw of nominal: 2.4 down to 0.83 (code 23 of the search at
+* worst), 3.0 down to 0.67 (code 8).
 .control
 if $segon
   delete all
@@ -20,7 +22,7 @@ if $segon
     alter vt$k pwl = [ 0 $&vo $&tnow $&vo $&tedge $&vn ]
   end
   set trimcode = $next
-  let tm = tnow + $tp
+  let tm = tnow + 0.5*$tp
   let tlast = tm + $segw*$tp
   set tm = "$&tm"
   set tlast = "$&tlast"

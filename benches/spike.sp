@@ -3,9 +3,9 @@
 * post_spike.py reads spike500.dat and spike250.dat (time v(tri) v(xdut.phb)) and applies the
 * definition as the second review corrected it (aldtri_meas.spike): split at the PHB crossing, incoming line before it, outgoing slope from
 * the incoming line's value after it, worst within 5% of a half period. Run with a 2 ns largest step to
-* CLK's fourth rising edge (benches/edges.ctl); only the settled cycles are judged, from the second edge
-* on, which the deck echoes as 'spike_from KHZ T' (every period from there repeats the settled one to a
-* few ppm, doc/notes/ci-time.md).
+* 0.6 of a period past CLK's third rising edge (benches/edges.ctl); only the settled cycle is judged, from
+* the second edge on, which the deck echoes as 'spike_from KHZ T' (every period from there repeats the
+* settled one to a few ppm, doc/notes/ci-budget.md).
 * Also printed (deck): the least saturation margin, |Vds| - |Vdsat| with Vdsat the kit model's own (PSP's
 * vdss), of the I_up and I_dn cascodes and their mirror devices over the settled cycles; and the dumps:
 * DN - VH at the top turn, DP - VL at the bottom turn (F1). The devices are named by their drain, gate and
@@ -31,13 +31,13 @@ set fnom = 500e3
 set c500 = "$code"
 alterparam code = $code
 reset
-* ---- 500 kHz range at that code, to the fourth rising CLK edge
+* ---- 500 kHz range at that code, past the third rising CLK edge
 let vg = @vdd[dc]
 set tvdd = "$&vg"
 set tp = 2e-6
 set trimcode = $code
 set edgeon = 1
-set nedge = 4
+set nedge = 3
 set tm = 200e-9
 set tlast = 16e-6
 set edgewho = spike
@@ -50,6 +50,13 @@ tran 1n 100u 0 2n uic
 .endc
 .include $ROOT/benches/edges.ctl
 .control
+* on to 0.6 of a period past the third edge: the bottom turn half a period after it closes the top turn
+* before it, the last turn judged
+delete all
+save $saves
+let tx = s2 + 0.6*$per
+stop when time > $&tx
+resume
 let vmid = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran tr2 when v(clk)=$&vmid td=$tm rise=2
 echo "spike_from 500 $&tr2"
@@ -82,13 +89,13 @@ set fnom = 250e3
 set c250 = "$code"
 alterparam code = $code
 reset
-* ---- 250 kHz range at that code, to the fourth rising CLK edge
+* ---- 250 kHz range at that code, past the third rising CLK edge
 let vg = @vdd[dc]
 set tvdd = "$&vg"
 set tp = 4e-6
 set trimcode = $code
 set edgeon = 1
-set nedge = 4
+set nedge = 3
 set tm = 200e-9
 set tlast = 32e-6
 set edgewho = spike
@@ -101,6 +108,13 @@ tran 1n 200u 0 2n uic
 .endc
 .include $ROOT/benches/edges.ctl
 .control
+* on to 0.6 of a period past the third edge: the bottom turn half a period after it closes the top turn
+* before it, the last turn judged
+delete all
+save $saves
+let tx = s2 + 0.6*$per
+stop when time > $&tx
+resume
 let vmid = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran tr2 when v(clk)=$&vmid td=$tm rise=2
 echo "spike_from 250 $&tr2"

@@ -24,7 +24,10 @@ set c500 = "$code"
 alterparam code = $code
 reset
 * ---- 500 kHz range: EN step at that code
-tran 2n 32u 0 10n uic
+* the first rising CLK edge comes about 2 us after EN and the post script needs 5 whole periods after EN;
+* 16 us holds 5.5 of them at 2.1 us, past the slowest corner (every period from the second edge on repeats
+* the settled one to a few ppm, so the last 4 are settled; doc/notes/ci-budget.md)
+tran 2n 16u 0 10n uic
 wrdata startup500.dat v(en_l) v(vddl) v(clk)
 * ---- 250 kHz range: the shipped code
 alterparam rng = 0
@@ -36,7 +39,8 @@ set c250 = "$code"
 alterparam code = $code
 reset
 * ---- 250 kHz range: EN step at that code
-tran 2n 46u 0 10n uic
+* first edge about 3.5 us after EN; 29 us holds 5.5 periods of 4.2 us after it
+tran 2n 29u 0 10n uic
 wrdata startup250.dat v(en_l) v(vddl) v(clk)
 echo "code500 = $c500"
 echo "code250 = $c250"

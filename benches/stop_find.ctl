@@ -8,13 +8,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-tran 2n 6u 0 5n uic
+* 4.2 us hold the first bottom turn at every corner and crossing (3.7 us at the slowest, ss, 2.7 V, 105 C,
+* high passives, code 16); the period is twice the first top turn to the next bottom turn, as the supply
+* decks take it (doc/notes/ci-budget.md)
+tran 2n 4.2u 0 5n uic
 let vmid = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran ttop when v(tri)=v(xdut.vh) td=0.5u rise=1
 meas tran tpf when v(xdut.phb)=vmid td=$&ttop fall=1
-meas tran tr1 when v(clk)=vmid rise=1
-meas tran tr2 when v(clk)=vmid rise=2
-let per = tr2 - tr1
+let per = 2*(tpf - ttop)
 let tend1 = ttop + 1.6*per
 let tend2 = ttop + 2.6*per
 wrdata find.dat v(clk) v(xdut.enq) v(en)

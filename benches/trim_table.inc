@@ -8,7 +8,7 @@
 * tt         typ   typ   16       16        tt
 * ss         wcs   wcs   29       29        slow_cold; crossings ss_hot_hi, ss_hot_lo
 * ff         bcs   bcs   2        2         fast_hot; crossings ff_cold_lo, ff_hot_lo
-* ss         bcs   bcs   3        2         crossing ss_rbcs
+* ss         bcs   bcs   2        2         crossing ss_rbcs
 * ff         wcs   wcs   29       29        crossing ff_rwcs
 *
 * the process by the kit's hv NMOS mobility factor of its corner library (cornerMOShv.lib), the passives
@@ -20,7 +20,7 @@
 .param tbl_wcs = {(abs(rsh_rppd - 286) < 0.5) * (abs(cap_carea - 1.65e-15) < 1e-18)}
 .param tbl_bcs = {(abs(rsh_rppd - 234) < 0.5) * (abs(cap_carea - 1.35e-15) < 1e-18)}
 .param ship500 = {-1 + tbl_tt*tbl_typ*(16 + 1) + tbl_ss*tbl_wcs*(29 + 1) + tbl_ff*tbl_bcs*(2 + 1)
-+ + tbl_ss*tbl_bcs*(3 + 1) + tbl_ff*tbl_wcs*(29 + 1)}
++ + tbl_ss*tbl_bcs*(2 + 1) + tbl_ff*tbl_wcs*(29 + 1)}
 .param ship250 = {-1 + tbl_tt*tbl_typ*(16 + 1) + tbl_ss*tbl_wcs*(29 + 1) + tbl_ff*tbl_bcs*(2 + 1)
 + + tbl_ss*tbl_bcs*(2 + 1) + tbl_ff*tbl_wcs*(29 + 1)}
 * read by benches/shipped.ctl as @vship500[dc] and @vship250[dc]; not connected to the circuit

@@ -1,7 +1,8 @@
 * turns: the turning points at 500 kHz and mid-scale code 16, one run: the short bench that the planted
 * faults rerun at every corner (the spike bench, at the shipped code, holds the specification's rows)
-* post_spike.py --khz 500 reads spike500.dat (time v(tri) v(xdut.phb)), a run to CLK's fourth rising edge
-* (benches/edges.ctl) with a 2 ns largest step, judged from the second edge (echoed as 'spike_from 500 T').
+* post_spike.py --khz 500 reads spike500.dat (time v(tri) v(xdut.phb)), a run with a 2 ns largest step to
+* 0.6 of a period past CLK's third rising edge (benches/edges.ctl), judged from the second edge (echoed as
+* 'spike_from 500 T').
 .include $ROOT/spice/aldtri.spice
 .param rng=1 code=16 en_on=100n
 .include $ROOT/benches/top_drive.inc
@@ -19,7 +20,7 @@ set tvdd = "$&vg"
 set tp = 2e-6
 set trimcode = 16
 set edgeon = 1
-set nedge = 4
+set nedge = 3
 set tm = 200e-9
 set tlast = 16e-6
 set edgewho = turns
@@ -30,6 +31,13 @@ tran 1n 100u 0 2n uic
 .endc
 .include $ROOT/benches/edges.ctl
 .control
+* on to 0.6 of a period past the third edge: the bottom turn half a period after it closes the top turn
+* before it, the last turn judged
+delete all
+save $saves
+let tx = s2 + 0.6*$per
+stop when time > $&tx
+resume
 let vmid = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran tr2 when v(clk)=$&vmid td=$tm rise=2
 echo "spike_from 500 $&tr2"

@@ -40,6 +40,7 @@ FIGURES = [
     ("turns", "top500_mv", "mV, code 16"), ("turns", "bottom500_mv", "mV, code 16"),
     ("startup", "t500_us", "us"), ("startup", "t250_us", "us"),
     ("power_on", "t500_us", "us, code 16"), ("power_on", "t250_us", "us, code 16"),
+    ("jitter", "cycle500_ps", "ps, code 16, an estimate"), ("jitter", "cycle250_ps", "ps, code 16, an estimate"),
     ("stab", "pm_v2i_deg", "deg"), ("stab", "pm_fn_deg", "deg"), ("stab", "pm_fp_deg", "deg"),
     ("drift", "drift500_pct", "%"), ("drift", "drift250_pct", "%"),
     ("drift", "code500", ""), ("drift", "code250", ""),

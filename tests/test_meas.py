@@ -470,7 +470,7 @@ def corner_params(name):
                             f".param sg13g2_hv_nmos_mueo={mueo} rsh_rppd={rsh} cap_carea={carea}", h, flags=re.M)
 
 
-@pytest.mark.parametrize("corner, table", [("tt", (16, 16)), ("ss_wcs", (29, 29)), ("ss_bcs", (3, 2))])
+@pytest.mark.parametrize("corner, table", [("tt", (16, 16)), ("ss_wcs", (29, 29)), ("ss_bcs", (2, 2))])
 def test_trim_table_difference_is_the_search_less_the_table(tmp_path, corner, table):
     figs, out = run_trim(tmp_path, head_edit=corner_params(corner))
     # the stand-in picks 19 and 21 whatever the process

@@ -5,9 +5,9 @@ with columns time v(tri) v(clk) v(clkb), and any more, in the run folder.
 
     python3 benches/meas/post_osc.py [DIR] [--vdd V]     (defaults: $SIGNOFF_DIR, $SIGNOFF_VDD)
 
-Each range: the last 2 whole clock periods (rising edge to rising edge at VDD/2) give f and duty;
-over those periods the triangle's peak-to-peak against VDD/2 gives pp_err_pct, and CLK's and CLKB's
-max - min against VDD the swing. clk_swing_pct is the least of the four swings; ratio_err_pct is
+Each range: the last whole clock period (rising edge to rising edge at VDD/2) gives f and duty; over
+one period from a quarter period before it, the triangle's peak-to-peak against VDD/2 gives pp_err_pct,
+and CLK's and CLKB's max - min against VDD the swing. clk_swing_pct is the least of the four swings; ratio_err_pct is
 f500/f250/2 - 1 in %. Exit 1, printing why, when a file, a column or an edge is missing.
 """
 import os
@@ -16,16 +16,20 @@ import numpy as np
 
 from aldtri_meas import clock, pp_err_pct, read_wave, run_post
 
-# the runs repeat each period to 1e-6 once settled (doc/notes/ci-time.md)
-PERIODS = 2
+# the runs repeat each period to a few ppm once settled: the last whole one (doc/notes/ci-budget.md)
+PERIODS = 1
 
 
 def _range(d, vdd, name):
     t, tri, clk, clkb = read_wave(os.path.join(d, f"{name}.dat"), ["time", "v(tri)", "v(clk)", "v(clkb)"])
     c = clock(t, clk, vdd, periods=PERIODS)
-    w = (t >= c.t0) & (t <= c.t1)
+    # TRI peaks where CLK rises: the window starts a quarter period before the first rise, so that a
+    # peak and a trough lie inside it, not at its ends
+    q = 0.25 * (c.t1 - c.t0) / PERIODS
+    t0, t1 = c.t0 - q, c.t1 - q
+    w = (t >= t0) & (t <= t1)
     swing = min(np.ptp(clk[w]), np.ptp(clkb[w])) / vdd * 100
-    return c, pp_err_pct(t, tri, vdd, c.t0, c.t1), swing
+    return c, pp_err_pct(t, tri, vdd, t0, t1), swing
 
 
 def figures(d, vdd, _):

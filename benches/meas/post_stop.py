@@ -47,7 +47,7 @@ def stop_count(d):
 
 def figures(d, vdd, opts):
     t, clk, enq, en = read_whole(os.path.join(d, "find.dat"), COLS)
-    half = half_period(t, clk, vdd, least=2)
+    half = half_period(t, clk, vdd, least=1)
     stops = sorted(glob.glob(os.path.join(d, "stop_*.dat")))
     if len(stops) != stop_count(d):
         raise MeasureError(f"{len(stops)} stop_*.dat files, the deck wrote {stop_count(d)}")
