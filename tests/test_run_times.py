@@ -39,6 +39,16 @@ def test_total_printed_in_seconds(tmp_path):
     assert "a/spec/osc: 1 runs, 100 s" in p.stdout
 
 
+def test_fault_wrapper_spanning_its_runs_is_left_out(tmp_path):
+    run_folder(tmp_path, "faults/aux_pair_cut", 1000, 1130)
+    run_folder(tmp_path, "faults/aux_pair_cut/run/spec/turns/tt", 1005, 1045)
+    run_folder(tmp_path, "faults/aux_pair_cut/run/spec/turns/slow_cold", 1005, 1055)
+    run_folder(tmp_path, "faults/ctrl_range_pick", 2000, 2002)
+    got = sorted(run_times.runs(str(tmp_path)))
+    assert got == [("faults", 2.0), ("faults/aux_pair_cut/run/spec/turns", 40.0),
+                   ("faults/aux_pair_cut/run/spec/turns", 50.0)]
+
+
 def test_command_without_log_fails(tmp_path):
     run_folder(tmp_path, "spec/osc/tt", 1000, 1100)
     os.remove(tmp_path / "spec/osc/tt/run.log")

@@ -5,7 +5,8 @@
 signoff writes each tool's command line to X.log.cmd as the tool starts and its output to X.log until it
 ends, one folder a run (a bench at a corner or sample, a post script, an extraction, DRC, LVS). A run's
 time is the last write of X.log less the write of X.log.cmd; each ran on one thread (ngspice with
-num_threads=1, one command or post script), so the sum is the run's one-thread time. Prints each
+num_threads=1, one command or post script), so the sum is the run's one-thread time; a run.log beside a
+run/ folder of runs (a planted fault's, which spans them) is left out. Prints each
 configuration's and each bench's sum, and the total, in s. Exit 1, printing why, when a folder holds no
 run or a command has no log.
 """
@@ -16,6 +17,12 @@ from collections import defaultdict
 
 class TimesError(Exception):
     """Run times that cannot be read from the folder given."""
+
+
+def has_runs(folder):
+    """Whether `folder` holds a run of its own (a *.log.cmd anywhere below it): a planted fault's run.log
+    spans the runs of its run/ folder, which are counted themselves."""
+    return any(n.endswith(".log.cmd") for _, _, files in os.walk(folder) for n in files)
 
 
 def runs(top):
@@ -30,6 +37,8 @@ def runs(top):
                 continue
             cmd = os.path.join(here, name)
             log = cmd[:-len(".cmd")]
+            if name == "run.log.cmd" and has_runs(os.path.join(here, "run")):
+                continue
             if not os.path.isfile(log):
                 raise TimesError(f"{cmd}: no {os.path.basename(log)} beside it")
             dt = os.path.getmtime(log) - os.path.getmtime(cmd)

@@ -76,3 +76,42 @@ period and the stop decks stand as they were (24 runs, 5105 s). Not met; signoff
   its transient fallback (gmin and source stepping fail). Not mended; both rows in signoff/pending.
   (A first rerun read tt, slow_cold and fast_hot as met, but on netlists left from before the comparators'
   mend: `make` had not been run in that tree after the merge; those figures are not used.)
+
+## Second pass: the 2-core run counted, and cut where the count says
+
+**Count.** A clean-clone `.ci/run` of d3823ba pinned to cores 0 and 1 of this machine (`taskset -c 0,1`;
+other work on the other six cores beside it) took 5,904 s of wall time and 11,314 s of CPU (user and
+system, /usr/bin/time), its runs 11,806 s of one-thread time (benches/meas/run_times.py, which until
+this step also counted each planted fault's wrapper log that spans the fault's own runs, 657 s twice;
+mended, with a test). The design review's quieter run of the same commit took 5,468 s and 10,506 s of
+CPU. The largest shares, s of one-thread time: drift 1,657 (18 runs), the eight stop decks 2,217 (24
+runs), osc 1,336 (23 runs), jitter 1,009 (3), the model bench 372 and its planted fault 660, supply,
+supply_fa and supply_fb 1,262 (3 corners and 8 samples), startup 561, trim 519, spike 511, power_on 421,
+the two layout and circuit faults' turns 462, mode 247, ls 151. Within a run (stop_a at tt, shell
+timestamps between its analyses): the first run from rest to its 6 us end 20 s, each stop run 15-17 s;
+within a period of a settled run, the points gather at the turns (at tt 490 of 670 accepted points of a
+500 kHz period lie within a few ns of the two CLK edges), and the first microsecond from rest costs
+about as many points (686) as a whole period.
+
+**Cuts, each with what its figures did** (`signoff sim` at one corner before and after, this machine):
+
+| bench | change | figures, before and after |
+|---|---|---|
+| osc | one settled period timed in each range where two were (CLK's second to third rising edge), the delays and supply current over that period; the triangle's peak-to-peak over a period from a quarter period before its first rising edge, so that a peak and a trough lie inside it | tt: duty 50.0693 / 50.0004 % both, f 497.254 / 249.291 kHz both, triangle 0.00609 to 0.00608 %, range ratio -0.26628 to -0.26634 %, delays 9.253 / 9.3455 to 9.253 / 9.346 ns; slow_cold (code 29, a segment): duty 50.0638 to 50.0638 %, triangle -0.08699 to -0.08723 % |
+| drift | the grid point's period from the second to the third edge, as the reference's | slow_cold, 105 C, 2.7 V: 2.17843 to 2.17874 %, 1.82867 to 1.82848 % |
+| segment.ctl (trim, osc) | a code move is timed from the first whole period after it, not after one more | at slow_cold the first whole period after a move from code 16 to 29 and the next agree to 0.6 ppm (500 kHz) and 0.15 ppm (250 kHz); trim at tt: f500 error -0.54897 to -0.54798 %, pick margin 0.3053 to 0.3068 %, codes 16 / 16 as the table; slow_cold -0.41130 to -0.41080 %, codes 29 / 29 |
+| startup | the record ends at 16 us and 29 us (5.5 periods after the first edge at the slowest corner), not 32 and 46 | slow_cold: 4.13659 / 7.60073 us both |
+| power_on | each run ends past the sixth rising edge after VDD's 90% point (benches/edges.ctl), not at 25 and 37 us; the 250 kHz record at ff_rwcs had been too short (the crossings run of ad02679) | slow_cold: 4.07853 / 6.32459 us both |
+| spike, turns | the run ends 0.6 of a period past the third edge, where it ended 0.1 past the fourth: the bottom turn after the second edge and the top turn before the third are judged | turns at tt: 3.08834 to 3.06226 mV (top), 2.17351 to 2.17141 mV (bottom); spike at slow_cold within 0.02 mV (3.66059 to 3.65562 mV, top 500 kHz); TRI itself is solved to about 0.1 mV (reltol 5e-5 of 2.5 V), and the stops and resumes of the shorter run fall elsewhere |
+| stop decks | the first run ends at 4.2 us, past the first bottom turn at every corner and crossing (3.7 us at the slowest), where it ran to 6 us; the period is twice the top turn to the next bottom turn, as the supply decks take it; the half period from at least one whole pulse of it (post_stop.py) | stop_a at tt: wait 0.51012 to 0.51073 (half period 1.00692 to 1.00571 us, the median of two pulses, not four); stop_e at fast_hot 0.0033490 both; stop_p at slow_cold 0.2571 to 0.2540 (its mid-discharge stop run starts 7 ns later with the period so taken) |
+| jitter | each decision run ends 80 ns past the trip point, not 200 ns, on the same steps up to there | tt: 524.077 / 836.278 ps both, t_c unchanged to the printed digits |
+| Makefile | `make signoff` runs the configurations side by side, each into its own log, printed in turn (the core's DRC and LVS ran alone at the end on one core) | none |
+
+The jitter bench's own mend (doc/notes/jitter-slow-cold.md) also took its slow_cold and
+fast_hot runs from 287 s to about 200 s. No circuit, no option of [spice], no row, corner, sample or
+sweep point changed. Tried and not taken: a 100 ns VDD ramp at the start of each run from rest in place of
+10 ns (2425 against 2405 accepted points at 500 kHz, tt: no saving); sharing the stop decks' common start
+by a snapshot (ngspice's `snsave` stops with a segmentation fault on the kit's OSDI devices, and a restart
+from `wrnodev`'s node voltages with `uic` starts with a false CLK edge; without `uic` it reproduced the
+edges to 4 ps but needs a second circuit built from signoff's run file); forcing jitter's 0.1 ns steps by
+breakpoints only around the trip (the decision times moved by 0.2-0.35%).
