@@ -190,9 +190,14 @@ check does not see the part as shipped; *low*, a margin or a bench's cost.
        trim search repeated in about 50 runs.
      - high
      - The shipped codes as a table the search must reproduce (F21); runs settle by CLK's edges, not by
-       fixed times; every run's saves kept after the stops' ``delete all`` (doc/notes/ci-budget.md).
-     - ``.ci/run`` prints the runs' one-thread time beside the wall time and the core count
-       (benches/meas/run_times.py); the README gives the 2-core rehearsal.
+       fixed times; every run's saves kept after the stops' ``delete all``; then, counted on a 2-core run:
+       one settled period timed where two were, code moves timed from the first whole period after them,
+       records that end where their figures end, jitter's decision runs 80 ns past the trip, the two
+       configurations side by side (doc/notes/ci-budget.md). Not met: 84 minutes on 2 cores of this
+       machine against 75 (signoff/pending, ci-time).
+     - ``.ci/run`` prints its CPU seconds and the runs' one-thread time beside the wall time and the core
+       count (benches/meas/run_times.py); the README gives the 2-core run of 374bea3: 5,060 s, 9,651 s of
+       CPU, against 5,904 s and 11,314 s for d3823ba on the same machine.
    * - F19
      - The macro's LVS would meet the levels' ideal wire capacitors and missing subcircuits.
      - medium

@@ -34,10 +34,11 @@ def save(fig, name, bench, view):
 
 
 def tri_clk(spec):
-    fig, axs = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
-    for ax, name, title in ((axs[0], "osc500t", "500 kHz"), (axs[1], "osc250t", "250 kHz")):
+    fig, axs = plt.subplots(2, 1, figsize=(6.4, 4.2))
+    # the last two periods of each record: the runs end just past their third rising edge
+    for ax, name, title, span in ((axs[0], "osc500t", "500 kHz", 4.2e-6), (axs[1], "osc250t", "250 kHz", 8.4e-6)):
         t, tri, clk = read_wave(os.path.join(spec, "osc/tt", name + ".dat"), ["time", "v(tri)", "v(clk)"])
-        m = t >= t[-1] - 8e-6
+        m = t >= t[-1] - span
         ax.plot((t[m] - t[m][0]) * 1e6, clk[m], lw=0.8, color="0.6", label="CLK")
         ax.plot((t[m] - t[m][0]) * 1e6, tri[m], lw=1.2, color="C0", label="TRI")
         for level in (VDD / 4, 3 * VDD / 4):
@@ -46,6 +47,7 @@ def tri_clk(spec):
         ax.set_title(f"{title}, tt, 3.3 V, 27 C, the shipped code (core extracted)", fontsize=8)
         ax.legend(fontsize=7, loc="upper right")
     axs[1].set_xlabel("us")
+    fig.tight_layout()
     save(fig, "tri_clk.png", "osc", "core extracted")
 
 

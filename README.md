@@ -76,52 +76,48 @@ array in point-symmetric blocks inside a ring of dummy units (doc/notes/core-lay
 
 ## Results
 
-From `signoff run signoff/aldtri.toml` as `.ci/run` ran it on a clean clone of commit c8ec431 on 8 cores
-(CI=true, an empty HOME, a read-only copy of shared/ beside it): exit 1 after 4064 s of wall time, its runs
-summing to 29,450 s of one-thread time (231 runs, benches/meas/run_times.py). The verdict was SIGNOFF FAIL on
-four items: jitter_500 and jitter_250 gave no value at tt and slow_cold (the bench's trip search and its
-decision transient missed the mended comparators' crossing), and duty_500_mismatch and duty_250_mismatch
-lost sample 2 of 20 to 'timestep too small' at the ladder's tap th0 at 1.55 us. After that run the runs from
-rest go unbroken to half a period before the first edge count, and benches/jitter.sp takes a wider last
-trip sweep and a 400 ns settling ramp before each decision; both were rerun alone with `signoff sim`
-(figures below and in doc/notes/ci-budget.md); CI was not run whole again, and
-`signoff run signoff/core.toml` did not run in it, since `make signoff` stops at the first failing
-configuration. The 2-core rehearsal this step asked for was not made: at 29,450 s of one-thread time it
-would take about 4 hours on 2 cores, against 75 minutes (signoff/pending, ci-time). All four planted
-faults were caught.
+From `.ci/run` on a clean clone of commit 374bea3, pinned to two cores of this machine (`taskset -c 0,1`,
+so that nproc said 2; CI=true, an empty HOME, a read-only copy of shared/ beside it, nothing else running):
+exit 0 after **5,060 s of wall time (84.3 minutes) on 2 cores, 9,651 s of CPU** (user and system of all it
+ran, which `.ci/run` now prints) and 10,367 s of one-thread time summed over its runs
+(benches/meas/run_times.py). `signoff run signoff/aldtri.toml` and `signoff run signoff/core.toml`, run side
+by side by `make signoff`, both ended **SIGNOFF PASS**: every locked and project row met, the stretch rows
+printed (they gate nothing), all four planted faults caught. CI's 75 minutes on 2 cores were not met
+(signoff/pending, ci-time): the same command on d3823ba, pinned the same way with other work on the other
+cores, took 5,904 s and 11,314 s of CPU, so this step's cuts took 14% off (doc/notes/ci-budget.md). The
+yardstick (`../shared/yardstick/run`, one fixed run of the d3823ba circuit) read 19.4 s of CPU at the
+session's start and 22.1 to 31.7 s in six single runs after this CI run, so the run's ratio lies between
+300 and 500 yardsticks (the review's run of d3823ba: 520): this machine's speed moved by more than the cuts
+did, and only runs side by side compare.
 
 Every whole-circuit figure is from the circuit with the **core extracted** from its layout and the other
 leaves as **schematics** with estimated wire loads (signoff's status says "on the schematic" since the
 other leaves are); the model rows compare the model with that circuit; logic_* are the RTL in Icarus around
 the model; flow_* the routed register block; ls_* the level shifters' schematics; supply_* the IP with
-ls_en. Worst over tt, slow_cold and fast_hot (duty also over 20 fixed-seed mismatch samples at tt, the
-supply rows over 4 and 2; drift over its grid). The trim search chose, and the trim table holds, codes 16
-and 16 (500 and 250 kHz) at tt, 29 and 29 at slow_cold, 2 and 2 at fast_hot. Stretch rows gate nothing:
-drift_500, range_ratio, thd and thd_tri are missed.
-
-After the run, `signoff sim` of the mended benches on the same circuit: jitter_500 524.1 ps at tt and 445.8 ps
-at fast_hot, jitter_250 836.3 and 708.6 ps (met), and still no value at slow_cold, where comp_p's decision
-run starts from an operating point found only by ngspice's transient fallback: both jitter rows stand in
-signoff/pending, missed where they were met before; osc at tt with samples 1 and 2: both through, duty
-49.784% and 49.716% at sample 2; drift at slow_cold, 105 C, 2.7 V: 2.178 and 1.829%, as in the CI run.
+ls_en; jitter_* are estimates from `.noise`. Worst over tt, slow_cold and fast_hot (duty also over 20
+fixed-seed mismatch samples at tt, the supply rows over 4 and 2; drift over its grid). The trim search
+chose, and the trim table holds, codes 16 and 16 (500 and 250 kHz) at tt, 29 and 29 at slow_cold, 2 and 2
+at fast_hot. Stretch rows gate nothing: drift_500, range_ratio, thd and thd_tri are missed. The six
+crossings of benches/crossings.toml (every whole-circuit bench, jitter included) are in doc/crossings.md:
+every binding row met there, stretch rows missed as here.
 
 | row | limit | worst | where | least .. greatest | status |
 |---|---|---|---|---|---|
-| trim_500 | at least -1, at most 1 | -0.54897 % | tt temp=27 vdd=3.3 | -0.54897 .. -0.32196 | met on the schematic |
-| trim_250 | at least -1, at most 1 | -0.28469 % | slow_cold temp=27 vdd=3.3 | -0.28469 .. 0.12415 | met on the schematic |
-| drift_500 | at most 4 | 2.1778 % | slow_cold temp=105 vdd=2.7 | 0.097443 .. 2.1778 | met on the schematic |
-| drift_250 | at most 4 | 1.8287 % | slow_cold temp=105 vdd=2.7 | 0.023089 .. 1.8287 | met on the schematic |
+| trim_500 | at least -1, at most 1 | -0.54798 % | tt temp=27 vdd=3.3 | -0.54798 .. -0.31997 | met on the schematic |
+| trim_250 | at least -1, at most 1 | -0.28469 % | slow_cold temp=27 vdd=3.3 | -0.28469 .. 0.12541 | met on the schematic |
+| drift_500 | at most 4 | 2.1787 % | slow_cold temp=105 vdd=2.7 | 0.097044 .. 2.1787 | met on the schematic |
+| drift_250 | at most 4 | 1.8285 % | slow_cold temp=105 vdd=2.7 | 0.02299 .. 1.8285 | met on the schematic |
 | duty_500 | at least 48, at most 52 | 50.084 % | fast_hot | 50.064 .. 50.084 | met on the schematic |
 | duty_250 | at least 48, at most 52 | 50.011 % | fast_hot | 49.998 .. 50.011 | met on the schematic |
-| duty_500_mismatch | at least 48, at most 52 |  |  |  | not measured |
-| duty_250_mismatch | at least 48, at most 52 |  |  |  | not measured |
-| triangle_500 | at least -3, at most 3 | 0.20666 % | fast_hot | -0.086998 .. 0.20666 | met on the schematic |
-| triangle_250 | at least -3, at most 3 | 0.27492 % | fast_hot | -0.019309 .. 0.27492 | met on the schematic |
-| spike_500_top | at most 15 | 3.6579 mV | slow_cold | 2.4904 .. 3.6579 | met on the schematic |
-| spike_500_bottom | at most 15 | 2.7094 mV | slow_cold | 2.0972 .. 2.7094 | met on the schematic |
-| spike_250_top | at most 15 | 2.8322 mV | slow_cold | 1.1427 .. 2.8322 | met on the schematic |
-| spike_250_bottom | at most 15 | 1.9004 mV | fast_hot | 0.36996 .. 1.9004 | met on the schematic |
-| supply_current | at most 200 | 131.45 uA | tt | 131.45 .. 131.45 | met on the schematic |
+| duty_500_mismatch | at least 48, at most 52 | 50.757 % | tt sample 20 | 49.678 .. 50.757 | met on the schematic |
+| duty_250_mismatch | at least 48, at most 52 | 50.687 % | tt sample 20 | 49.609 .. 50.687 | met on the schematic |
+| triangle_500 | at least -3, at most 3 | 0.20632 % | fast_hot | -0.087226 .. 0.20632 | met on the schematic |
+| triangle_250 | at least -3, at most 3 | 0.2748 % | fast_hot | -0.019491 .. 0.2748 | met on the schematic |
+| spike_500_top | at most 15 | 3.6556 mV | slow_cold | 2.5037 .. 3.6556 | met on the schematic |
+| spike_500_bottom | at most 15 | 2.6952 mV | slow_cold | 2.0867 .. 2.6952 | met on the schematic |
+| spike_250_top | at most 15 | 2.8474 mV | slow_cold | 1.1353 .. 2.8474 | met on the schematic |
+| spike_250_bottom | at most 15 | 1.9008 mV | fast_hot | 0.37033 .. 1.9008 | met on the schematic |
+| supply_current | at most 200 | 131.44 uA | tt | 131.44 .. 131.44 | met on the schematic |
 | startup_500 | at most 20 | 4.1366 us | slow_cold | 3.808 .. 4.1366 | met on the schematic |
 | startup_250 | at most 20 | 7.6007 us | slow_cold | 7.343 .. 7.6007 | met on the schematic |
 | pm_v2i | at least 60 | 69.348 deg | fast_hot | 69.348 .. 74.408 | met on the schematic |
@@ -131,12 +127,12 @@ signoff/pending, missed where they were met before; osc at tt with samples 1 and
 | function_250_tt | at least 200, at most 300 | 249.29 kHz | tt | 249.29 .. 249.29 | met on the schematic |
 | function_500 | at least 350, at most 650 | 595.91 kHz | fast_hot | 419.6 .. 595.91 | met on the schematic |
 | function_250 | at least 175, at most 325 | 299.62 kHz | fast_hot | 210.07 .. 299.62 | met on the schematic |
-| clock_swing | at least 95 | 100.84 % | fast_hot | 100.84 .. 101.47 | met on the schematic |
-| drift_500_stretch | at most 2 | 2.1778 % | slow_cold temp=105 vdd=2.7 | 0.097443 .. 2.1778 | missed on the schematic (stretch) |
-| drift_250_stretch | at most 2 | 1.8287 % | slow_cold temp=105 vdd=2.7 | 0.023089 .. 1.8287 | met on the schematic (stretch) |
-| range_ratio | at least -0.5, at most 0.5 | -0.5559 % | fast_hot | -0.5559 .. -0.12969 | missed on the schematic (stretch) |
-| model_500 | at least -1, at most 1 | -0.28454 % | slow_cold | -0.28454 .. -0.093802 | met on the schematic |
-| model_250 | at least -1, at most 1 | -0.23005 % | slow_cold | -0.23005 .. -0.12461 | met on the schematic |
+| clock_swing | at least 95 | 100.84 % | fast_hot | 100.84 .. 101.48 | met on the schematic |
+| drift_500_stretch | at most 2 | 2.1787 % | slow_cold temp=105 vdd=2.7 | 0.097044 .. 2.1787 | missed on the schematic (stretch) |
+| drift_250_stretch | at most 2 | 1.8285 % | slow_cold temp=105 vdd=2.7 | 0.02299 .. 1.8285 | met on the schematic (stretch) |
+| range_ratio | at least -0.5, at most 0.5 | -0.55598 % | fast_hot | -0.55598 .. -0.12962 | missed on the schematic (stretch) |
+| model_500 | at least -1, at most 1 | -0.28457 % | slow_cold | -0.28457 .. -0.093895 | met on the schematic |
+| model_250 | at least -1, at most 1 | -0.22996 % | slow_cold | -0.22996 .. -0.12464 | met on the schematic |
 | thd | at most -80 | -61.798 dB | slow_cold | -69.216 .. -61.798 | missed on the schematic (stretch) |
 | logic_bench | at most 0 | 0 | tt | 0 .. 0 | met |
 | logic_reset | at most 0 | 0 | tt | 0 .. 0 | met |
@@ -145,49 +141,49 @@ signoff/pending, missed where they were met before; osc at tt with samples 1 and
 | flow_hold_slow | at least 0 | 0.5729 ns | tt | 0.5729 .. 0.5729 | met |
 | flow_setup_fast | at least 0 | 15.159 ns | tt | 15.159 .. 15.159 | met |
 | flow_hold_fast | at least 0 | 0.0843 ns | tt | 0.0843 .. 0.0843 | met |
-| trim_pick_500 | at least 0 | 0.30527 % | tt temp=27 vdd=3.3 | 0.30527 .. 0.76217 | met on the schematic |
-| trim_pick_250 | at least 0 | 0.84058 % | slow_cold temp=27 vdd=3.3 | 0.84058 .. 1.1499 | met on the schematic |
+| trim_pick_500 | at least 0 | 0.30676 % | tt temp=27 vdd=3.3 | 0.30676 .. 0.76416 | met on the schematic |
+| trim_pick_250 | at least 0 | 0.84084 % | slow_cold temp=27 vdd=3.3 | 0.84084 .. 1.1484 | met on the schematic |
 | trim_table_500 | at least 0, at most 0 | 0 | tt temp=27 vdd=3.3 | 0 .. 0 | met on the schematic |
 | trim_table_250 | at least 0, at most 0 | 0 | tt temp=27 vdd=3.3 | 0 .. 0 | met on the schematic |
-| thd_agree | at most 3 | 1.5132 dB | slow_cold | 0.99244 .. 1.5132 | met on the schematic |
-| thd_tri | at most -80 | -61.083 dB | slow_cold | -68.358 .. -61.083 | missed on the schematic (stretch) |
-| turn_top_16 | at most 15 | 3.5771 mV | slow_cold | 2.7022 .. 3.5771 | met on the schematic |
-| turn_bottom_16 | at most 15 | 2.4782 mV | slow_cold | 2.1735 .. 2.4782 | met on the schematic |
-| delay_top_500 | at most 15 | 10.26 ns | slow_cold | 9.253 .. 10.26 | met on the schematic |
-| delay_bottom_500 | at most 15 | 10.15 ns | slow_cold | 9.3455 .. 10.15 | met on the schematic |
-| cascode_saturation_500 | at least 0 | 40.455 mV | slow_cold | 40.455 .. 135.1 | met on the schematic |
-| cascode_saturation_250 | at least 0 | 41.191 mV | slow_cold | 41.191 .. 136.11 | met on the schematic |
-| cascode_saturation_500_hot | at least 0 | 53.033 mV | slow_cold temp=105 vdd=2.7 | 53.033 .. 91.213 | met on the schematic |
-| cascode_saturation_250_hot | at least 0 | 52.478 mV | slow_cold temp=105 vdd=2.7 | 52.478 .. 90.321 | met on the schematic |
-| dump_dn_500 | at least -300, at most 300 | -181.69 mV | slow_cold | -181.69 .. 129.72 | met on the schematic |
-| dump_dp_500 | at least -300, at most 300 | -159.36 mV | fast_hot | -159.36 .. 138.27 | met on the schematic |
-| dump_dn_250 | at least -300, at most 300 | -188.69 mV | slow_cold | -188.69 .. 120.54 | met on the schematic |
-| dump_dp_250 | at least -300, at most 300 | -151.9 mV | fast_hot | -151.9 .. 143.97 | met on the schematic |
+| thd_agree | at most 3 | 1.5131 dB | slow_cold | 0.99211 .. 1.5131 | met on the schematic |
+| thd_tri | at most -80 | -61.083 dB | slow_cold | -68.359 .. -61.083 | missed on the schematic (stretch) |
+| turn_top_16 | at most 15 | 3.5772 mV | slow_cold | 2.6832 .. 3.5772 | met on the schematic |
+| turn_bottom_16 | at most 15 | 2.4793 mV | slow_cold | 2.1714 .. 2.4793 | met on the schematic |
+| delay_top_500 | at most 15 | 10.254 ns | slow_cold | 9.253 .. 10.254 | met on the schematic |
+| delay_bottom_500 | at most 15 | 10.15 ns | slow_cold | 9.346 .. 10.15 | met on the schematic |
+| cascode_saturation_500 | at least 0 | 40.452 mV | slow_cold | 40.452 .. 135.09 | met on the schematic |
+| cascode_saturation_250 | at least 0 | 41.192 mV | slow_cold | 41.192 .. 136.11 | met on the schematic |
+| cascode_saturation_500_hot | at least 0 | 53.033 mV | slow_cold temp=105 vdd=2.7 | 53.033 .. 91.215 | met on the schematic |
+| cascode_saturation_250_hot | at least 0 | 52.501 mV | slow_cold temp=105 vdd=2.7 | 52.501 .. 90.282 | met on the schematic |
+| dump_dn_500 | at least -300, at most 300 | -181.7 mV | slow_cold | -181.7 .. 129.71 | met on the schematic |
+| dump_dp_500 | at least -300, at most 300 | -159.33 mV | fast_hot | -159.33 .. 138.27 | met on the schematic |
+| dump_dn_250 | at least -300, at most 300 | -188.63 mV | slow_cold | -188.63 .. 120.55 | met on the schematic |
+| dump_dp_250 | at least -300, at most 300 | -151.89 mV | fast_hot | -151.89 .. 143.97 | met on the schematic |
 | mode_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_a_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_a_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
-| stop_a_wait | at most 1.1 | 0.51148 | fast_hot | 0.51012 .. 0.51148 | met on the schematic |
+| stop_a_wait | at most 1.1 | 0.51148 | fast_hot | 0.50974 .. 0.51148 | met on the schematic |
 | stop_b_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_b_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
-| stop_b_wait | at most 1.1 | 0.5085 | fast_hot | 0.50763 .. 0.5085 | met on the schematic |
+| stop_b_wait | at most 1.1 | 0.5085 | fast_hot | 0.50764 .. 0.5085 | met on the schematic |
 | stop_c_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_c_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
-| stop_c_wait | at most 1.1 | 0.50627 | slow_cold | 0.50516 .. 0.50627 | met on the schematic |
+| stop_c_wait | at most 1.1 | 0.50576 | tt | 0.50553 .. 0.50576 | met on the schematic |
 | stop_d_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_d_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
-| stop_d_wait | at most 1.1 | 0.50417 | slow_cold | 0.50256 .. 0.50417 | met on the schematic |
+| stop_d_wait | at most 1.1 | 0.50346 | slow_cold | 0.50256 .. 0.50346 | met on the schematic |
 | stop_e_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_e_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
-| stop_e_wait | at most 1.1 | 0.003349 | fast_hot | 0.0028646 .. 0.003349 | met on the schematic |
+| stop_e_wait | at most 1.1 | 0.003349 | fast_hot | 0.0028606 .. 0.003349 | met on the schematic |
 | stop_f_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_f_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
-| stop_f_wait | at most 1.1 | 1.0015 | slow_cold | 1.0001 .. 1.0015 | met on the schematic |
+| stop_f_wait | at most 1.1 | 1.0013 | tt | 1.0001 .. 1.0013 | met on the schematic |
 | stop_g_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_g_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
-| stop_g_wait | at most 1.1 | 0.99314 | slow_cold | 0.9883 .. 0.99314 | met on the schematic |
+| stop_g_wait | at most 1.1 | 0.99175 | slow_cold | 0.9883 .. 0.99175 | met on the schematic |
 | stop_p_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_p_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
-| stop_p_wait | at most 1.1 | 0.25709 | slow_cold | 0.25643 .. 0.25709 | met on the schematic |
+| stop_p_wait | at most 1.1 | 0.25413 | fast_hot | 0.25399 .. 0.25413 | met on the schematic |
 | stop_supply | at most 1 | 0.15857 uA | fast_hot | 0.078339 .. 0.15857 | met on the schematic |
 | power_up_low | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | power_up_supply | at most 1 | 0.068244 uA | fast_hot | 0.0079209 .. 0.068244 | met on the schematic |
@@ -219,12 +215,12 @@ signoff/pending, missed where they were met before; osc at tt with samples 1 and
 | ls_down27_iq_high | at most 10 | 0.053244 nA | fast_hot | 0.015843 .. 0.053244 | met on the schematic |
 | power_on_500 | at most 20 | 4.0785 us | slow_cold | 2.7238 .. 4.0785 | met on the schematic |
 | power_on_250 | at most 20 | 7.0792 us | tt | 4.372 .. 7.0792 | met on the schematic |
-| clk_rise | at most 5 | 0.34415 ns | slow_cold | 0.28722 .. 0.34415 | met on the schematic |
-| clk_fall | at most 5 | 0.28013 ns | slow_cold | 0.25307 .. 0.28013 | met on the schematic |
-| clkb_rise | at most 5 | 0.36093 ns | slow_cold | 0.26724 .. 0.36093 | met on the schematic |
-| clkb_fall | at most 5 | 0.27 ns | slow_cold | 0.24585 .. 0.27 | met on the schematic |
-| jitter_500 | at most 1000 |  |  |  | not measured |
-| jitter_250 | at most 2000 |  |  |  | not measured |
+| clk_rise | at most 5 | 0.34409 ns | slow_cold | 0.28722 .. 0.34409 | met on the schematic |
+| clk_fall | at most 5 | 0.27999 ns | slow_cold | 0.25347 .. 0.27999 | met on the schematic |
+| clkb_rise | at most 5 | 0.36096 ns | slow_cold | 0.26665 .. 0.36096 | met on the schematic |
+| clkb_fall | at most 5 | 0.27024 ns | slow_cold | 0.24603 .. 0.27024 | met on the schematic |
+| jitter_500 | at most 1000 | 656.33 ps | slow_cold | 445.83 .. 656.33 | met on the schematic |
+| jitter_250 | at most 2000 | 1056.4 ps | slow_cold | 708.57 .. 1056.4 | met on the schematic |
 | supply_off_low | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | supply_off_supply | at most 1 | 0.39228 uA | fast_hot | 0.040131 .. 0.39228 | met on the schematic |
 | supply_on | at most 20 | 3.6556 us | slow_cold | 2.3358 .. 3.6556 | met on the schematic |

@@ -78,54 +78,58 @@ duty also over 20 fixed-seed mismatch samples at tt. Inputs through 1 kOhm with 
 Magic's extraction of its layout, the other leaves as xschem schematics with 20 fF of estimated wire on
 every net between leaves. Typical is tt at 3.3 V and 27 C; a dash where the row was not run there.
 
-The table below is still the CI run of 08fa3a4, before this step's mended comparators, ls_en and trim
-table: the run of c8ec431 ended before `signoff run signoff/core.toml`, which the generator also reads, so
-the table was not drawn again; that run's figures, row by row, are the README's table.
-
-| parameter | least | typical | greatest | unit | from (CI run of 08fa3a4) |
+| parameter | least | typical | greatest | unit | from (CI run of 374bea3) |
 |---|---|---|---|---|---|
-| f after trim, 500 kHz range, error | -0.5692 | 0.5728 | 0.6806 | % | whole circuit, core extracted, row trim_500 |
-| f after trim, 250 kHz range, error | -0.4341 | -0.4177 | 0.00225 | % | whole circuit, core extracted, row trim_250 |
-| f drift at the shipped code, 2.7-3.6 V, -40 to 105 C, 500 kHz | 0.1315 | - | 2.404 | % | whole circuit, core extracted, row drift_500 |
-| f drift at the shipped code, 2.7-3.6 V, -40 to 105 C, 250 kHz | 0.04315 | - | 1.954 | % | whole circuit, core extracted, row drift_250 |
-| f at code 16, 500 kHz range | 418.2 | 495.9 | 593.8 | kHz | whole circuit, core extracted, row function_500 |
-| f at code 16, 250 kHz range | 209.7 | 249 | 299.1 | kHz | whole circuit, core extracted, row function_250 |
-| f500 / f250 / 2 - 1 at code 16 | -0.7283 | -0.4068 | -0.2891 | % | whole circuit, core extracted, row range_ratio |
+| f after trim, 500 kHz range, error | -0.548 | -0.548 | -0.32 | % | whole circuit, core extracted, row trim_500 |
+| f after trim, 250 kHz range, error | -0.2847 | -0.2832 | 0.1254 | % | whole circuit, core extracted, row trim_250 |
+| f drift at the shipped code, 2.7-3.6 V, -40 to 105 C, 500 kHz | 0.09704 | - | 2.179 | % | whole circuit, core extracted, row drift_500 |
+| f drift at the shipped code, 2.7-3.6 V, -40 to 105 C, 250 kHz | 0.02299 | - | 1.828 | % | whole circuit, core extracted, row drift_250 |
+| f at code 16, 500 kHz range | 419.6 | 497.3 | 595.9 | kHz | whole circuit, core extracted, row function_500 |
+| f at code 16, 250 kHz range | 210.1 | 249.3 | 299.6 | kHz | whole circuit, core extracted, row function_250 |
+| f500 / f250 / 2 - 1 at code 16 | -0.556 | -0.2663 | -0.1296 | % | whole circuit, core extracted, row range_ratio |
 | CLK duty, 500 kHz | 50.06 | 50.07 | 50.08 | % | whole circuit, core extracted, row duty_500 |
 | CLK duty, 250 kHz | 50 | 50 | 50.01 | % | whole circuit, core extracted, row duty_250 |
-| CLK duty, 500 kHz, 20 mismatch samples at tt | 49.68 | - | 50.75 | % | whole circuit, core extracted, row duty_500_mismatch |
-| CLK duty, 250 kHz, 20 mismatch samples at tt | 49.61 | - | 50.68 | % | whole circuit, core extracted, row duty_250_mismatch |
-| TRI peak-to-peak against VDD/2, 500 kHz | 0.3029 | 0.3029 | 0.5066 | % | whole circuit, core extracted, row triangle_500 |
-| TRI peak-to-peak against VDD/2, 250 kHz | 0.1779 | 0.2634 | 0.4241 | % | whole circuit, core extracted, row triangle_250 |
-| TRI off the straight ramp at the top turn, 500 kHz | 2.442 | 3.087 | 3.646 | mV | whole circuit, core extracted, row spike_500_top |
-| TRI off the straight ramp at the bottom turn, 500 kHz | 2.007 | 2.142 | 2.719 | mV | whole circuit, core extracted, row spike_500_bottom |
-| TRI off the straight ramp at the top turn, 250 kHz | 1.117 | 1.53 | 2.827 | mV | whole circuit, core extracted, row spike_250_top |
-| TRI off the straight ramp at the bottom turn, 250 kHz | 0.3609 | 1.574 | 1.945 | mV | whole circuit, core extracted, row spike_250_bottom |
-| TRI crossing VH to the turn, 500 kHz | 10.53 | 10.53 | 11.88 | ns | whole circuit, core extracted, row delay_top_500 |
-| TRI crossing VL to the turn, 500 kHz | 10.83 | 10.83 | 12.21 | ns | whole circuit, core extracted, row delay_bottom_500 |
-| VDD current, 500 kHz, 3.3 V | 123.1 | 123.1 | 123.1 | uA | whole circuit, core extracted, row supply_current |
-| VDD current after a stop, EN low | 0.07121 | 0.0973 | 0.144 | uA | whole circuit, core extracted, row stop_supply |
-| VDD current after power-up with EN low | 0.007162 | 0.02478 | 0.06294 | uA | whole circuit, core extracted, row power_up_supply |
-| EN rising to the first cycle within 1%, 500 kHz | 3.814 | 3.858 | 4.095 | us | whole circuit, core extracted, row startup_500 |
-| EN rising to the first cycle within 1%, 250 kHz | 7.349 | 7.407 | 7.609 | us | whole circuit, core extracted, row startup_250 |
-| VDD at 90% (10 us ramp, EN high) to the first cycle within 1%, 500 kHz, code 16 | 2.74 | 3.395 | 4.084 | us | whole circuit, core extracted, row power_on_500 |
-| VDD at 90% (10 us ramp, EN high) to the first cycle within 1%, 250 kHz, code 16 | 4.372 | 7.076 | 7.076 | us | whole circuit, core extracted, row power_on_250 |
-| CLK rise, 10-90%, into an hv inverter and 50 fF | 0.287 | 0.2923 | 0.344 | ns | whole circuit, core extracted, row clk_rise |
-| CLK fall, 90-10% | 0.253 | 0.253 | 0.2807 | ns | whole circuit, core extracted, row clk_fall |
-| CLKB rise, 10-90% | 0.2668 | 0.2891 | 0.3597 | ns | whole circuit, core extracted, row clkb_rise |
+| CLK duty, 500 kHz, 20 mismatch samples at tt | 49.68 | - | 50.76 | % | whole circuit, core extracted, row duty_500_mismatch |
+| CLK duty, 250 kHz, 20 mismatch samples at tt | 49.61 | - | 50.69 | % | whole circuit, core extracted, row duty_250_mismatch |
+| TRI peak-to-peak against VDD/2, 500 kHz | -0.08723 | 0.006081 | 0.2063 | % | whole circuit, core extracted, row triangle_500 |
+| TRI peak-to-peak against VDD/2, 250 kHz | -0.01949 | 0.125 | 0.2748 | % | whole circuit, core extracted, row triangle_250 |
+| TRI off the straight ramp at the top turn, 500 kHz | 2.504 | 3.062 | 3.656 | mV | whole circuit, core extracted, row spike_500_top |
+| TRI off the straight ramp at the bottom turn, 500 kHz | 2.087 | 2.171 | 2.695 | mV | whole circuit, core extracted, row spike_500_bottom |
+| TRI off the straight ramp at the top turn, 250 kHz | 1.135 | 1.531 | 2.847 | mV | whole circuit, core extracted, row spike_250_top |
+| TRI off the straight ramp at the bottom turn, 250 kHz | 0.3703 | 1.549 | 1.901 | mV | whole circuit, core extracted, row spike_250_bottom |
+| TRI crossing VH to the turn, 500 kHz | 9.253 | 9.253 | 10.25 | ns | whole circuit, core extracted, row delay_top_500 |
+| TRI crossing VL to the turn, 500 kHz | 9.346 | 9.346 | 10.15 | ns | whole circuit, core extracted, row delay_bottom_500 |
+| VDD current, 500 kHz, 3.3 V | 131.4 | 131.4 | 131.4 | uA | whole circuit, core extracted, row supply_current |
+| VDD current after a stop, EN low | 0.07834 | 0.1072 | 0.1586 | uA | whole circuit, core extracted, row stop_supply |
+| VDD current after power-up with EN low | 0.007921 | 0.0273 | 0.06824 | uA | whole circuit, core extracted, row power_up_supply |
+| EN rising to the first cycle within 1%, 500 kHz | 3.808 | 3.902 | 4.137 | us | whole circuit, core extracted, row startup_500 |
+| EN rising to the first cycle within 1%, 250 kHz | 7.343 | 7.402 | 7.601 | us | whole circuit, core extracted, row startup_250 |
+| VDD at 90% (10 us ramp, EN high) to the first cycle within 1%, 500 kHz, code 16 | 2.724 | 3.388 | 4.079 | us | whole circuit, core extracted, row power_on_500 |
+| VDD at 90% (10 us ramp, EN high) to the first cycle within 1%, 250 kHz, code 16 | 4.372 | 7.079 | 7.079 | us | whole circuit, core extracted, row power_on_250 |
+| CLK rise, 10-90%, into an hv inverter and 50 fF | 0.2872 | 0.2925 | 0.3441 | ns | whole circuit, core extracted, row clk_rise |
+| CLK fall, 90-10% | 0.2535 | 0.2535 | 0.28 | ns | whole circuit, core extracted, row clk_fall |
+| CLKB rise, 10-90% | 0.2667 | 0.2891 | 0.361 | ns | whole circuit, core extracted, row clkb_rise |
 | CLKB fall, 90-10% | 0.246 | 0.246 | 0.2702 | ns | whole circuit, core extracted, row clkb_fall |
-| cycle jitter, rms, 500 kHz (an estimate from .noise) | 453.4 | 533.7 | 666.3 | ps | whole circuit, core extracted, .noise, row jitter_500 |
-| cycle jitter, rms, 250 kHz (an estimate from .noise) | 721.7 | 851.9 | 1076 | ps | whole circuit, core extracted, .noise, row jitter_250 |
+| cycle jitter, rms, 500 kHz (an estimate from .noise) | 445.8 | 524.1 | 656.3 | ps | whole circuit, core extracted, .noise, row jitter_500 |
+| cycle jitter, rms, 250 kHz (an estimate from .noise) | 708.6 | 836.3 | 1056 | ps | whole circuit, core extracted, .noise, row jitter_250 |
 | phase margin of the V-to-I loop | 69.35 | 72.2 | 74.41 | deg | blocks, core extracted, .ac, row pm_v2i |
 | phase margin of follower_n | 78.58 | 79.91 | 81.36 | deg | blocks, core extracted, .ac, row pm_follower_n |
-| phase margin of follower_p | 86.51 | 86.86 | 87.07 | deg | blocks, core extracted, .ac, row pm_follower_p |
+| phase margin of follower_p | 86.51 | 86.86 | 87.08 | deg | blocks, core extracted, .ac, row pm_follower_p |
 | ls_up delay, rising, 1.08 V to 3.6 V | 2.253 | 2.556 | 2.821 | ns | schematic, row ls_up36_rise |
 | ls_up delay, falling, 1.08 V to 3.6 V | 5.488 | 5.933 | 6.927 | ns | schematic, row ls_up36_fall |
 | ls_down delay, rising, 3.6 V to 1.08 V | 0.5999 | 0.8406 | 1.29 | ns | schematic, row ls_down36_rise |
 | ls_down delay, falling, 3.6 V to 1.08 V | 1.934 | 2.366 | 3.231 | ns | schematic, row ls_down36_fall |
-| model against the whole circuit, f at code 16, 500 kHz | -0.3006 | -0.191 | -0.09629 | % | model and whole circuit, core extracted, row model_500 |
-| model against the whole circuit, f at code 16, 250 kHz | -0.2299 | -0.1459 | -0.1459 | % | model and whole circuit, core extracted, row model_250 |
-| THD of a naturally sampled PWM stage, 1 kHz at half scale, harmonics 2-20 | -80.26 | -78.38 | -77.71 | dB | model, row thd |
+| model against the whole circuit, f at code 16, 500 kHz | -0.2846 | -0.1907 | -0.09389 | % | model and whole circuit, core extracted, row model_500 |
+| model against the whole circuit, f at code 16, 250 kHz | -0.23 | -0.1246 | -0.1246 | % | model and whole circuit, core extracted, row model_250 |
+| THD of a naturally sampled PWM stage, 1 kHz at half scale, harmonics 2-20, the model | -69.22 | -65.65 | -61.8 | dB | model, row thd |
+| THD of the same stage driven by the transistor triangle, code 16 | -68.36 | -65.08 | -61.08 | dB | whole circuit, core extracted, row thd_tri |
+| the two THD figures apart, the worse range | 0.9921 | 0.9969 | 1.513 | dB | model and whole circuit, core extracted, row thd_agree |
+| VDD current with VDDL absent, after a VDD ramp of 0.1, 1 or 30 us | 0.04013 | 0.07683 | 0.3923 | uA | IP, whole circuit, core extracted, row supply_off_supply |
+| VDDL falling near the top turn or mid discharge to the stop, periods | 0.5483 | 0.5557 | 0.5669 |  | IP, whole circuit, core extracted, row supply_fa_wait |
+| VDDL falling near the bottom turn or mid charge to the stop, periods | 0.7477 | 0.7477 | 1.061 |  | IP, whole circuit, core extracted, row supply_fb_wait |
+| VDD current after that stop, VDDL absent | 0.41 | 0.5567 | 0.7767 | uA | IP, whole circuit, core extracted, row supply_fb_supply |
+| ls_en delay, rising, 1.08 V to 3.6 V | 2.884 | 3.316 | 3.847 | ns | schematic, row ls_en36_rise |
+| ls_en delay, falling, 1.08 V to 3.6 V | 9.056 | 9.606 | 10.88 | ns | schematic, row ls_en36_fall |
 | area of the drawn core | 9.895e+04 | - | 9.895e+04 | um2 | layout, row core_area |
 
 (Generated by doc/datasheet_table.py from spec/values.csv of that run.)
@@ -135,18 +139,18 @@ analysis, and its devices are silent in transient): each comparator's input nois
 averaged over its decision time, and the ramp current's noise over a half period, taken to the period
 through the slope (benches/jitter.sp). power_on runs at code 16, not the shipped code.
 
-Stretch rows, which gate nothing, missed in the clean-clone run of c8ec431: drift_500 (2.18% at slow_cold,
+Stretch rows, which gate nothing, missed in the clean-clone run of 374bea3: drift_500 (2.18% at slow_cold,
 105 C, 2.7 V, against 2%), range_ratio (-0.56% at fast_hot, against 0.5%), thd and thd_tri (below).
 
 THD is given twice, for a naturally sampled PWM stage: a 1 kHz tone at half scale against TRI over 20 ms,
 harmonics 2 to 20 summed exactly from the pulse edges. From the model, its ramp currents fitted to the whole
-circuit's settled ramps (model bench, thd_db): -65.7 dB at tt, 500 kHz, worst -61.8 dB at slow_cold,
-250 kHz. From the transistor triangle (one settled period of TRI at code 16, core extracted, other leaves as
-schematics, repeated through the same stage; thd_tri_db): -65.1 dB at tt, 500 kHz, worst -61.1 dB at
-slow_cold, 250 kHz. The two agree within 1.6 dB at every corner (row thd_agree); both miss the -80 dB
-stretch target. The P steering switch runs saturated near the bottom of the swing, so its 78 fF source node
-starts to follow TRI only partway up and takes a growing share of I_up: the rising ramp slows by 0.5 to 1.3%
-across the middle of its span (doc/notes/model-ramp-shape.md).
+circuit's settled ramps (model bench, CI run of 374bea3, thd_db): -65.7 dB at tt, 500 kHz, worst -61.8 dB at
+slow_cold, 250 kHz. From the transistor triangle (one settled period of TRI at code 16, core extracted,
+other leaves as schematics, repeated through the same stage; thd_tri_db): -65.1 dB at tt, 500 kHz, worst
+-61.1 dB at slow_cold, 250 kHz. The two agree within 1.6 dB at every corner (row thd_agree); both miss the
+-80 dB stretch target. The P steering switch runs saturated near the bottom of the swing, so its 78 fF
+source node starts to follow TRI only partway up and takes a growing share of I_up: the rising ramp slows by
+0.5 to 1.3% across the middle of its span (doc/notes/model-ramp-shape.md).
 
 ## Start-up and stop
 
@@ -191,11 +195,11 @@ each discharge phase (ls bench, schematic), about 1 to 2 uA on average.
 
 turns.png is TRI less the straight-line ramp (the spike rows' reference: the incoming ramp's line before
 the PHB crossing, the outgoing slope from its value after it) about each turn at 500 kHz, tt, code 16,
-core extracted: solid, as built, every mirror current steered by the auxiliary pair (the turns bench, 3.08
+core extracted: solid, as built, every mirror current steered by the auxiliary pair (the turns bench, 3.06
 mV at the top turn and 2.17 mV at the bottom); dashed, the same bench in signoff's copy of the project with
 tests/faults/aux_pair_cut.patch applied, the auxiliary pair held off so that each mirror current is cut
 (48.0 and 43.7 mV): the step that the pair removes. tri_clk.png, turns.png and pwm_spectrum.png are drawn
-by doc/plots/plot_sheet.py from the run folders of the clean-clone CI run of c8ec431 (the dashed curve from
+by doc/plots/plot_sheet.py from the run folders of the clean-clone CI run of 374bea3 (the dashed curve from
 its fault run of aux_pair_cut); f_vdd_temp.png and f_code.png by doc/plots/plot_curves.py from the run of
 08fa3a4, not redrawn in this step; core_layout.png by doc/plots/plot_layout.py from the GDS that `make`
 builds.

@@ -115,3 +115,14 @@ by a snapshot (ngspice's `snsave` stops with a segmentation fault on the kit's O
 from `wrnodev`'s node voltages with `uic` starts with a false CLK edge; without `uic` it reproduced the
 edges to 4 ps but needs a second circuit built from signoff's run file); forcing jitter's 0.1 ns steps by
 breakpoints only around the trip (the decision times moved by 0.2-0.35%).
+
+**Measured.** The clean-clone `.ci/run` of 374bea3 pinned to cores 0 and 1 (nothing else running on the
+machine): exit 0 after 5,060 s of wall time (84.3 minutes), 9,651 s of CPU (`.ci/run`'s own figure;
+/usr/bin/time read 9,651 s too), 10,367 s of one-thread time over its runs; `signoff run` SIGNOFF PASS on
+both configurations, all four planted faults caught. Against d3823ba on the same machine: 14% less wall
+time and 15% less CPU. By bench, s of one-thread time (d3823ba's in brackets): drift 1,390 (1,657), osc 959
+(1,336), jitter 613 (1,009), trim 532 (519, its runs beside the core's DRC and LVS), spike 486 (511),
+startup 327 (561), power_on 356 (421), the stop decks 2,125 (2,217), the supply decks 1,123 (1,262), the model
+bench 367 and its fault 670 (372, 660). Not met: 75 minutes (signoff/pending, ci-time). The yardstick read
+19.4 s at the session's start and 22.1 to 31.7 s in six single runs after this CI run, so on this machine a
+ratio to it (300 to 500) says less than the two CI runs side by side.

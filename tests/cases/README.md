@@ -20,3 +20,8 @@ Inputs the project writes for its own tests (tests/test_meas.py).
 - `flow/`: the flow's route metrics (`route.json`, and the router's violation lines of its log) and the two
   timing logs of flow/sta.tcl (`sta_slow.txt`, `sta_fast.txt`) from a run of flow/run.sh, for
   benches/meas/run_flow.py; the tests make their variants (signs, orders, warnings) from these.
+- `crossings/`: signoff's logs of single crossings runs (as .txt, since .gitignore keeps *.log out of a
+  clone; the tests copy them to .log names) and the post script's log of one osc run, five from the
+  crossings run of ad02679 and two written in their form, for doc/crossings_table.py
+  (tests/test_crossings_table.py): a figure line with an `at` point, a line signoff cut, missed and
+  stretch rows, a run with no figures and a row printed but not judged.
