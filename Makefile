@@ -80,7 +80,7 @@ blocks: netlist
 	@for b in $(BLOCK_BENCHES); do for c in $(BLOCK_CORNERS); do \
 	  signoff sim benches/blocks/blocks.toml $$b --corner $$c || exit 1; done; done
 
-# every whole-circuit bench at the crossings of benches/crossings.toml (outside CI), but jitter; each run
+# every whole-circuit bench at the crossings of benches/crossings.toml (outside CI); each run
 # keeps its folder and log as build/crossings/BENCH.CROSSING, up to CROSS_JOBS runs at once, one thread
 # each (signoff's seeds are fixed). Every run is made; the target fails at the end if any run failed.
 # Longest benches first, so that the last runs to start are short ones.

@@ -7,8 +7,8 @@ with columns time v(tri) v(clk) v(clkb), and any more, in the run folder.
 
 Each range: the last whole clock period (rising edge to rising edge at VDD/2) gives f and duty; over
 one period from a quarter period before it, the triangle's peak-to-peak against VDD/2 gives pp_err_pct,
-and CLK's and CLKB's max - min against VDD the swing. clk_swing_pct is the least of the four swings; ratio_err_pct is
-f500/f250/2 - 1 in %. Exit 1, printing why, when a file, a column or an edge is missing.
+and CLK's and CLKB's max - min against VDD the swing. clk_swing_pct is the least of the four swings;
+ratio_err_pct is f500/f250/2 - 1 in %. Exit 1, printing why, when a file, a column or an edge is missing.
 """
 import os
 
