@@ -3,13 +3,18 @@
 .include $ROOT/spice/aldtri.spice
 .include $ROOT/benches/stop_drive.inc
 .save v(clk) v(en) v(vdd) v(tri) v(xdut.enq) v(xdut.vh) v(xdut.phb)
+.control
+* the saves as a list too, given again after stop_find.ctl's 'delete all'
+set saves = ( v(clk) v(en) v(vdd) v(tri) v(xdut.enq) v(xdut.vh) v(xdut.phb) )
+.endc
 .include $ROOT/benches/stop_find.ctl
+.include $ROOT/benches/restart.ctl
 .control
 foreach dt 7 8 10 12 14
   let toff = $ttop + $dt * 1e-9 - 2.5e-9
   alterparam off1 = $&toff
   reset
-  tran 2n $tend1 0 5n uic
+  tran 2n $tend1r 0 20n
   wrdata stop_top{$dt}ns.dat v(clk) v(xdut.enq) v(en)
 end
 echo "stop_runs 5"

@@ -1,7 +1,10 @@
 * stop_find.ctl: the first run of each stop deck, EN high throughout, from rest. Included between the
-* deck's .save and its own .control block; out, as variables: ttop (TRI crossing VH, the first top
-* turn), tpf (PHB falling at the next bottom turn, where ENQ is taken), per (the CLK period), tend1 and
-* tend2 (a period past the first and the second bottom turn, to end a run that stops there).
+* deck's .save and its own .control block, with variable saves set to the deck's save list; out, as
+* variables: ttop (TRI crossing VH, the first top turn), tpf (PHB falling at the next bottom turn, where
+* ENQ is taken), per (the CLK period), tend1 and tend2 (a period past the first and the second bottom
+* turn, to end a run that stops there), and tsnap, the restart point of benches/restart.ctl: TRI through
+* vsnap (benches/stop_drive.inc) on the first charge ramp, its node voltages in snap.ic, with tend1r and
+* tend2r, tend1 and tend2 counted from there.
 * In an included file ngspice takes ' $' as the start of a comment: variables here are read as $&.
 .control
 set num_threads=1
@@ -10,8 +13,16 @@ set wr_vecnames
 option numdgt=15
 * 4.2 us hold the first bottom turn at every corner and crossing (3.7 us at the slowest, ss, 2.7 V, 105 C,
 * high passives, code 16); the period is twice the first top turn to the next bottom turn, as the supply
-* decks take it (doc/notes/ci-budget.md)
-tran 2n 4.2u 0 5n uic
+* decks take it (doc/notes/ci-budget.md); a largest step of 20 ns, where 5 ns took 30% longer with the same
+* figures and 50 ns stopped with 'timestep too small' at the ladder's tap th0 at slow_cold
+stop when v(tri) > $&vsnap
+tran 2n 4.2u 0 20n uic
+let tsnap = time[length(time)-1]
+wrnodev snap.ic
+* the stop goes, and with it the saves (benches/edges.ctl), given again
+delete all
+save $saves
+resume
 let vmid = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran ttop when v(tri)=v(xdut.vh) td=0.5u rise=1
 meas tran tpf when v(xdut.phb)=vmid td=$&ttop fall=1
@@ -24,5 +35,10 @@ set tpf = "$&tpf"
 set per = "$&per"
 set tend1 = "$&tend1"
 set tend2 = "$&tend2"
-echo "stop_find top $ttop bottom $tpf period $per"
+set tsnap = "$&tsnap"
+let x = tend1 - tsnap
+set tend1r = "$&x"
+let x = tend2 - tsnap
+set tend2r = "$&x"
+echo "stop_find top $ttop bottom $tpf period $per restart $tsnap"
 .endc

@@ -7,7 +7,8 @@ i(vdd) where a supply current is asked):
 find.dat     the deck's first run, EN high throughout: the half period, the median of its whole CLK
              pulses (aldtri_meas.half_period)
 stop_*.dat   one run each, EN falling for good: stop_wait, the time from EN's fall to the last edge of
-             CLK or ENQ, in periods (2 half periods)
+             CLK or ENQ, in periods (2 half periods); stop_a to stop_g restart each run from the find
+             run's state before the first top turn (benches/restart.ctl), their time counted from there
 toggle.dat   EN toggled during start-up, ending high
 idle.dat     a stop run with a long tail: also idd_stop_ua, the mean supply current 8 to 10 us after
              ENQ's fall

@@ -19,7 +19,9 @@ fall_*.dat   VDDL falling for good while the IP runs. fall_wait: from VDDL throu
              last edge of CLK or ENQ, in periods (aldtri_meas.stop_wait on VDDL scaled to VDD), worst run;
              fall_idd_ua: the mean VDD current 1.5 to 2 us after ENQ's fall, worst run; fall_runts: the whole
              CLK pulses shorter than 0.9 of the half period, and fall_enq_mid: the samples of ENQ between
-             10% and 90% of VDD outside its edges, over find.dat and every fall file, from 50 ns on.
+             10% and 90% of VDD outside its edges, over find.dat and every fall file, from 50 ns on. The
+             fall runs restart from the find run's state before the first top turn (benches/restart.ctl):
+             their time counts from there.
 
 The deck echoes 'supply_ramps N' or 'supply_falls N', the number of files of that kind it wrote, into its
 log; a folder holds one kind. Exit 1, printing why, when a file, a column or the count is missing, when a
