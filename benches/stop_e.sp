@@ -14,7 +14,7 @@ foreach dt -3 -2 -1
   let toff = $tpf + $dt * 1e-9 - 2.5e-9
   alterparam off1 = $&toff
   reset
-  tran 2n $tend2r 0 20n
+  tran 2n $tend2r 0 5n
   wrdata stop_sample{$dt}ns.dat v(clk) v(xdut.enq) v(en)
 end
 echo "stop_runs 3"

@@ -13,10 +13,10 @@ set wr_vecnames
 option numdgt=15
 * 4.2 us hold the first bottom turn at every corner and crossing (3.7 us at the slowest, ss, 2.7 V, 105 C,
 * high passives, code 16); the period is twice the first top turn to the next bottom turn, as the supply
-* decks take it (doc/notes/ci-budget.md); a largest step of 20 ns, where 5 ns took 30% longer with the same
-* figures and 50 ns stopped with 'timestep too small' at the ladder's tap th0 at slow_cold
+* decks take it (doc/notes/ci-budget.md); the largest step stays 5 ns: with 20 ns (20% faster, the same figures)
+* a restart run at ff, 2.7 V, -40 C stopped with 'timestep too small' at the ladder's tap th0
 stop when v(tri) > $&vsnap
-tran 2n 4.2u 0 20n uic
+tran 2n 4.2u 0 5n uic
 let tsnap = time[length(time)-1]
 wrnodev snap.ic
 * the stop goes, and with it the saves (benches/edges.ctl), given again

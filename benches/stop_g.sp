@@ -15,19 +15,19 @@ set saves = ( v(clk) v(en) v(vdd) v(tri) v(xdut.enq) v(xdut.vh) v(xdut.phb) )
 let toff = $ttop + 0.25 * $per - 2.5e-9
 alterparam off1 = $&toff
 reset
-tran 2n $tend1r 0 20n
+tran 2n $tend1r 0 5n
 wrdata stop_middischarge.dat v(clk) v(xdut.enq) v(en)
 * mid charge: the stop due at the second bottom turn
 let toff = $tpf + 0.25 * $per - 2.5e-9
 alterparam off1 = $&toff
 reset
-tran 2n $tend2r 0 20n
+tran 2n $tend2r 0 5n
 wrdata stop_midcharge.dat v(clk) v(xdut.enq) v(en)
 * just after the first bottom turn: the stop due at the second
 let toff = $tpf + 20e-9 - 2.5e-9
 alterparam off1 = $&toff
 reset
-tran 2n $tend2r 0 20n
+tran 2n $tend2r 0 5n
 wrdata stop_afterbottom.dat v(clk) v(xdut.enq) v(en)
 echo "stop_runs 3"
 .endc

@@ -19,7 +19,7 @@ alterparam on1 = 1u
 alterparam off2 = $&toff
 alterparam on2 = $&ton
 reset
-tran 2n $&tend 0 20n uic
+tran 2n $&tend 0 5n uic
 wrdata toggle.dat v(clk) v(xdut.enq) v(en)
 * EN falls in the middle of the first discharge phase; the stop at the first bottom turn, then 10 us
 let toff = $ttop + 0.25 * $per - 2.5e-9
@@ -29,19 +29,19 @@ alterparam on1 = 201u
 alterparam off2 = 202u
 alterparam on2 = 203u
 reset
-tran 2n $&tend 0 20n uic
+tran 2n $&tend 0 5n uic
 wrdata idle.dat v(clk) v(xdut.enq) v(en) i(vdd)
 * VDD from 0 to its level over 10 us, EN low throughout
 alterparam en_on = 150u
 alterparam off1 = 200u
 alterparam ramp = 1
 reset
-tran 2n 20u 0 20n uic
+tran 2n 20u 0 5n uic
 wrdata ramp.dat v(clk) v(xdut.enq) v(en) i(vdd) v(vdd)
 * over 1 us and over 100 us (over 1 ms, a tt run stopped with "timestep too small" at the ladder's tap th0)
 alterparam tramp = 1u
 reset
-tran 2n 3u 0 20n uic
+tran 2n 3u 0 5n uic
 wrdata ramp_fast.dat v(clk) v(xdut.enq) v(en) i(vdd) v(vdd)
 alterparam tramp = 100u
 reset

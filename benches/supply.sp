@@ -17,7 +17,7 @@ alterparam lon = 2u
 alterparam lup = 1u
 alterparam eon = 3.5u
 reset
-tran 2n 9u 0 20n uic
+tran 2n 9u 0 5n uic
 wrdata ramp_0u1.dat v(clk) v(tri) v(xdut.xtop.enq) v(xdut.en) v(vddl) v(en_l) i(vdd) v(vdd) i(vddl)
 rusage time
 * over 1 us and over 30 us, VDDL never up: nothing switches, so a longer largest step
@@ -26,7 +26,7 @@ alterparam vdn = 300u
 alterparam lon = 100u
 alterparam eon = 150u
 reset
-tran 2n 3u 0 20n uic
+tran 2n 3u 0 5n uic
 wrdata ramp_1u.dat v(clk) v(tri) v(xdut.xtop.enq) v(xdut.en) v(vddl) v(en_l) i(vdd) v(vdd) i(vddl)
 rusage time
 alterparam tr = 30u

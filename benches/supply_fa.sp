@@ -12,9 +12,9 @@ option numdgt=15
 set saves = ( v(clk) v(tri) v(vdd) v(vddl) v(xdut.en) v(xdut.xtop.enq) v(xdut.xtop.vh) v(xdut.xtop.phb) i(vdd) )
 * running from rest: the first top and bottom turns, and the period as twice the first discharge phase;
 * on the way, at TRI through vsnap (benches/supply_drive.inc), the node voltages for the restarts of the
-* fall runs (benches/restart.ctl); a largest step of 20 ns, as the stop decks take
+* fall runs (benches/restart.ctl)
 stop when v(tri) > $&vsnap
-tran 2n 4u 0 20n uic
+tran 2n 4u 0 5n uic
 let tsnap = time[length(time)-1]
 set tsnap = "$&tsnap"
 wrnodev snap.ic
@@ -43,14 +43,14 @@ let toff = $t1 - 0.5e-6
 let tend = $t1 + 1.3*$per + 2.2e-6 - $tsnap
 alterparam loff = $&toff
 reset
-tran 2n $&tend 0 20n
+tran 2n $&tend 0 5n
 wrdata fall_top.dat v(clk) v(xdut.xtop.enq) v(xdut.en) v(vddl) i(vdd)
 rusage time
 let toff = $t2 - 0.5e-6
 let tend = $t2 + 1.3*$per + 2.2e-6 - $tsnap
 alterparam loff = $&toff
 reset
-tran 2n $&tend 0 20n
+tran 2n $&tend 0 5n
 wrdata fall_dis.dat v(clk) v(xdut.xtop.enq) v(xdut.en) v(vddl) i(vdd)
 rusage time
 echo "supply_falls 2"
