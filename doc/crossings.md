@@ -31,6 +31,13 @@ crossings, six at a time, one ngspice thread each, signoff's fixed seeds. It too
 with estimated wire loads, which is why signoff's row lines say "on the schematic". The jitter figures are
 estimates from `.noise`, not measurements.
 
+The stop and supply decks (stop_a to stop_g, stop_p, supply, supply_fa, supply_fb) come from a rerun at
+commit 461212a, where their runs after the find run restart from its state before the first top turn
+(benches/restart.ctl, doc/notes/ci-budget.md): `make crossings CROSS_JOBS=4` with those eleven benches,
+pinned to four cores (`taskset -c 4-7`), 66 runs, 893 s of wall time and 3,449 s of one-thread time, no
+failed run. Their figures equal those of the 6c70163 run to the printed digits, except stop_e's stop_wait
+(within 0.0000036 of a period, a few ps) and fall_idd_ua (within 0.12%).
+
 osc's function rows and ratio_err_pct, turns, power_on, jitter, mode, the stop and supply decks and the
 model run at code 16, stab at codes 0 and 31; osc's other figures, spike, startup and drift run at the code
 that the trim table holds for the crossing's devices and passives (code500, code250). The table is printed
@@ -100,13 +107,13 @@ the run's own deck, post and command logs.
 | stop_b | stop_wait (periods) | 0.50726 | 0.50955 | 0.51125 | 0.50906 | 0.51105 | 0.50633 |
 | stop_c | runts | 0 | 0 | 0 | 0 | 0 | 0 |
 | stop_c | enq_mid | 0 | 0 | 0 | 0 | 0 | 0 |
-| stop_c | stop_wait (periods) | 0.50523 | 0.50649 | 0.50829 | 0.50704 | 0.50799 | 0.50429 |
+| stop_c | stop_wait (periods) | 0.50523 | 0.5065 | 0.50829 | 0.50704 | 0.50799 | 0.5043 |
 | stop_d | runts | 0 | 0 | 0 | 0 | 0 | 0 |
 | stop_d | enq_mid | 0 | 0 | 0 | 0 | 0 | 0 |
-| stop_d | stop_wait (periods) | 0.50319 | 0.50343 | 0.50533 | 0.50501 | 0.50494 | 0.50225 |
+| stop_d | stop_wait (periods) | 0.50319 | 0.50343 | 0.50533 | 0.50501 | 0.50494 | 0.50226 |
 | stop_e | runts | 0 | 0 | 0 | 0 | 0 | 0 |
 | stop_e | enq_mid | 0 | 0 | 0 | 0 | 0 | 0 |
-| stop_e | stop_wait (periods) | 0.0027702 | 0.003405 | 0.0038914 | 0.0033038 | 0.0040508 | 0.0023446 |
+| stop_e | stop_wait (periods) | 0.002769 | 0.0034059 | 0.0038916 | 0.0033002 | 0.0040508 | 0.0023442 |
 | stop_f | runts | 0 | 0 | 0 | 0 | 0 | 0 |
 | stop_f | enq_mid | 0 | 0 | 0 | 0 | 0 | 0 |
 | stop_f | stop_wait (periods) | 1.0002 | 1.0015 | 1.0016 | 1.0001 | 1.0021 | 1 |
@@ -126,11 +133,11 @@ the run's own deck, post and command logs.
 | supply_fa | fall_runts | 0 | 0 | 0 | 0 | 0 | 0 |
 | supply_fa | fall_enq_mid | 0 | 0 | 0 | 0 | 0 | 0 |
 | supply_fa | fall_wait (periods) | 0.54677 | 0.569 | 0.56875 | 0.54839 | 0.57042 | 0.54589 |
-| supply_fa | fall_idd_ua (uA) | 0.75325 | 0.41306 | 0.72858 | 0.73948 | 0.41057 | 0.77714 |
+| supply_fa | fall_idd_ua (uA) | 0.75325 | 0.41325 | 0.72858 | 0.73948 | 0.41106 | 0.77712 |
 | supply_fb | fall_runts | 0 | 0 | 0 | 0 | 0 | 0 |
 | supply_fb | fall_enq_mid | 0 | 0 | 0 | 0 | 0 | 0 |
-| supply_fb | fall_wait (periods) | 0.74796 | 0.74842 | 1.0609 | 0.7472 | 0.74861 | 1.0408 |
-| supply_fb | fall_idd_ua (uA) | 0.75321 | 0.41341 | 0.72893 | 0.7399 | 0.4101 | 0.77713 |
+| supply_fb | fall_wait (periods) | 0.74796 | 0.74841 | 1.0609 | 0.7472 | 0.74861 | 1.0408 |
+| supply_fb | fall_idd_ua (uA) | 0.75321 | 0.41343 | 0.72882 | 0.7399 | 0.41024 | 0.77713 |
 | model | f500_err_pct (%) | -0.20004 | -0.21115 | -0.17828 | -0.26005 | -0.29649 | -0.12182 |
 | model | f250_err_pct (%) | -0.13806 | -0.14291 | -0.17699 | -0.21837 | -0.22506 | -0.12905 |
 | model | f500_whole_khz (kHz, code 16) | 407.89 | 612.91 | 593.28 | 406.38 | 612.17 | 408.32 |

@@ -22,3 +22,9 @@ all ran through. The solver tolerance changed, not the circuit; a run that still
 **Seen again.** The stop_p deck with VDD ramped from 0 over 1 ms (EN low, every block off, tran step
 limit 200 ns) stopped the same way at tt, at 484 us, with rshunt in place; the same ramp ran through at
 slow_cold and fast_hot in a scratch deck. The deck ramps over 100 us instead, which ran through at tt.
+
+**Seen again, with a longer largest step.** Trying a largest step of 50 ns in place of 5 ns in the stop
+decks (doc/notes/ci-budget.md, third pass), stop_a at slow_cold stopped the same way at th0 at 3.77 us,
+as the ladder turns off at the stop; with 20 ns the stop decks ran through at the three corners, but at
+the crossing ff_cold_lo a stop_a restart run stopped at th0 at the stop and the supply decks' find run at
+ls_en's node x (3.37 us). The decks keep 5 ns, which ran through everywhere.

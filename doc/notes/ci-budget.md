@@ -126,3 +126,50 @@ startup 327 (561), power_on 356 (421), the stop decks 2,125 (2,217), the supply 
 bench 367 and its fault 670 (372, 660). Not met: 75 minutes (signoff/pending, ci-time). The yardstick read
 19.4 s at the session's start and 22.1 to 31.7 s in six single runs after this CI run, so on this machine a
 ratio to it (300 to 500) says less than the two CI runs side by side.
+
+## Third pass: the stop and supply decks restart from a common state
+
+**Count.** After the second pass the stop decks (2,125 s of one-thread time in 24 runs) and the supply
+decks (1,123 s) were the largest share left. Within a stop run at tt every run from rest repeats the same
+start: of the 1,312 points that a stop_a run took (largest step 50 ns, a scratch run), 605 lay before
+0.75 us (VDD applied at once: 173 points in its first 20 ns; EN's rise at 100 ns: 186; the start-up's
+first events near 0.6 us: about 150), where the top and bottom turns took about 300 each.
+
+**Fix.** The find run of each deck stops on its way, at TRI through 0.55 VDD on the first charge ramp
+(0.3 VDD in the supply decks, whose first VDDL fall begins 0.6 us before the first top turn), writes the
+node voltages there (`wrnodev snap.ic`) and goes on as before. benches/restart.ctl then sources the deck's
+circuit again (signoff's run file less its control blocks, benches/restart.sh) with those voltages as
+`.ic`, and the drive files start their sources there (rs=1, every later edge tsh earlier); each later run of
+stop_a to stop_g, supply_fa and supply_fb is a run of that circuit without `uic`, its time counted from
+the restart point. The common start is simulated once, in the find run, which the post scripts judge as
+before; where restart.sp was not loaded, a vector that only it defines is missing and ngspice's error
+voids the run (tried: a deliberately empty restart.sp gave 'RHS "restart_loaded" invalid'). stop_p and
+supply.sp stay from rest (EN toggled in the start-up, VDD ramps).
+
+How closely a restart reproduces the run from rest (the same largest step): at tt, stop_a's CLK and ENQ
+edges within 0.1 to 3.6 ps of the run from rest (EN 8 ns before the top turn: CLK rising 2025.7164 and
+2025.7165 ns, falling 3032.8276 and 3032.8303 ns); in mismatch samples 1 and 2 at tt the restart's first
+top turn lies 5 ps and 1 ps from the find run's, where the two samples differ by 12 ns, so the sourced
+circuit keeps its sample's mismatch. Every stop and supply deck at the three corners, against the CI run
+of 374bea3 (this machine, `signoff sim`): runts, enq_mid and fall_runts 0 everywhere, as before;
+stop_wait and fall_wait the same to 1e-5 (stop_e 0.00292456 to 0.0029232 at tt, 0.05%, 0.1 ps);
+idd_stop_ua, idd_ramp_ua and off_idd_ua the same to the printed digits; fall_idd_ua within 0.03%. Each
+stop deck took 44 to 60 s of CPU at a corner where it took 100 to 122 s; supply_fa about 40 s a run where
+it took 64 s.
+
+**The largest step, tried and not taken.** A largest step of 20 ns or 50 ns in place of 5 ns took 24% and
+36% off a stop_a run from rest at tt with the same figures, but 50 ns stopped with 'timestep too small' at
+the ladder's tap th0 at slow_cold, and 20 ns at the crossing ff_cold_lo (a stop_a restart run at th0, and
+the supply decks' find run at ls_en's node x): doc/notes/benches-timestep.md. Elsewhere: osc at tt 10 ns
+to 50 ns saved nothing (46.5 and 44.6 s, the points lie at the turns); drift 10 to 50 ns 11% with the
+period moved 3 to 5 ppm, and trim's search with 50 ns stopped with 'timestep too small'; spike and turns
+2 to 10 ns 34% and 26%, but the turn figures moved by up to 0.065 mV (spike, tt, 2.7 V, 105 C) and 0.13 mV
+(turns, fast_hot); mode 5 to 50 ns 17%, its steps moved by 0.14 and 0.16 mV; the model's block runs with
+50 ns left a hold window without points, and with 20 ns took as long; supply.sp with 50 ns moved off_idd_ua
+by 1.4%. None taken. jitter's four decision runs (0.1 ns steps throughout) take 105 of its 170 s at tt;
+breakpoints in their place moved t_c (second pass), so they stay.
+
+**The planted faults' order.** In the run of 374bea3 the logs show each planted fault's runs one at a
+time, two faults at once on 2 cores: the two turn faults first (about 115 s), then trim_bits_reversed's
+three model runs (about 130 s each) one after another while the other core had nothing left, 400 of the
+faults' 520 s. The configuration now lists that fault first, so that it starts beside the turn faults.
