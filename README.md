@@ -76,19 +76,18 @@ array in point-symmetric blocks inside a ring of dummy units (doc/notes/core-lay
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 374bea3, pinned to two cores of this machine (`taskset -c 0,1`,
+From `.ci/run` on a clean clone of commit da33b4d, pinned to two cores of this machine (`taskset -c 0,1`,
 so that nproc said 2; CI=true, an empty HOME, a read-only copy of shared/ beside it, nothing else running):
-exit 0 after **5,060 s of wall time (84.3 minutes) on 2 cores, 9,651 s of CPU** (user and system of all it
-ran, which `.ci/run` now prints) and 10,367 s of one-thread time summed over its runs
+exit 0 after **4,202 s of wall time (70.0 minutes) on 2 cores, 8,166 s of CPU** (user and system of all it
+ran, as `.ci/run` prints them) and 8,761 s of one-thread time summed over its runs
 (benches/meas/run_times.py). `signoff run signoff/aldtri.toml` and `signoff run signoff/core.toml`, run side
 by side by `make signoff`, both ended **SIGNOFF PASS**: every locked and project row met, the stretch rows
-printed (they gate nothing), all four planted faults caught. CI's 75 minutes on 2 cores were not met
-(signoff/pending, ci-time): the same command on d3823ba, pinned the same way with other work on the other
-cores, took 5,904 s and 11,314 s of CPU, so this step's cuts took 14% off (doc/notes/ci-budget.md). The
-yardstick (`../shared/yardstick/run`, one fixed run of the d3823ba circuit) read 19.4 s of CPU at the
-session's start and 22.1 to 31.7 s in six single runs after this CI run, so the run's ratio lies between
-300 and 500 yardsticks (the review's run of d3823ba: 520): this machine's speed moved by more than the cuts
-did, and only runs side by side compare.
+printed (they gate nothing), all four planted faults caught. CI's 75 minutes on 2 cores are met: on the
+same machine, pinned the same way, 374bea3 took 5,060 s and 9,651 s of CPU, and d3823ba, with other work
+on the other cores, 5,904 s and 11,314 s (doc/notes/ci-budget.md: this step's runs of the stop and supply decks restart from a common state, and
+the planted faults run in another order). The yardstick (`../shared/yardstick/run`, one fixed run of the
+d3823ba circuit) read 20.4 s of CPU just before this CI run and 23.9 s just after it: 342 to 400
+yardsticks (the review's run of d3823ba: 520).
 
 Every whole-circuit figure is from the circuit with the **core extracted** from its layout and the other
 leaves as **schematics** with estimated wire loads (signoff's status says "on the schematic" since the
@@ -174,13 +173,13 @@ every binding row met there, stretch rows missed as here.
 | stop_d_wait | at most 1.1 | 0.50346 | slow_cold | 0.50256 .. 0.50346 | met on the schematic |
 | stop_e_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_e_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
-| stop_e_wait | at most 1.1 | 0.003349 | fast_hot | 0.0028606 .. 0.003349 | met on the schematic |
+| stop_e_wait | at most 1.1 | 0.0033486 | fast_hot | 0.002861 .. 0.0033486 | met on the schematic |
 | stop_f_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_f_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_f_wait | at most 1.1 | 1.0013 | tt | 1.0001 .. 1.0013 | met on the schematic |
 | stop_g_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_g_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
-| stop_g_wait | at most 1.1 | 0.99175 | slow_cold | 0.9883 .. 0.99175 | met on the schematic |
+| stop_g_wait | at most 1.1 | 0.99174 | slow_cold | 0.9883 .. 0.99174 | met on the schematic |
 | stop_p_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_p_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | stop_p_wait | at most 1.1 | 0.25413 | fast_hot | 0.25399 .. 0.25413 | met on the schematic |
@@ -228,11 +227,11 @@ every binding row met there, stretch rows missed as here.
 | supply_fa_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | supply_fa_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | supply_fa_wait | at most 1.1 | 0.56691 | fast_hot | 0.54829 .. 0.56691 | met on the schematic |
-| supply_fa_supply | at most 1 | 0.77677 uA | fast_hot | 0.40997 .. 0.77677 | met on the schematic |
+| supply_fa_supply | at most 1 | 0.77678 uA | fast_hot | 0.40997 .. 0.77678 | met on the schematic |
 | supply_fb_runts | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | supply_fb_enq | at most 0 | 0 | tt | 0 .. 0 | met on the schematic |
 | supply_fb_wait | at most 1.1 | 1.061 | fast_hot | 0.74765 .. 1.061 | met on the schematic |
-| supply_fb_supply | at most 1 | 0.77674 uA | fast_hot | 0.40996 .. 0.77674 | met on the schematic |
+| supply_fb_supply | at most 1 | 0.77672 uA | fast_hot | 0.40996 .. 0.77672 | met on the schematic |
 | ls_en36_low | at most 10 | 6.4519e-06 % | fast_hot | 8.0923e-11 .. 6.4519e-06 | met on the schematic |
 | ls_en36_high | at most 10 | 0 % | tt | 0 .. 0 | met on the schematic |
 | ls_en36_refresh | at most 10 | 0.0098333 % | slow_cold | 0.0080556 .. 0.0098333 | met on the schematic |
@@ -254,11 +253,11 @@ every binding row met there, stretch rows missed as here.
 | supply_fa_runts_mismatch | at most 0 | 0 | tt sample 1 | 0 .. 0 | met on the schematic |
 | supply_fa_enq_mismatch | at most 0 | 0 | tt sample 1 | 0 .. 0 | met on the schematic |
 | supply_fa_wait_mismatch | at most 1.1 | 0.55831 | tt sample 1 | 0.55325 .. 0.55831 | met on the schematic |
-| supply_fa_supply_mismatch | at most 1 | 0.58422 uA | tt sample 1 | 0.56737 .. 0.58422 | met on the schematic |
+| supply_fa_supply_mismatch | at most 1 | 0.58411 uA | tt sample 1 | 0.56737 .. 0.58411 | met on the schematic |
 | supply_fb_runts_mismatch | at most 0 | 0 | tt sample 1 | 0 .. 0 | met on the schematic |
 | supply_fb_enq_mismatch | at most 0 | 0 | tt sample 1 | 0 .. 0 | met on the schematic |
 | supply_fb_wait_mismatch | at most 1.1 | 0.75811 | tt sample 1 | 0.74804 .. 0.75811 | met on the schematic |
-| supply_fb_supply_mismatch | at most 1 | 0.58396 uA | tt sample 1 | 0.5673 .. 0.58396 | met on the schematic |
+| supply_fb_supply_mismatch | at most 1 | 0.5841 uA | tt sample 1 | 0.56734 .. 0.5841 | met on the schematic |
 
 (Generated by doc/results_table.py from the run's spec/table.md.)
 

@@ -173,3 +173,12 @@ breakpoints in their place moved t_c (second pass), so they stay.
 time, two faults at once on 2 cores: the two turn faults first (about 115 s), then trim_bits_reversed's
 three model runs (about 130 s each) one after another while the other core had nothing left, 400 of the
 faults' 520 s. The configuration now lists that fault first, so that it starts beside the turn faults.
+
+**Measured.** The clean-clone `.ci/run` of da33b4d pinned to cores 0 and 1 (nothing else running): exit 0
+after 4,202 s of wall time (70.0 minutes), 8,166 s of CPU (`.ci/run`'s figure; /usr/bin/time read 8,109 s
+user and 57 s system), 8,761 s of one-thread time; both configurations SIGNOFF PASS, all four planted
+faults caught, every row's figure the same as in the run of 374bea3 but for the stop and supply decks'
+(stop_e_wait 0.003349 to 0.0033486 at fast_hot, the supply decks' fall_idd_ua within 0.03%). By bench, s of
+one-thread time (374bea3's in brackets): the eight stop decks 1,450 (2,125), the supply decks 755 (1,123);
+the faults check 394 s of wall time (520). 75 minutes on 2 cores met. The yardstick read 20.4 s just before
+this run and 23.9 s just after it (342 to 400 yardsticks).
