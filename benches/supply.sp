@@ -26,7 +26,7 @@ alterparam vdn = 300u
 alterparam lon = 100u
 alterparam eon = 150u
 reset
-tran 2n 3u 0 5n uic
+tran 2n 3u 0 20n uic
 wrdata ramp_1u.dat v(clk) v(tri) v(xdut.xtop.enq) v(xdut.en) v(vddl) v(en_l) i(vdd) v(vdd) i(vddl)
 rusage time
 alterparam tr = 30u
