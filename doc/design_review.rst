@@ -195,9 +195,9 @@ check does not see the part as shipped; *low*, a margin or a bench's cost.
        records that end where their figures end, jitter's decision runs 80 ns past the trip, the two
        configurations side by side; the stop and supply decks' runs restarted from the find run's state
        before the first top turn, and the planted faults in another order (doc/notes/ci-budget.md). Met:
-       70.0 minutes on 2 cores of this machine against 75.
+       69.7 minutes on 2 cores of this machine against 75.
      - ``.ci/run`` prints its CPU seconds and the runs' one-thread time beside the wall time and the core
-       count (benches/meas/run_times.py); the README gives the 2-core run of da33b4d: 4,202 s, 8,166 s of
+       count (benches/meas/run_times.py); the README gives the 2-core run of 5e68699: 4,180 s, 8,172 s of
        CPU, against 5,060 s and 9,651 s for 374bea3 and 5,904 s and 11,314 s for d3823ba on the same
        machine.
    * - F19

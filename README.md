@@ -76,18 +76,18 @@ array in point-symmetric blocks inside a ring of dummy units (doc/notes/core-lay
 
 ## Results
 
-From `.ci/run` on a clean clone of commit da33b4d, pinned to two cores of this machine (`taskset -c 0,1`,
+From `.ci/run` on a clean clone of commit 5e68699, pinned to two cores of this machine (`taskset -c 0,1`,
 so that nproc said 2; CI=true, an empty HOME, a read-only copy of shared/ beside it, nothing else running):
-exit 0 after **4,202 s of wall time (70.0 minutes) on 2 cores, 8,166 s of CPU** (user and system of all it
-ran, as `.ci/run` prints them) and 8,761 s of one-thread time summed over its runs
+exit 0 after **4,180 s of wall time (69.7 minutes) on 2 cores, 8,172 s of CPU** (user and system of all it
+ran, as `.ci/run` prints them) and 8,741 s of one-thread time summed over its runs
 (benches/meas/run_times.py). `signoff run signoff/aldtri.toml` and `signoff run signoff/core.toml`, run side
 by side by `make signoff`, both ended **SIGNOFF PASS**: every locked and project row met, the stretch rows
 printed (they gate nothing), all four planted faults caught. CI's 75 minutes on 2 cores are met: on the
 same machine, pinned the same way, 374bea3 took 5,060 s and 9,651 s of CPU, and d3823ba, with other work
-on the other cores, 5,904 s and 11,314 s (doc/notes/ci-budget.md: this step's runs of the stop and supply decks restart from a common state, and
-the planted faults run in another order). The yardstick (`../shared/yardstick/run`, one fixed run of the
-d3823ba circuit) read 20.4 s of CPU just before this CI run and 23.9 s just after it: 342 to 400
-yardsticks (the review's run of d3823ba: 520).
+on the other cores, 5,904 s and 11,314 s (doc/notes/ci-budget.md: this step's runs of the stop and supply
+decks restart from a common state, and the planted faults run in another order). The yardstick
+(`../shared/yardstick/run`, one fixed run of the d3823ba circuit) read 21.2 s of CPU just before this CI run
+and 20.4 s just after it: 385 to 401 yardsticks (the review's run of d3823ba: 520).
 
 Every whole-circuit figure is from the circuit with the **core extracted** from its layout and the other
 leaves as **schematics** with estimated wire loads (signoff's status says "on the schematic" since the

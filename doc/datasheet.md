@@ -78,7 +78,7 @@ duty also over 20 fixed-seed mismatch samples at tt. Inputs through 1 kOhm with 
 Magic's extraction of its layout, the other leaves as xschem schematics with 20 fF of estimated wire on
 every net between leaves. Typical is tt at 3.3 V and 27 C; a dash where the row was not run there.
 
-| parameter | least | typical | greatest | unit | from (CI run of da33b4d) |
+| parameter | least | typical | greatest | unit | from (CI run of 5e68699) |
 |---|---|---|---|---|---|
 | f after trim, 500 kHz range, error | -0.548 | -0.548 | -0.32 | % | whole circuit, core extracted, row trim_500 |
 | f after trim, 250 kHz range, error | -0.2847 | -0.2832 | 0.1254 | % | whole circuit, core extracted, row trim_250 |
@@ -139,12 +139,12 @@ analysis, and its devices are silent in transient): each comparator's input nois
 averaged over its decision time, and the ramp current's noise over a half period, taken to the period
 through the slope (benches/jitter.sp). power_on runs at code 16, not the shipped code.
 
-Stretch rows, which gate nothing, missed in the clean-clone run of da33b4d (as in that of 374bea3): drift_500 (2.18% at slow_cold,
+Stretch rows, which gate nothing, missed in the clean-clone run of 5e68699 (as in that of 374bea3): drift_500 (2.18% at slow_cold,
 105 C, 2.7 V, against 2%), range_ratio (-0.56% at fast_hot, against 0.5%), thd and thd_tri (below).
 
 THD is given twice, for a naturally sampled PWM stage: a 1 kHz tone at half scale against TRI over 20 ms,
 harmonics 2 to 20 summed exactly from the pulse edges. From the model, its ramp currents fitted to the whole
-circuit's settled ramps (model bench, CI runs of 374bea3 and da33b4d alike, thd_db): -65.7 dB at tt, 500 kHz, worst -61.8 dB at
+circuit's settled ramps (model bench, CI runs of 374bea3 and 5e68699 alike, thd_db): -65.7 dB at tt, 500 kHz, worst -61.8 dB at
 slow_cold, 250 kHz. From the transistor triangle (one settled period of TRI at code 16, core extracted,
 other leaves as schematics, repeated through the same stage; thd_tri_db): -65.1 dB at tt, 500 kHz, worst
 -61.1 dB at slow_cold, 250 kHz. The two agree within 1.6 dB at every corner (row thd_agree); both miss the

@@ -182,3 +182,9 @@ faults caught, every row's figure the same as in the run of 374bea3 but for the 
 one-thread time (374bea3's in brackets): the eight stop decks 1,450 (2,125), the supply decks 755 (1,123);
 the faults check 394 s of wall time (520). 75 minutes on 2 cores met. The yardstick read 20.4 s just before
 this run and 23.9 s just after it (342 to 400 yardsticks).
+
+A slip in that run: the revert of the stop and supply decks' largest step to 5 ns (461212a) also caught
+supply.sp's 1 us ramp with VDDL never up, whose own 20 ns step is older than this step; 5e68699 restores it.
+Its clean-clone `.ci/run`, pinned the same way: exit 0 after 4,180 s (69.7 minutes), 8,172 s of CPU, 8,741 s
+of one-thread time, both configurations SIGNOFF PASS, every row's figure as in the run of da33b4d; the
+yardstick read 21.2 s before it and 20.4 s after it (385 to 401 yardsticks).
