@@ -1,6 +1,6 @@
 # aldtri: build everything from source, and run the project's tests.
-#   make          xschem netlists of every leaf cell into build/netlist/, the drawn core's GDS, and its
-#                 extracted netlist as the whole-circuit benches simulate it
+#   make          xschem netlists of every leaf cell into build/netlist/, the drawn leaves' GDS, and their
+#                 extracted netlists as the whole-circuit benches simulate them
 #   make test     the README's test command: build, own tests, then signoff run on every configuration
 #   make osc      the main job: the whole circuit at the typical corner, printing its figures
 #   make blocks   the block benches at every corner and crossing (outside CI)
@@ -15,27 +15,45 @@ PYTHON  ?= python3
 NPROC   := $(shell nproc)
 
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
-GDS      := build/gds/core.gds
-SIMNET   := build/extracted/core_sim.spice
+LVSNETS   = $(LEAVES:%=$(NETDIR)/lvs/%.spice)
+# drawn leaves: the core (signoff/core.toml) and the rest (signoff/leaves.toml)
+LEAVES  := ladder follower_n follower_p ota_miller trim_dec comp_n comp_p latch ls_up ls_down
+DRAWN   := core $(LEAVES)
+GDS      := $(DRAWN:%=build/gds/%.gds)
+SIMNET   := $(DRAWN:%=build/extracted/%_sim.spice)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all netlist gds test unit signoff osc ctrl flow blocks crossings clean
 all: netlist gds $(SIMNET)
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(LVSNETS)
 gds: $(GDS)
 
-# the drawn core, from its KLayout script and the kit's PCells
-$(GDS): layout/core.py
+# each drawn leaf from its KLayout script and the kit's PCells
+build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(dir $@)
 	@# the kit's PCell library preprocesses its code into fixed names under TMPDIR: a TMPDIR of its own keeps
 	@# two builds at once (signoff's faults) from removing each other's files
-	t=$$(mktemp -d) && TMPDIR=$$t KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t -r layout/core.py; s=$$?; rm -rf $$t; exit $$s
+	t=$$(mktemp -d) && TMPDIR=$$t KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t -r layout/$*.py; s=$$?; rm -rf $$t; exit $$s
+	@test -s $@ || { echo "layout/$*.py wrote no $@"; exit 1; }
+# the followers share their drawing, and ota_miller its shape merging
+build/gds/follower_n.gds build/gds/follower_p.gds build/gds/ota_miller.gds: layout/follower.py
+build/gds/latch.gds build/gds/trim_dec.gds build/gds/ls_up.gds build/gds/ls_down.gds: layout/rows.py
+build/gds/comp_n.gds build/gds/comp_p.gds: layout/comp.py
 
-# Magic's extraction of the drawn core (signoff extract), then its parallel fingers as one device and its
-# dummies left out: the same circuit, simulated about 2.7 times faster (layout/sim_netlist.py)
-$(SIMNET): $(GDS) $(NETDIR)/core.spice layout/sim_netlist.py
+# Magic's extraction (signoff extract), then parallel fingers as one device and dummies left out: the
+# same circuit, the core simulated about 2.7 times faster (layout/sim_netlist.py)
+build/extracted/core_sim.spice: build/gds/core.gds $(NETDIR)/core.spice layout/sim_netlist.py
 	signoff extract signoff/core.toml core
 	$(PYTHON) layout/sim_netlist.py build/extracted/core.spice $@
+build/extracted/%_sim.spice: build/gds/%.gds $(NETDIR)/lvs/%.spice layout/sim_netlist.py
+	signoff extract signoff/leaves.toml $*
+	$(PYTHON) layout/sim_netlist.py build/extracted/$*.spice $@
+
+# the drawn leaves' netlists for LVS (signoff/leaves.toml): each schematic less its estimated wire loads
+# (Cw_*), which are no devices of the layout; the whole-circuit benches still simulate the schematics with them
+$(NETDIR)/lvs/%.spice: $(NETDIR)/%.spice
+	@mkdir -p $(dir $@)
+	grep -v '^Cw_' $< > $@
 
 # xschem needs a writable ~/.xschem; undo in memory lets parallel runs start together.
 $(NETDIR)/%.spice: xschem/%.sch

@@ -1,13 +1,16 @@
 """Writes the datasheet's table of characteristics from a whole `signoff run`: each row's least, typical
 (tt at 3.3 V and 27 C) and greatest value over the run's corners, grid points and samples, from signoff's
-spec/values.csv of signoff/aldtri.toml and signoff/core.toml.
+spec/values.csv of signoff/aldtri.toml, signoff/core.toml and signoff/leaves.toml; then the drawn leaves'
+areas and wiring from the core's and the leaves' report.json.
 
-    python3 doc/datasheet_table.py RUN COMMIT    (RUN: the folder holding aldtri/ and core/, e.g.
-                                                  build/signoff; COMMIT: the commit that run built)
+    python3 doc/datasheet_table.py RUN COMMIT    (RUN: the folder holding aldtri/, core/ and leaves/,
+                                                  e.g. build/signoff; COMMIT: the commit that run built)
 
-Prints the table in Markdown; exits 1, printing why, when a file or a row is missing or a value unreadable.
+Prints the tables in Markdown; exits 1, printing why, when a file, a row or a figure is missing or a value
+unreadable.
 """
 import csv
+import json
 import os
 import sys
 
@@ -66,13 +69,21 @@ ROWS = [
     ("ls_en36_rise", "ls_en delay, rising, 1.08 V to 3.6 V", "schematic"),
     ("ls_en36_fall", "ls_en delay, falling, 1.08 V to 3.6 V", "schematic"),
     ("core_area", "area of the drawn core", "layout"),
+    ("ladder_vm", "ladder: VM against VDD/2", "leaf alone, extracted"),
+    ("comp_n_delay", "comp_n: TRI crossing VH to its output", "leaf alone, extracted"),
+    ("comp_p_delay", "comp_p: TRI crossing VL to its output", "leaf alone, extracted"),
+    ("latch_ph_skew", "latch: PHB's fall to PH's fall", "leaf alone, extracted"),
+    ("trim_dec_delay", "trim_dec: slowest tap-select line after a code step", "leaf alone, extracted"),
 ]
+# the drawn leaves, in the order of the block diagram
+DRAWN = ["core", "ladder", "follower_n", "follower_p", "ota_miller", "trim_dec", "comp_n", "comp_p", "latch",
+         "ls_up", "ls_down"]
 
 
 def read_values(run):
     """{row: [(where, value, unit)]} from aldtri/spec/values.csv and core/spec/values.csv in run."""
     out = {}
-    for name in ("aldtri", "core"):
+    for name in ("aldtri", "core", "leaves"):
         path = os.path.join(run, name, "spec", "values.csv")
         with open(path, newline="") as f:
             rows = list(csv.DictReader(f))
@@ -80,6 +91,19 @@ def read_values(run):
             raise ValueError(f"{path}: no rows, or not the columns row, where, value, unit")
         for r in rows:
             out.setdefault(r["row"], []).append((r["where"], float(r["value"]), r["unit"]))
+    return out
+
+
+def read_figures(run):
+    """{figure: value} of core/report.json and leaves/report.json in run."""
+    out = {}
+    for name in ("core", "leaves"):
+        path = os.path.join(run, name, "report.json")
+        with open(path) as f:
+            figs = json.load(f).get("figures")
+        if not isinstance(figs, dict):
+            raise ValueError(f"{path}: no figures")
+        out.update(figs)
     return out
 
 
@@ -100,6 +124,10 @@ def main():
         missing = [r for r, _, _ in ROWS if r not in vals]
         if missing:
             raise ValueError(f"rows not in the run: {', '.join(missing)}")
+        figs = read_figures(run)
+        missing = [f"{c}.{k}" for c in DRAWN for k in ("area_um2", "wiring_fF") if f"{c}.{k}" not in figs]
+        if missing:
+            raise ValueError(f"figures not in the run: {', '.join(missing)}")
     except (OSError, ValueError) as e:
         sys.exit(f"datasheet_table.py: error: {e}")
     print(f"| parameter | least | typical | greatest | unit | from (CI run of {commit}) |")
@@ -110,6 +138,12 @@ def main():
         typ = typical(v)
         cells = [f"{min(nums):.4g}", "-" if typ is None else f"{typ:.4g}", f"{max(nums):.4g}"]
         print(f"| {text} | {' | '.join(cells)} | {v[0][2]} | {source}, row {row} |")
+    print()
+    print("| drawn leaf | area (um2) | wiring (fF) |")
+    print("|---|---|---|")
+    for c in DRAWN:
+        print(f"| {c} | {figs[c + '.area_um2']:,.0f} | {figs[c + '.wiring_fF']:.0f} |")
+    print(f"| all eleven | {sum(figs[c + '.area_um2'] for c in DRAWN):,.0f} | - |")
 
 
 if __name__ == "__main__":

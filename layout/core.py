@@ -1,7 +1,11 @@
 # core, drawn with the kit's PCells (library SG13_dev); writes build/gds/core.gds
 # klayout -zz -t -r layout/core.py, KLAYOUT_PATH at the kit's klayout folder
 import os
-import pya
+import sys
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import (Channel, act_width, box, draw_channels, east_ports, mos, n_ties, p_ties,  # noqa: E402
+                  pcell, place, ptap_row, rppd, trunk, via)
+import draw  # noqa: E402
 
 # mirrors' stack, as in core.sch: finger w, then mirror and cascode fingers a unit, and units (MPM
 # 108/2 ng=18 with MPMC 144/0.5 ng=24 is 6 units of 3 and 4 fingers). A unit is drawn with its cascode
@@ -63,157 +67,7 @@ N_SINGLES = [
     ("MNA", 2.0, 0.45, 1, "NN", "DN", "PH", "b"),
 ]
 
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell("core")
-L = {name: ly.layer(*ld) for name, ld in {
-    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
-    "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
-    "TopVia1": (125, 0), "NWell": (31, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
-    "Metal3.text": (30, 25)}.items()}
-pcells = {}
-
-
-# helpers
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = ly.create_cell(name, "SG13_dev", {k: v if isinstance(v, int) else str(v)
-                                                         for k, v in params.items()})
-    return pcells[key]
-
-
-def place(cell, x, y, rot=0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, rot, False, x, y)))
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(L[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def via(x, y, bottom, top_layer, n=1):
-    place(pcell("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=n, vn_rows=n), x, y)
-
-
-def um(v):
-    return f"{v:.3f}u"
-
-
-def fail(text):
-    # SystemExit leaves klayout -zz with status 0 and no GDS error: raise instead
-    raise RuntimeError(text)
-
-
-# channels: Metal2 stubs from the pins to Metal3 tracks, one a net; Metal4 trunks between channels
-class Channel:
-    def __init__(self, name, y0, step, order=()):
-        self.name, self.y0, self.step = name, y0, step
-        self.nets = list(order)
-        self.stubs = []
-        self.extra = {}
-
-    def y(self, net):
-        if net not in self.nets:
-            self.nets.append(net)
-        return self.y0 + self.step * self.nets.index(net)
-
-    def add(self, net, x, y):
-        self.y(net)
-        self.stubs.append((net, x, y))
-
-    def touch(self, net, x):
-        self.y(net)
-        self.extra.setdefault(net, []).append(x)
-
-    def span(self):
-        return sorted((self.y0, self.y(self.nets[-1])))
-
-    def draw(self):
-        for net in filter(None, self.nets):
-            xs = [x for n, x, _ in self.stubs if n == net] + self.extra.get(net, [])
-            yt = self.y(net)
-            box("Metal3", min(xs) - 0.3, yt - 0.15, max(xs) + 0.3, yt + 0.15)
-        for i, (net, x, y) in enumerate(self.stubs):
-            lo, hi = sorted((y, self.y(net)))
-            for other, x2, y2 in self.stubs[i + 1:]:
-                lo2, hi2 = sorted((y2, self.y(other)))
-                if other != net and abs(x2 - x) < 0.59 and lo2 < hi + 0.5 and lo < hi2 + 0.5:
-                    fail(f"{self.name}: stubs of {net} and {other} meet at x {x:.2f}")
-            box("Metal2", x - 0.15, lo, x + 0.15, hi)
-            via(x, self.y(net), "Metal2", "Metal3")
-
-
-trunks = []
-
-
-def trunk(net, x, *channels):
-    ys = [ch.y(net) for ch in channels]
-    for n2, x2, lo2, hi2 in trunks:
-        if abs(x2 - x) < 0.59 and lo2 < max(ys) + 0.5 and min(ys) < hi2 + 0.5:
-            fail(f"trunks of {net} and {n2} meet at x {x:.2f}")
-    trunks.append((net, x, min(ys), max(ys)))
-    box("Metal4", x - 0.15, min(ys), x + 0.15, max(ys))
-    for ch, y in zip(channels, ys):
-        ch.touch(net, x)
-        via(x, y, "Metal3", "Metal4")
-
-
-def port(net, ch, x):
-    ch.touch(net, x)
-    top.shapes(L["Metal3.text"]).insert(pya.DText(net, x, ch.y(net)))
-
-
-def act_width(l, ng):
-    return ng * (l + 0.38) + 0.3
-
-
-def mos(kind, w, l, ng, x, y, bot, top_net, gate, gside, cols, chans):
-    """MOS with its active's lower left at (x, y). The even strips join a Metal1 bar below, the odd
-    ones a bar above, the gates a poly bar on side gside ('b' or 't') with one contact; cols gives
-    each pin's stub x from x, chans the channel that takes it."""
-    place(pcell("nmosHV" if kind == "n" else "pmosHV", w=um(w), l=um(l), ng=ng), x, y)
-    wf = w / ng
-    pitch = l + 0.38
-    strips = [x + 0.15 + k * pitch for k in range(ng + 1)]
-    pins = {}
-    for side, net, (y1, y2) in (("b", bot, (y - 0.55, y - 0.25)), ("t", top_net, (y + wf + 0.25, y + wf + 0.55))):
-        own = strips[0::2] if side == "b" else strips[1::2]
-        xs = own + ([x + cols[side]] if side in cols else [])
-        box("Metal1", min(xs) - 0.15, y1, max(xs) + 0.15, y2)
-        for s in own:
-            box("Metal1", s - 0.08, y1 if side == "b" else y + wf, s + 0.08, y if side == "b" else y2)
-        if side in cols:
-            pins[side] = (net, x + cols[side], (y1 + y2) / 2)
-    xg = x + cols["g"]
-    fingers = [x + 0.34 + k * pitch for k in range(ng)]
-    if gside == "t":
-        ya, yb, yc = y + wf + 0.18, y + wf + 0.85, y + wf + 1.05
-    else:
-        ya, yb, yc = y - 0.18, y - 0.85, y - 1.05
-    for gx in fingers:
-        box("GatPoly", gx, ya, gx + l, yb)
-    box("GatPoly", min(fingers[0], xg - 0.2), yc - 0.2, max(fingers[-1] + l, xg + 0.2), yc + 0.2)
-    box("Cont", xg - 0.08, yc - 0.08, xg + 0.08, yc + 0.08)
-    box("Metal1", xg - 0.25, yc - 0.15, xg + 0.25, yc + 0.15)
-    pins["g"] = (gate, xg, yc)
-    for side, (net, px, py) in pins.items():
-        via(px, py, "Metal1", "Metal2")
-        if chans.get(side) is not None:
-            chans[side].add(net, px, py)
-
-
-def rppd(x, y, w, l):
-    place(pcell("rppd", w=um(w), l=um(l), b=0), x, y)
-
-
-def ptap_row(x1, x2, y):
-    """Substrate tie strip from x1 to x2, 1 um tall from y; its Metal1 from y + 0.08 to y + 0.92."""
-    place(pcell("ptap1", w="1u", l=um(x2 - x1)), x2, y, 90)
-
-
-def ntap_row(x1, x2, y):
-    place(pcell("ntap1", w="1u", l=um(x2 - x1)), x2, y, 90)
+draw.start("core")
 
 
 # R5 run: a dummy, RF0..RF7, RS30..RS0, a dummy, side by side in series (serpentine); taps below
@@ -384,12 +238,7 @@ x_east = x
 for name, w, l, ng, b, t, g, gs in P_SINGLES:
     x += single("p", x, Y_P, w, l, ng, b, t, g, gs, CPB, CPT) + 1.4
 x_end = x
-ntap_row(X_ROW - 1.5, x_end + 1.0, Y_NTAP)
-box("NWell", X_ROW - 2.5, Y_P - 1.8, x_end + 2.0, Y_NTAP + 1.9)
-box("pSD", X_ROW - 1.0, Y_P - 1.4, x_end + 0.5, Y_NTAP - 0.6)
-box("ThickGateOx", X_ROW - 2.5, Y_P - 1.8, x_end + 2.0, Y_NTAP + 1.9)
-via(X_ROW - 1.0, Y_NTAP + 0.5, "Metal1", "Metal2")
-CPT.add("VDD", X_ROW - 1.0, Y_NTAP + 0.5)
+p_ties(X_ROW, x_end, Y_P, Y_NTAP, CPT)
 
 # the NMOS row's singles end under the PMOS row's, so that TRI's tracks stay short
 x = X_ROW + single("n", X_ROW, Y_N, *MNF[1:], CNB, CNT) + 1.4
@@ -399,10 +248,7 @@ x_east = min(x, x_east)
 for name, w, l, ng, b, t, g, gs in N_SINGLES:
     x += single("n", x, Y_N, w, l, ng, b, t, g, gs, CNB, CNT) + 1.4
 x_end = max(x, x_end)
-ptap_row(X_ROW - 1.5, x + 1.0, Y_N - 2.5)
-box("ThickGateOx", X_ROW - 2.0, Y_N - 3.0, x + 1.5, Y_N + H_N + 1.8)
-via(X_ROW - 1.0, Y_N - 2.0, "Metal1", "Metal2")
-CNB.add("VSS", X_ROW - 1.0, Y_N - 2.0)
+n_ties(X_ROW, x, Y_N, H_N, CNB)
 
 # C0 and the bank: one cmim array of 7 x 11 units in a ring of dummy units on VSS. T is a C0 unit
 # (TRI), B a bank unit (CBT): point-symmetric about the centre, so both centroids sit there. Each net
@@ -529,15 +375,7 @@ ports = {"VDD": CPB, "VSS": CNB, "EN": CNB, "GATE": CNB, "FB": C2, "RANGE_Q": CN
          "PHB": CNB, "VL": CNT, "TRI": CNT, "IBFN": CPT, "IBFP": CNT, "IBCN": CPT, "IBCP": CNT}
 ports.update({f"A{j}": C1 for j in range(4)})
 ports.update({f"B{j}": C1 for j in range(8)})
-for net, ch in ports.items():
-    port(net, ch, max([x for n, x, _ in ch.stubs if n == net] + ch.extra.get(net, [])))
+east_ports(ports)
+draw_channels(channels)
 
-spans = sorted(ch.span() + [ch.name] for ch in channels)
-for (lo, hi, name), (lo2, hi2, name2) in zip(spans, spans[1:]):
-    if lo2 < hi + 0.6:
-        fail(f"channels {name} and {name2} overlap")
-for ch in channels:
-    ch.draw()
-
-os.makedirs("build/gds", exist_ok=True)
-ly.write("build/gds/core.gds")
+draw.write()

@@ -532,6 +532,27 @@ def test_probe_token_with_no_such_device_or_no_core_raises():
         run_probed.core_devices(probed_case("run_ok.txt"))
 
 
+def test_probe_tokens_in_another_cell():
+    import run_probed
+    text = probed_case("ota_extracted.spice")
+    ota = run_probed.core_devices(text, "ota_miller")
+    deck = "@n.xo1.%out:n2:vdd%.n[vds] @n.xo1.%out:nbias:vss%.n[vdss]"
+    assert run_probed.resolve(deck, ota, "ota_miller") == "@n.xo1.x5.n[vds] @n.xo1.x1.n[vdss]"
+    assert run_probed.resolve("%out:n2:vdd%", run_probed.core_devices(text)) == "x0"
+    with pytest.raises(MeasureError):
+        run_probed.core_devices(text, "comp_n")
+
+
+def test_probed_command_line():
+    import run_probed
+    assert run_probed.arguments(["d.sp", "p.py"]) == ("d.sp", "p.py", "core")
+    assert run_probed.arguments(["d.sp", "--cell", "ota_miller"]) == ("d.sp", None, "ota_miller")
+    assert run_probed.arguments(["d.sp", "p.py", "--cell", "x"]) == ("d.sp", "p.py", "x")
+    for bad in ([], ["d.sp", "--cell"], ["d.sp", "p.py", "q.py"], ["d.sp", "--cels", "x"]):
+        with pytest.raises(MeasureError):
+            run_probed.arguments(bad)
+
+
 def test_probed_run_figures_and_failed_measure():
     import run_probed
     figs = dict(run_probed.figures(probed_case("run_ok.txt")))

@@ -39,12 +39,13 @@ meas tran vh0r find v(vh0) at=39u
 meas tran vm0 find v(vm) at=39u
 meas tran vl0r find v(vl0) at=39u
 meas tran ion0 find i(VDD) at=39u
-* settling of VM after EN rises (to 0.1% of VDD/2), and of VH0 after the range change (to 0.1 mV)
-* the taps sit at VDD while EN is low, so VM falls to VDD/2
-let vmt = vm1 + 0.0005*vs
-meas tran tvm when v(vm)=$&vmt cross=last from=1u
-let vht = vh0r - 0.0001
-meas tran tvh when v(vh0)=$&vht cross=last from=20u
+* settling of VM after EN rises (to 0.1% of VDD/2), and of VH0 after the range change (to 0.1 mV): the
+* last time each leaves its band, from either side (a drawn ladder's VH0 overshoots at the range change)
+let vmt = 0.0005*vs
+let dvm = abs(v(vm) - vm1)
+meas tran tvm when dvm=$&vmt cross=last from=1u to=19u
+let dvh = abs(v(vh0) - vh0r)
+meas tran tvh when dvh=0.0001 cross=last from=20u
 let fails = 0
 if (vh1 = 0) or (vh0r = 0) or (vl1 = 0)
   let fails = 1

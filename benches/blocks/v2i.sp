@@ -93,9 +93,10 @@ echo "tst205_us = $&tst205_us"
 * ---- operating point (EN high): the output device M6's Vsd less its Vdsat (the kit model's vdss), the
 * margin the GATE swing keeps before M6 leaves saturation, at both R5 ends ----
 op
-let m6sat133_v = @n.xo1.xm6.nsg13_hv_pmos[vds] - @n.xo1.xm6.nsg13_hv_pmos[vdss]
-let m6sat205_v = @n.xo2.xm6.nsg13_hv_pmos[vds] - @n.xo2.xm6.nsg13_hv_pmos[vdss]
-let m7sat133_v = @n.xo1.xm7.nsg13_hv_nmos[vds] - @n.xo1.xm7.nsg13_hv_nmos[vdss]
+* M6 and M7 named by their nets (benches/meas/run_probed.py), as a drawn cell renames them
+let m6sat133_v = abs(@n.xo1.%out:n2:vdd%.nsg13_hv_pmos[vds]) - abs(@n.xo1.%out:n2:vdd%.nsg13_hv_pmos[vdss])
+let m6sat205_v = abs(@n.xo2.%out:n2:vdd%.nsg13_hv_pmos[vds]) - abs(@n.xo2.%out:n2:vdd%.nsg13_hv_pmos[vdss])
+let m7sat133_v = abs(@n.xo1.%out:nbias:vss%.nsg13_hv_nmos[vds]) - abs(@n.xo1.%out:nbias:vss%.nsg13_hv_nmos[vdss])
 echo "gate_swing_margin133_v = $&m6sat133_v"
 echo "gate_swing_margin205_v = $&m6sat205_v"
 echo "m7_sat_margin133_v = $&m7sat133_v"

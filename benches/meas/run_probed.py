@@ -1,12 +1,12 @@
-"""spike's command bench: a deck whose device probes name the core's devices by their nets, run on the
-netlist signoff gives (schematic, or the extracted core, whose devices are renumbered and split finger by
-finger), then its post script.
+"""A command bench for a deck whose device probes name a cell's devices by their nets, run on the netlist
+signoff gives (schematic, or an extracted cell, whose devices are renumbered and split finger by finger),
+then its post script if one is given.
 
-    python3 benches/meas/run_probed.py DECK POST      (signoff's command, from the project root)
+    python3 benches/meas/run_probed.py DECK [POST] [--cell CELL]    (signoff's command, from the root)
 
-A token %D:G:S% in DECK (the core's drain, gate and source nets) becomes the instance name, lower case,
-of the first device of the core with that gate and those drain and source nets, in either order (a
-layout's device may be turned round; the probes take |Vds|), in $SIGNOFF_NETLIST. The deck runs in
+A token %D:G:S% in DECK (drain, gate and source nets of CELL, default core) becomes the instance name,
+lower case, of the first device of that cell with that gate and those drain and source nets, in either
+order (a layout's device may be turned round; the probes take |Vds|), in $SIGNOFF_NETLIST. The deck runs in
 $SIGNOFF_DIR after $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with $ROOT at the project root (in its text, and
 in the environment for the files it includes), as signoff runs a deck; the figures it prints
 ("name = number") are printed, then POST's (its figures(dir, vdd, None)). Exit 1, printing why, when a
@@ -48,14 +48,14 @@ def core_devices(text, cell="core"):
     return out
 
 
-def resolve(deck, devices):
+def resolve(deck, devices, cell="core"):
     """The deck with each %d:g:s% token replaced by its device's name."""
     def name(m):
         d, g, s = (x.lower() for x in m.groups())
         for n, dd, gg, ss in devices:
             if gg == g and {dd, ss} == {d, s}:
                 return n
-        raise MeasureError(f"no device of the core with drain {d}, gate {g}, source {s}")
+        raise MeasureError(f"no device of the {cell} with drain {d}, gate {g}, source {s}")
     return TOKEN.sub(name, deck)
 
 
@@ -87,24 +87,38 @@ def run_deck(deck, d, header, netlist, root):
     return out
 
 
+def arguments(argv):
+    """(deck, post or None, cell) from the command line; MeasureError on any other form."""
+    args, cell = list(argv), "core"
+    if "--cell" in args:
+        i = args.index("--cell")
+        if i + 1 >= len(args):
+            raise MeasureError("--cell needs a cell name")
+        cell = args[i + 1]
+        del args[i:i + 2]
+    if len(args) not in (1, 2) or any(a.startswith("-") for a in args):
+        raise MeasureError("usage: run_probed.py DECK [POST] [--cell CELL]")
+    return args[0], (args[1] if len(args) == 2 else None), cell
+
+
 def main():
     try:
-        if len(sys.argv) != 3:
-            raise MeasureError("usage: run_probed.py DECK POST")
+        deck_path, post_path, cell = arguments(sys.argv[1:])
         env = [os.environ.get(k) for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")]
         if None in env or "" in env:
             raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
         d, header, netlist, vdd = env
         root = os.getcwd()
         with open(netlist) as f:
-            devices = core_devices(f.read())
-        with open(sys.argv[1]) as f:
-            deck = resolve(f.read(), devices).replace("$ROOT", root)
+            devices = core_devices(f.read(), cell)
+        with open(deck_path) as f:
+            deck = resolve(f.read(), devices, cell).replace("$ROOT", root)
         out = run_deck(deck, d, header, netlist, root)
-        spec = importlib.util.spec_from_file_location("post", sys.argv[2])
-        post = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(post)
-        out += post.figures(d, float(vdd), None)
+        if post_path:
+            spec = importlib.util.spec_from_file_location("post", post_path)
+            post = importlib.util.module_from_spec(spec)
+            spec.loader.exec_module(post)
+            out += post.figures(d, float(vdd), None)
     except (MeasureError, OSError) as e:
         print(f"run_probed.py: error: {e}")
         sys.exit(1)

@@ -7,11 +7,15 @@ audio chip on IHP SG13G2. It is a current-mode relaxation oscillator: a triangle
 switch pair: every mirror current is steered, never cut, so the cascodes stay in saturation and the turning
 points stay clean.
 
-The leaves are xschem schematics of sg13_hv MOS, rppd and cap_cmim, wired in `spice/aldtri.spice`. The core
-is drawn: `layout/core.py` (one KLayout script, the kit's PCells) writes its GDS, which is clean in the kit's
-DRC and matches its schematic in LVS (`signoff/core.toml`), and every whole-circuit bench simulates it
-extracted, its wiring and coupling from the layout, with the other leaves as schematics with estimated wire
-loads. A 1.2 V register block (`rtl/aldtri_ctrl.sv`) on the host's clock holds the enable, the range and a
+The leaves are xschem schematics of sg13_hv MOS, rppd and cap_cmim, wired in `spice/aldtri.spice`. Every
+leaf but ls_en (drawn with the supply supervisor, issue 15) is drawn: a short KLayout script each under
+`layout/` (the kit's PCells, the primitives they share in `layout/draw.py`) writes its GDS, which is clean in
+the kit's DRC and matches its schematic in LVS (`signoff/core.toml` for the core, `signoff/leaves.toml` for
+the other ten, each with a row on its extracted netlist from its block bench). Every whole-circuit bench
+simulates the core extracted, its wiring and coupling from the layout, and the other leaves as schematics
+with estimated wire loads: a trial with every drawn leaf extracted found ls_up drawing 1.2 mA after a fast
+VDD ramp with VDDL absent (doc/notes/ls_up-vddl-absent-floating.md), so that step waits
+(`signoff/pending`, leaves-extracted). A 1.2 V register block (`rtl/aldtri_ctrl.sv`) on the host's clock holds the enable, the range and a
 code for each range, and reaches the analog top through level shifters (`spice/aldtri_ip.spice`); a timed
 real-number model (`model/aldtri_model.sv`) takes its parameters from block runs at each corner, and its
 ramps' shape from the whole circuit's settled period, and agrees with the transistors on frequency. The datasheet is `doc/datasheet.md`.
@@ -22,8 +26,9 @@ ramps' shape from the whole circuit's settled period, and agrees with the transi
 |---|---|---|
 | leaf schematics | xschem/*.sch | xschem; `make` netlists them into build/netlist/ |
 | analog top, IP top | spice/aldtri.spice, spice/aldtri_ip.spice | hand-written SPICE |
-| core layout | build/gds/core.gds | `make`, from layout/core.py (not committed) |
-| extracted core | build/extracted/core.spice, core_sim.spice | `make`: Magic's extraction by `signoff extract`, then layout/sim_netlist.py |
+| leaf layouts | build/gds/CELL.gds, eleven cells | `make`, from layout/CELL.py (not committed) |
+| extracted leaves | build/extracted/CELL.spice, CELL_sim.spice | `make`: Magic's extraction by `signoff extract`, then layout/sim_netlist.py (the whole-circuit benches take the core's) |
+| LVS netlists | build/netlist/lvs/CELL.spice | `make`: each drawn leaf's netlist less its estimated wire loads |
 | model | model/aldtri_model.sv | timed real-number SystemVerilog, run in Icarus by the model bench |
 | register block | rtl/aldtri_ctrl.sv | synthesisable SystemVerilog; `make flow` places and routes it with the kit's stock OpenROAD flow (build/flow/, not committed) |
 | datasheet | doc/datasheet.md | pins, registers, trim, characteristics, curves |
@@ -55,13 +60,13 @@ the ladder, the OTA, the core and comp_n, so a stop always comes at a bottom tur
 | ladder | xschem/ladder.sch | 330 kOhm rppd string, ENQ switch, taps per range (overrun pre-compensation, F3) |
 | follower_n, follower_p | xschem/follower_n.sch, follower_p.sch | 5-transistor OTA followers for VH and VL |
 | ota_miller | xschem/ota_miller.sch | two-stage Miller OTA of the V-to-I, own rppd bias |
-| trim_dec | xschem/trim_dec.sch | the trim predecode: TRIM4:3 to A0..A3, TRIM2:0 to B0..B7 (schematic only) |
+| trim_dec | xschem/trim_dec.sch | the trim predecode: TRIM4:3 to A0..A3, TRIM2:0 to B0..B7 |
 | core | xschem/core.sch, layout/core.py | MNF, R5 trim, mirrors, steered pairs, dumps, C0, range bank; drawn |
 | comp_n, comp_p | xschem/comp_n.sch, comp_p.sch | two-stage continuous-time comparators; comp_n held at its rails by ENQ |
 | latch | xschem/latch.sch | RS latch, ENQ and range flops, clock and phase drivers |
 | aldtri | spice/aldtri.spice | the analog top: VDD VSS EN RANGE TRIM4..0 CLK CLKB TRI |
 | ls_up | xschem/ls_up.sch | 1.2 V to VDD level shifter: cross-coupled PMOS pull-ups, NMOS pull-downs, VDD output inverter |
-| ls_en | xschem/ls_en.sch | EN's shifter: ls_up with a defined low while VDDL is absent (a power-up imbalance, and a refresh from CLK in each discharge phase) |
+| ls_en | xschem/ls_en.sch | EN's shifter: ls_up with a defined low while VDDL is absent (a power-up imbalance, and a refresh from CLK in each discharge phase); not drawn yet |
 | ls_down | xschem/ls_down.sch | VDD to 1.2 V level shifter for CLK: two hv inverters on VDDL |
 | aldtri_ip | spice/aldtri_ip.spice | the IP: aldtri behind ls_en (EN) and six ls_up, CLK back through ls_down: VDD VDDL VSS EN_L RANGE_L TRIM_L4..0 CLK CLKB TRI CLK_L |
 
@@ -72,7 +77,17 @@ array in point-symmetric blocks inside a ring of dummy units (doc/notes/core-lay
 
 ![the drawn core](doc/plots/core_layout.png)
 
-(Drawn by doc/plots/plot_layout.py from the GDS that `make` builds.)
+The ten other leaves (layout/CELL.py each; doc/notes/layout-CELL.md for what failed while drawing): the
+followers', the OTA's and the comparators' input pairs and load mirrors common-centroid with dummies, the
+OTA's and the followers' capacitors as cmim; the ladder's rppd pieces in one serpentine with dummy ends, RMH
+beside RML; the latch, trim_dec, ls_up and ls_down as one NMOS and one PMOS row of hv gates with their
+taps (layout/rows.py), the comparators from layout/comp.py and the followers from layout/follower.py.
+Ladder, followers, OTA, comparators, trim_dec, latch, ls_up, ls_down, in rows at one scale:
+
+![the ten other drawn leaves](doc/plots/leaves_layout.png)
+
+(Both drawn by doc/plots/plot_layout.py from the GDS that `make` builds; each leaf's area is in the
+datasheet.)
 
 ## Results
 
@@ -277,10 +292,11 @@ The tests (the build, the project's own tests, then `signoff run` on every confi
 
     make test
 
-`make` alone builds the xschem netlists of every leaf into build/netlist/, the core's GDS into build/gds/
-and its extracted netlist into build/extracted/ (Magic's, by `signoff extract`, and the one the benches
-simulate: its parallel fingers as one device and its dummies left out, layout/sim_netlist.py; signoff
-checks it against the schematic and against Magic's capacitance). `.ci/run` installs what the tests use and
+`make` alone builds the xschem netlists of every leaf into build/netlist/, the drawn leaves' GDS into
+build/gds/ and their extracted netlists into build/extracted/ (Magic's, by `signoff extract`, and the reduced
+ones: parallel fingers as one device and dummies left out, layout/sim_netlist.py, of which the
+whole-circuit benches simulate the core's; signoff checks it against the schematic and against Magic's
+capacitance). `.ci/run` installs what the tests use and
 runs `make test`. `make ctrl` runs the control logic's bench around the model and its reset test in
 Icarus; `make flow` runs the stock OpenROAD flow on it (flow/run.sh) and prints its route violations and
 slacks. Outside CI: `make blocks` (block benches at seven corners) and `make crossings` (every
@@ -293,18 +309,20 @@ KLayout, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD 
 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/aldtri.toml` runs
 every bench at the corners of the locked limits (signoff/aldtri.limits.toml, an equal copy of the
 specification's) and judges every row; `signoff run signoff/core.toml` judges the drawn core alone (DRC,
-LVS, the row ramp_ratio on its extracted netlist, signoff/core.limits.toml). The last line is the verdict,
+LVS, the row ramp_ratio on its extracted netlist, signoff/core.limits.toml), and `signoff run
+signoff/leaves.toml` the ten other drawn leaves (DRC, LVS, a row on each from its block bench in
+benches/blocks/, on its extracted netlist, signoff/leaves.limits.toml). The last line is the verdict,
 and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is on the pending list,
 `signoff/pending`, which `.ci/run` prints.
 
 ## Layout of the project
 
 - `xschem/`: leaf cells; `spice/`: the analog top and the IP top; `model/`: the real-number model;
-  `rtl/`: the register block; `flow/`: the flow script and its constraints; `layout/`: the core's KLayout script and the simulated
-  netlist's reduction; `benches/`: ngspice decks, the trim table (`trim_table.inc`: the shipped code of
+  `rtl/`: the register block; `flow/`: the flow script and its constraints; `layout/`: the leaves' KLayout scripts, the primitives
+  they share (`draw.py`, `rows.py`, `comp.py`, `follower.py`) and the simulated netlists' reduction; `benches/`: ngspice decks, the trim table (`trim_table.inc`: the shipped code of
   each process and passives, which the trim bench's search must reproduce), and the control files they
   share (`trimsearch.ctl`, `shipped.ctl`, `reference.ctl`, `segment.ctl`, `edges.ctl`; `benches/blocks/` for
-  block benches run while designing); `benches/meas/`: the measurement code, the post scripts, and
+  the block benches, run while designing and, on the drawn leaves, by signoff/leaves.toml); `benches/meas/`: the measurement code, the post scripts, and
   `run_times.py`, which sums a run's one-thread time for `.ci/run`.
 - `signoff/`: the configurations, the locked limits, the pending list; `tests/`: tests of the measurement
   code and the netlist reduction (`tests/cases/`: inputs the project writes), planted faults

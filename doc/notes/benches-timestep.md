@@ -28,3 +28,13 @@ decks (doc/notes/ci-budget.md, third pass), stop_a at slow_cold stopped the same
 as the ladder turns off at the stop; with 20 ns the stop decks ran through at the three corners, but at
 the crossing ff_cold_lo a stop_a restart run stopped at th0 at the stop and the supply decks' find run at
 ls_en's node x (3.37 us). The decks keep 5 ns, which ran through everywhere.
+
+**Seen again, every leaf extracted.** With the ten other leaves drawn and simulated extracted (a trial
+of issue 12's whole-circuit step, not landed), the trim bench at tt stopped with 'timestep too small' at
+the ladder's th1 at 20.803 us, on the first step after a `resume` (benches/edges.ctl) following the code
+change to 17 of the search; slow_cold and fast_hot ran through. The same deck stopped at the same time
+with the ladder on its schematic (at th0), with abstol 1e-10, gmin 1e-11 or maxord 3, and with every leaf
+on its schematic less its wire loads (at 24.0 us); it ran through with trtol=1 in the deck (a tighter
+truncation error estimate than the default 7), which chose codes 16 and 16 at tt, 29 and 29 at slow_cold,
+2 and 2 at fast_hot, as the table holds, every trim row met. That option goes into benches/trim.sp with the
+step that simulates the leaves extracted.

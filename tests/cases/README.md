@@ -11,7 +11,8 @@ Inputs the project writes for its own tests (tests/test_meas.py).
   benches/trim.sp and its search (benches/trimsearch.ctl, segment.ctl, twoedges.ctl, neighbours.ctl) run
   end to end in ngspice with a known answer. It is a test input, not a circuit of the IP.
 - `probed/`: a core netlist as xschem writes it and as an extraction writes it (renumbered, a device a
-  finger), and two ngspice logs (as .txt), for the probe tokens and the log reading of benches/meas/run_probed.py.
+  finger), an extracted ota_miller beside a core, and two ngspice logs (as .txt), for the probe tokens and
+  the log reading of benches/meas/run_probed.py.
 - `netlist/`: a small core netlist in the form Magic's extraction writes, for tests/test_netlist.py (the
   parallel fingers and dummies of layout/sim_netlist.py).
 - `ctrl/`: the output of the logic's two Icarus benches (benches/ctrl_tb.sv, benches/ctrl_reset_tb.sv) from
