@@ -104,6 +104,13 @@ decks restart from a common state, and the planted faults run in another order).
 (`../shared/yardstick/run`, one fixed run of the d3823ba circuit) read 21.2 s of CPU just before this CI run
 and 20.4 s just after it: 385 to 401 yardsticks (the review's run of d3823ba: 520).
 
+The drawn leaves' commit, 03aa8c0, changes nothing that signoff/aldtri.toml simulates: its clean-clone
+`.ci/run` (CI=true, an empty HOME, a read-only shared/ beside it, pinned to six cores, `taskset -c 2-7`,
+while a 2-core rehearsal of the same commit ran on cores 0 and 1) exited 0 after 2,250 s with 10,964 s of
+CPU and 12,412 s of one-thread time (both inflated by the two runs sharing the machine); all three
+configurations SIGNOFF PASS, the table below the same to its printed digits, signoff/leaves.toml's own
+runs 729 s of one-thread time. The 2-core rehearsal had not ended when this was written (doc/notes/ci-budget.md).
+
 Every whole-circuit figure is from the circuit with the **core extracted** from its layout and the other
 leaves as **schematics** with estimated wire loads (signoff's status says "on the schematic" since the
 other leaves are); the model rows compare the model with that circuit; logic_* are the RTL in Icarus around

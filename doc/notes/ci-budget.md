@@ -188,3 +188,14 @@ supply.sp's 1 us ramp with VDDL never up, whose own 20 ns step is older than thi
 Its clean-clone `.ci/run`, pinned the same way: exit 0 after 4,180 s (69.7 minutes), 8,172 s of CPU, 8,741 s
 of one-thread time, both configurations SIGNOFF PASS, every row's figure as in the run of da33b4d; the
 yardstick read 21.2 s before it and 20.4 s after it (385 to 401 yardsticks).
+
+## Fourth pass: the drawn leaves' configuration (03aa8c0)
+
+signoff/leaves.toml adds DRC, LVS and extraction of ten leaves (about 1 minute) and seven block benches at
+three corners; on an idle machine its whole run took 306 s of one-thread time (137 s of benches on two
+threads). The clean-clone CI of 03aa8c0 on six cores (`taskset -c 2-7`) exited 0 in 2,250 s, 10,964 s of
+CPU, 12,412 s of one-thread time, with a 2-core rehearsal of the same commit on cores 0 and 1 running
+beside it the whole time: both runs' one-thread times grew (leaves 729 s), so they are not comparable with
+the quiet runs above. The 2-core rehearsal had not ended when this step was committed; with the leaves'
+306 s added to 5e68699's quiet run (4,180 s), about 72 minutes are expected on 2 cores, an estimate and
+not a run.
