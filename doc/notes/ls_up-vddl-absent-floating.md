@@ -6,11 +6,13 @@ from VDD until VDDL rose at 2 us (supply_off_supply, at most 1 uA; 0.39 uA worst
 schematics). With ls_up on its schematic less its three 20 fF wire loads and the rest extracted: 867 uA.
 With ls_down or the latch on its schematic instead: unchanged.
 
-**Cause.** Read from the circuit, not yet shown by a probe: with VDDL absent and IN low, MIN, MIP, MN1
-and MN2 are all off, so nothing pulls x or y down; the cross-coupled MP1 and MP2 lift both to about
-VDD - |Vtp| as VDD rises, and the output inverter (MOP 4/0.4, MON 2/0.45) conducts with its input there,
-about 0.2 mA in each of the six ls_up. The schematic's estimated 20 fF on inb, x and y to VSS held them
-low through a fast ramp and hid it; the drawn cell's nodes carry less to VSS.
+**Cause.** With VDDL absent and IN low, MIN, MIP and MN1 are off and MN2's gate inb floats, so nothing
+holds x: y rose to VDD through MP2, MP1 (gate y) is off, and x stays where the ramp's coupling left it.
+ls_up alone at tt (VDD from 0 over 0.1 us, VDDL at 0, IN low through 1 kOhm, OUT into an hv inverter),
+1.9 us: x 1.65 V, y 3.3 V, inb 0.18 V, OUT 0.35 V and 191 uA from VDD extracted; x 1.81 V, OUT 0.19 V and
+142 uA on the schematic less its wire loads. The output inverter (MOP 4/0.4, MON 2/0.45) conducts with x
+at mid-rail, in each of the six ls_up. The schematic's estimated 20 fF on inb, x and y to VSS held x low
+through a fast ramp and hid it.
 
 **Fix.** Not made in this step: the whole-circuit benches keep the leaves' schematics with their wire
 loads, and the leaves land drawn and judged alone (signoff/leaves.toml). ls_up needs a defined state with
