@@ -1,6 +1,6 @@
 # aldtri: build everything from source, and run the project's tests.
 #   make          xschem netlists of every leaf cell into build/netlist/, the drawn leaves' GDS, and their
-#                 extracted netlists as the whole-circuit benches simulate them
+#                 extracted netlists (the whole-circuit benches simulate the core's)
 #   make test     the README's test command: build, own tests, then signoff run on every configuration
 #   make osc      the main job: the whole circuit at the typical corner, printing its figures
 #   make blocks   the block benches at every corner and crossing (outside CI)
@@ -14,10 +14,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON  ?= python3
 NPROC   := $(shell nproc)
 
-NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
-LVSNETS   = $(LEAVES:%=$(NETDIR)/lvs/%.spice)
 # drawn leaves: the core (signoff/core.toml) and the rest (signoff/leaves.toml)
 LEAVES  := ladder follower_n follower_p ota_miller trim_dec comp_n comp_p latch ls_up ls_down
+NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
+LVSNETS  := $(LEAVES:%=$(NETDIR)/lvs/%.spice)
 DRAWN   := core $(LEAVES)
 GDS      := $(DRAWN:%=build/gds/%.gds)
 SIMNET   := $(DRAWN:%=build/extracted/%_sim.spice)
