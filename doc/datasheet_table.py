@@ -62,7 +62,8 @@ ROWS = [
     ("thd", "THD of a naturally sampled PWM stage, 1 kHz at half scale, harmonics 2-20, the model", "model"),
     ("thd_tri", "THD of the same stage driven by the transistor triangle, code 16", WHOLE),
     ("thd_agree", "the two THD figures apart, the worse range", "model and " + WHOLE),
-    ("supply_off_supply", "VDD current with VDDL absent, after a VDD ramp of 0.1, 1 or 30 us", "IP, " + WHOLE),
+    ("supply_off_supply", "VDD current with VDDL absent, after a VDD ramp of 0.1, 1 or 30 us, on the leaves' "
+     "schematics (the drawn ls_up fails this case at about 1.2 mA)", "IP, " + WHOLE),
     ("supply_fa_wait", "VDDL falling near the top turn or mid discharge to the stop, periods", "IP, " + WHOLE),
     ("supply_fb_wait", "VDDL falling near the bottom turn or mid charge to the stop, periods", "IP, " + WHOLE),
     ("supply_fb_supply", "VDD current after that stop, VDDL absent", "IP, " + WHOLE),

@@ -5,7 +5,7 @@ The project's one review table. It takes each finding of the design review of th
 reading, before any circuit existed), of its second round after the first whole circuit (F8-F14), of
 the second reading of the plan and specification (cases 1-3), and of the third and fourth rounds, the
 specification standing, read and run as a user would, and the plan of the steps after it (F15-F23), and
-says how each failed, how much it
+of a reading of the documents against the runs (F24), and says how each failed, how much it
 matters, what was done, and which row, test or run shows it. A figure names its run and says whether it is
 from the schematic or the extracted core; the README's table holds the last whole run. Each design failure
 met on the way has a note in doc/notes/.
@@ -238,3 +238,9 @@ check does not see the part as shipped; *low*, a margin or a bench's cost.
      - low
      - Split: the ten leaves first (issue 12), the macro after.
      - signoff/pending (leaves); signoff/leaves.limits.toml copied in from the lock.
+   * - F24
+     - Documents claimed more than the runs: any supply order, code 3 for slow devices and low passives,
+       the model's defaults as tt, 1% over the whole range.
+     - medium
+     - Each sentence mended where read.
+     - benches/trim_table.inc; rows drift_500, function_500_tt; signoff/pending leaves-extracted.

@@ -1,7 +1,8 @@
 `timescale 1ns/1fs
 // timed real-number model of aldtri: TRI ramps at I_up(V)/C and I_dn(V)/C, turns td_H and td_L after
 // crossing VH and VL with a step at each turn, and CLK follows the phases. The parameters are figures of
-// block runs at one corner and code (benches/meas/run_model.py); the defaults are from its run at tt.
+// block runs at one corner and code: the defaults below are placeholders, not a corner's figures, and the
+// model is run with the parameters that the model bench (benches/meas/run_model.py) writes for each corner.
 module aldtri_model #(
   // thresholds, V, by the ladder's window: RANGE_Q = 1 (500 kHz) and 0 (250 kHz)
   parameter real VH500 = 2.4420,

@@ -1,11 +1,12 @@
 # aldtri
 
-aldtri is a hard IP clock and carrier generator for the filterless class-D receiver driver of a hearable
-audio chip on IHP SG13G2. It is a current-mode relaxation oscillator: a triangle TRI from 1/4 to 3/4 of VDD
-(the modulator's supply feed-forward) and a 50% clock CLK/CLKB at 250 kHz or 500 kHz (pin RANGE), trimmed by a
-5-bit code TRIM[4:0] to within 1%, over 2.7-3.6 V and -40 to 105 C. Its mark is the complementary auxiliary
-switch pair: every mirror current is steered, never cut, so the cascodes stay in saturation and the turning
-points stay clean.
+aldtri is a hard IP clock and carrier generator for the filterless class-D receiver driver of a hearable audio
+chip on IHP SG13G2. It is a current-mode relaxation oscillator: a triangle TRI from 1/4 to 3/4 of VDD (the
+modulator's supply feed-forward) and a 50% clock CLK/CLKB at 250 kHz or 500 kHz (pin RANGE), trimmed by a
+5-bit code TRIM[4:0] to within 1% at 3.3 V and 27 C (rows trim_500 and trim_250), moving by at most 2.18% from
+there over 2.7-3.6 V and -40 to 105 C (row drift_500, whole circuit, core extracted). Its mark is the
+complementary auxiliary switch pair: every mirror current is steered, never cut, so the cascodes stay in
+saturation and the turning points stay clean.
 
 The leaves are xschem schematics of sg13_hv MOS, rppd and cap_cmim, wired in `spice/aldtri.spice`. Every
 leaf but ls_en (drawn with the supply supervisor, issue 15) is drawn: a short KLayout script each under
@@ -118,7 +119,7 @@ the model; flow_* the routed register block; ls_* the level shifters' schematics
 ls_en; jitter_* are estimates from `.noise`. Worst over tt, slow_cold and fast_hot (duty also over 20
 fixed-seed mismatch samples at tt, the supply rows over 4 and 2; drift over its grid). The trim search
 chose, and the trim table holds, codes 16 and 16 (500 and 250 kHz) at tt, 29 and 29 at slow_cold, 2 and 2
-at fast_hot. Stretch rows gate nothing: drift_500, range_ratio, thd and thd_tri are missed. The six
+at fast_hot. Stretch rows gate nothing: drift_500_stretch, range_ratio, thd and thd_tri are missed. The six
 crossings of benches/crossings.toml (every whole-circuit bench, jitter included) are in doc/crossings.md:
 every binding row met there, stretch rows missed as here.
 

@@ -1,12 +1,13 @@
 # aldtri: clock and triangle-carrier generator, IHP SG13G2
 
-aldtri is a hard IP for the filterless class-D receiver driver of a hearable audio chip. It makes a
-triangle carrier TRI from 1/4 to 3/4 of its supply (the modulator's supply feed-forward) and a 50% clock
-CLK/CLKB at 250 kHz or 500 kHz, trimmed by a 5-bit code to within 1%, from 2.7 V to 3.6 V and -40 C to
-105 C. It is a current-mode relaxation oscillator of sg13_hv MOS, rppd resistors and cmim capacitors:
-f = 1/(2 R5 C) does not depend on VDD, while the triangle scales with it. Every mirror current is steered
-by complementary auxiliary switch pairs, never cut, so the cascodes stay in saturation and the turning
-points stay clean.
+aldtri is a hard IP for the filterless class-D receiver driver of a hearable audio chip. It makes a triangle
+carrier TRI from 1/4 to 3/4 of its supply (the modulator's supply feed-forward) and a 50% clock CLK/CLKB at
+250 kHz or 500 kHz, trimmed by a 5-bit code to within 1% at 3.3 V and 27 C (rows trim_500 and trim_250),
+moving by at most 2.18% from there from 2.7 V to 3.6 V and -40 C to 105 C (row drift_500, whole circuit, core
+extracted). It is a current-mode relaxation oscillator of sg13_hv MOS, rppd resistors and cmim capacitors:
+f = 1/(2 R5 C) does not depend on VDD, while the triangle scales with it. Every mirror current is steered by
+complementary auxiliary switch pairs, never cut, so the cascodes stay in saturation and the turning points
+stay clean.
 
 A 1.2 V register block on the host's clock holds the enable, the range and a code for each range, and
 reaches the analog part through level shifters; CLK comes back through a down-shifter for status.
@@ -64,7 +65,7 @@ chosen code.
 
 The codes this part ships with, per process and passives, are kept in benches/trim_table.inc, as a
 tester's trim table keeps them: 16 and 16 (500 and 250 kHz) at tt, 29 and 29 with slow devices and high
-passives (slow_cold), 2 and 2 with fast devices and low passives (fast_hot), 3 and 2 with slow devices and
+passives (slow_cold), 2 and 2 with fast devices and low passives (fast_hot), 2 and 2 with slow devices and
 low passives, 29 and 29 with fast devices and high passives. Every bench that runs at the shipped code
 takes it from there, and the trim bench's search must reproduce it at every run (rows trim_table_500 and
 trim_table_250); none is clamped.
@@ -124,7 +125,7 @@ every net between leaves. Typical is tt at 3.3 V and 27 C; a dash where the row 
 | THD of a naturally sampled PWM stage, 1 kHz at half scale, harmonics 2-20, the model | -69.22 | -65.65 | -61.8 | dB | model, row thd |
 | THD of the same stage driven by the transistor triangle, code 16 | -68.36 | -65.08 | -61.08 | dB | whole circuit, core extracted, row thd_tri |
 | the two THD figures apart, the worse range | 0.9921 | 0.9969 | 1.513 | dB | model and whole circuit, core extracted, row thd_agree |
-| VDD current with VDDL absent, after a VDD ramp of 0.1, 1 or 30 us | 0.04013 | 0.07683 | 0.3923 | uA | IP, whole circuit, core extracted, row supply_off_supply |
+| VDD current with VDDL absent, after a VDD ramp of 0.1, 1 or 30 us, on the leaves' schematics (the drawn ls_up fails this case at about 1.2 mA) | 0.04013 | 0.07683 | 0.3923 | uA | IP, whole circuit, core extracted, row supply_off_supply |
 | VDDL falling near the top turn or mid discharge to the stop, periods | 0.5483 | 0.5557 | 0.5669 |  | IP, whole circuit, core extracted, row supply_fa_wait |
 | VDDL falling near the bottom turn or mid charge to the stop, periods | 0.7477 | 0.7477 | 1.061 |  | IP, whole circuit, core extracted, row supply_fb_wait |
 | VDD current after that stop, VDDL absent | 0.41 | 0.5567 | 0.7767 | uA | IP, whole circuit, core extracted, row supply_fb_supply |
@@ -186,11 +187,15 @@ comp_n are off, GATE and TRI are held at VSS, and the supply falls to leakage (s
 with EN low leaves CLK low and the supply at leakage (power_up_low, power_up_supply); a VDD ramp with EN
 already high starts the oscillator as the supply comes up (power_on).
 
-Supply order. VDD and VDDL may come and go in any order; the figures are from the supply, supply_fa and
-supply_fb benches (aldtri_ip, the core extracted, the other leaves schematics; code 16, 500 kHz; tt,
-slow_cold, fast_hot and 4 mismatch samples at tt). VDD first, with VDDL absent: EN's shifter (ls_en)
-powers up with EN low, so CLK, TRI and ENQ stay low and VDD draws leakage (VDD ramps of 0.1, 1 and 30 us:
-no sample above 10% of VDD; 0.036 to 0.35 uA); VDDL coming up later with EN_L low leaves the IP stopped,
+Supply order. VDDL must be up before or with VDD: with VDD first and VDDL absent, the drawn ls_up draws
+about 1.2 mA from VDD (the project's trial at tt, every drawn leaf extracted; its x floats near mid-rail and
+its output inverter conducts, doc/notes/ls_up-vddl-absent-floating.md) until VDDL comes up, while EN, CLK and
+TRI stay low. The figures that follow are from the supply, supply_fa and supply_fb benches (aldtri_ip, the
+core extracted, the other leaves schematics; code 16, 500 kHz; tt, slow_cold, fast_hot and 4 mismatch
+samples at tt). VDD first, with VDDL absent: EN's shifter (ls_en) powers up with EN low, so CLK, TRI and
+ENQ stay low, and on the leaves' schematics VDD draws leakage (VDD ramps of 0.1, 1 and 30 us: no sample
+above 10% of VDD; 0.036 to 0.35 uA; the schematics' estimated wire loads hold ls_up's x low through the
+ramp, which the drawn ls_up does not); VDDL coming up later with EN_L low leaves the IP stopped,
 and EN_L then starts it (CLK's first fall 2.3 to 3.7 us after EN_L). VDDL first, or both together: the
 shifters follow their inputs as soon as VDD is up, as in the startup bench. VDDL falling while the IP runs,
 EN_L with it: EN falls in the discharge phase in progress or the next one, and the IP stops as on EN_L
@@ -237,8 +242,11 @@ model/aldtri_model.sv is timed and real-valued: TRI ramps at I_up(V)/C and I_dn(
 line I0 + G (V - VMID) along its ramp, so each ramp is an exponential with an exact crossing time; it
 turns td_H after crossing VH and td_L after crossing VL, with a step at each turn; CLK follows the phases;
 RANGE_Q (taken at each charge start) picks the thresholds, C, the delays and the G of its range, and the
-code scales both currents by 1.0142^(code - CREF). Its defaults are the tt figures. The model bench
-(benches/meas/run_model.py) measures I0, C, the thresholds, the delays and the steps at each corner from
+code scales both currents by 1.0142^(code - CREF). Its defaults are placeholders, not a corner's figures
+(the model alone in Icarus with its defaults, EN high, code 16, the period over ten cycles: 511.6 kHz and
+251.3 kHz, against 497.25 and 249.29 kHz of the whole circuit at tt, rows function_500_tt and function_250_tt
+of the clean-clone CI run of 03aa8c0): the model is run with the parameters that the model bench writes for
+each corner. The model bench (benches/meas/run_model.py) measures I0, C, the thresholds, the delays and the steps at each corner from
 open-loop runs of the blocks (TRI held by a source in holds and ramps, the blocks wired as the plan has
 them), and G from one settled period of TRI in the whole circuit at the same corner and code, where the
 ramps have the shape that holds cannot show (doc/notes/model-ramp-shape.md). It runs the model in Icarus
