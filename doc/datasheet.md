@@ -3,7 +3,7 @@
 aldtri is a hard IP for the filterless class-D receiver driver of a hearable audio chip. It makes a triangle
 carrier TRI from 1/4 to 3/4 of its supply (the modulator's supply feed-forward) and a 50% clock CLK/CLKB at
 250 kHz or 500 kHz, trimmed by a 5-bit code to within 1% at 3.3 V and 27 C (rows trim_500 and trim_250),
-moving by at most 2.18% from there from 2.7 V to 3.6 V and -40 C to 105 C (row drift_500, whole circuit, core
+moving by at most 2.18% from there over 2.7 V to 3.6 V and -40 C to 105 C (row drift_500, whole circuit, core
 extracted). It is a current-mode relaxation oscillator of sg13_hv MOS, rppd resistors and cmim capacitors:
 f = 1/(2 R5 C) does not depend on VDD, while the triangle scales with it. Every mirror current is steered by
 complementary auxiliary switch pairs, never cut, so the cascodes stay in saturation and the turning points
@@ -246,7 +246,8 @@ code scales both currents by 1.0142^(code - CREF). Its defaults are placeholders
 (the model alone in Icarus with its defaults, EN high, code 16, the period over ten cycles: 511.6 kHz and
 251.3 kHz, against 497.25 and 249.29 kHz of the whole circuit at tt, rows function_500_tt and function_250_tt
 of the clean-clone CI run of 03aa8c0): the model is run with the parameters that the model bench writes for
-each corner. The model bench (benches/meas/run_model.py) measures I0, C, the thresholds, the delays and the steps at each corner from
+each corner. The model bench (benches/meas/run_model.py) measures I0, C, the thresholds, the delays and the
+steps at each corner from
 open-loop runs of the blocks (TRI held by a source in holds and ramps, the blocks wired as the plan has
 them), and G from one settled period of TRI in the whole circuit at the same corner and code, where the
 ramps have the shape that holds cannot show (doc/notes/model-ramp-shape.md). It runs the model in Icarus
