@@ -112,6 +112,13 @@ CPU and 12,412 s of one-thread time (both inflated by the two runs sharing the m
 configurations SIGNOFF PASS, the table below the same to its printed digits, signoff/leaves.toml's own
 runs 729 s of one-thread time. The 2-core rehearsal had not ended when this was written (doc/notes/ci-budget.md).
 
+The table below is also that of the clean-clone `.ci/run` of e95d56a (documents only since 03aa8c0), pinned
+to two cores (`taskset -c 0,1`, CI=true, an empty HOME, a read-only shared/ beside it, nothing else running)
+on a slower machine: exit 0 after **9,007 s of wall time (150.1 minutes), 17,539 s of CPU**, 20,689 s of
+one-thread time; all three configurations **SIGNOFF PASS**, every row's figure the same as 03aa8c0's. The
+yardstick read 37.9 s before it and 41.6 s after it: 422 to 463 yardsticks (5e68699: 385 to 401); on this
+machine 100 minutes on 2 cores are not met (doc/notes/ci-budget.md, fifth pass).
+
 Every whole-circuit figure is from the circuit with the **core extracted** from its layout and the other
 leaves as **schematics** with estimated wire loads (signoff's status says "on the schematic" since the
 other leaves are); the model rows compare the model with that circuit; logic_* are the RTL in Icarus around

@@ -199,3 +199,16 @@ beside it the whole time: both runs' one-thread times grew (leaves 729 s), so th
 the quiet runs above. The 2-core rehearsal had not ended when this step was committed; with the leaves'
 306 s added to 5e68699's quiet run (4,180 s), about 72 minutes are expected on 2 cores, an estimate and
 not a run.
+
+## Fifth pass: the 2-core rehearsal on a slower machine (e95d56a)
+
+A documents-only commit, run quiet on another machine. Six cores' runs are not taken as a budget's
+evidence here: the clean-clone `.ci/run` of 2e8369d on all eight cores exited 0 in 3,091 s with 21,306 s
+of CPU (the yardstick read 34.2 s after it). The clean-clone `.ci/run` of e95d56a pinned to cores 0 and 1,
+nothing else running: exit 0 after 9,007 s of wall time (150.1 minutes), 17,539 s of CPU, 20,689 s of
+one-thread time (aldtri 18,367 s, core 740 s, leaves 1,582 s); all three configurations SIGNOFF PASS,
+every row's figure as in the run of 03aa8c0 (README's and the datasheet's tables generate the same). The
+yardstick read 37.9 s just before it and 41.6 s just after it: 422 to 463 yardsticks, against 385 to 401
+for 5e68699 before the leaves' configuration. The machine is about 1.8 times slower per yardstick than the
+one that ran 5e68699 (20.4 to 21.2 s), so 100 minutes of wall time on 2 cores, issue 12's bound, is not
+met on it (150 minutes); no open issue states a budget in yardsticks.
